@@ -1,0 +1,29 @@
+narrow-null chop: 50 mV in, chopping from the clock logic; output error, offset, ripple, supply current
+.include include/nn_bench.sp
+.param vsn=0 vin=0.05
+
+Vdda VDDA 0 {vdd}
+Vddl VDDL 0 {vddl}
+Iref VDDA IBIAS 5u
+Vsp sp_src 0 {vsn + vin}
+Vsn sn_src 0 {vsn}
+
+* reset held for 30 us, which freezes phase A; the divider ratio is taken at its end
+Vrst rst_src 0 pwl(0 0 30u 0 30.001u {vddl})
+Vtest1 test1_src 0 0
+Vtest0 test0_src 0 0
+
+.control
+set num_threads=1
+save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.xamp.fb) i(Vdda) v(xdut.pha)
+tran 10n 200u 0 10n
+let vo = v(OUT) - v(SENSE_N)
+let vi = v(SENSE_P) - v(SENSE_N)
+let vfb = v(xdut.xamp.fb) - v(SENSE_N)
+let idd = -i(Vdda)
+let pha = v(xdut.pha)
+set wr_singlescale
+set wr_vecnames
+wrdata chop.dat vo vi vfb idd pha
+.endc
+.end

@@ -1,0 +1,128 @@
+nn_filter block testbench
+
+* filter in its own loop
+VDDA VDDA 0 dc {vdd} ac 0
+VI VI 0 dc 0.95 ac 1
+VSN SENSE_N 0 dc 0
+IPB IPB 0 5u
+ILOAD OUT 0 0
+X1 VDDA 0 VI OUT OUT IPB nn_filter
+CADC OUT 0 5p
+XD1 OUT D1 0 rhigh w=14.5u l=54u
+XD2 D1 D2 0 rhigh w=14.5u l=54u
+XD3 D2 D3 0 rhigh w=14.5u l=54u
+XD4 D3 D4 0 rhigh w=14.5u l=54u
+XD5 D4 D5 0 rhigh w=14.5u l=54u
+XD6 D5 D6 0 rhigh w=14.5u l=54u
+XD7 D6 D7 0 rhigh w=14.5u l=54u
+XD8 D7 D8 0 rhigh w=14.5u l=54u
+XD9 D8 FB 0 rhigh w=14.5u l=54u
+XD10 FB SENSE_N 0 rhigh w=14.5u l=54u
+
+* copy with the amplifier loop broken at OUTS
+* The inductor closes the loop at DC and the 1 F cap drives OUTS with VINJ at AC, so the loop
+* gain is -v(OUTB)/v(OUTSB) with the C1 path and the load left in place. With OUTS held, the
+* C1 path is positive feedback with gain above one in the kHz range, so this loop gain has
+* right-half-plane poles there and its phase climbs before it falls. Read the margin only at
+* the crossover, where that path is 30 dB down.
+VDDB VDDB 0 dc {vdd}
+VIB VIB 0 dc 0.95
+VSNB SENSE_NB 0 dc 0
+IPBB IPBB 0 5u
+X2 VDDB 0 VIB OUTB OUTSB IPBB nn_filter
+LBREAK OUTB OUTSB 1G
+CBREAK OUTSB INJ 1
+VINJ INJ 0 dc 0 ac 1
+CADCB OUTB 0 5p
+XE1 OUTB E1 0 rhigh w=14.5u l=54u
+XE2 E1 E2 0 rhigh w=14.5u l=54u
+XE3 E2 E3 0 rhigh w=14.5u l=54u
+XE4 E3 E4 0 rhigh w=14.5u l=54u
+XE5 E4 E5 0 rhigh w=14.5u l=54u
+XE6 E5 E6 0 rhigh w=14.5u l=54u
+XE7 E6 E7 0 rhigh w=14.5u l=54u
+XE8 E7 E8 0 rhigh w=14.5u l=54u
+XE9 E8 FBB 0 rhigh w=14.5u l=54u
+XE10 FBB SENSE_NB 0 rhigh w=14.5u l=54u
+
+.control
+set num_threads=1
+
+* operating point and supply current
+op
+let vshift = v(vi) - v(out)
+let idd = -i(vdda) * 1e6
+echo "vshift_v = $&vshift"
+echo "idd_ua = $&idd"
+let vi_low = 0.05 + vshift
+set vi_low = $&vi_low
+set vshift = $&vshift
+
+* output against VI
+set follow_error = 0
+foreach level 0.45 0.95 1.62
+  alter vi dc = $level
+  op
+  let shift = v(vi) - v(out)
+  let error = abs(shift - $vshift) * 1000
+  echo "vi $level V: out $&v(out) V, shift $&shift V"
+  if error > $follow_error
+    set follow_error = $&error
+  end
+end
+echo "follow_error_mv = $follow_error"
+let tail_room_v = v(vdda) - v(x1.tail)
+echo "tail_room_v = $&tail_room_v"
+
+* sourcing 40 uA at OUT = 1.16 V
+alter vi dc = 1.56
+op
+let unloaded = v(vi) - v(out)
+let extra = 40e-6 - i(vsn)
+set unloaded = $&unloaded
+set extra = $&extra
+alter iload dc = $extra
+op
+let source_shift_mv = (v(vi) - v(out) - $unloaded) * 1000
+let source_ua = (i(vsn) + $extra) * 1e6
+echo "source_ua = $&source_ua"
+echo "source_shift_mv = $&source_shift_mv"
+alter iload dc = 0
+
+* bottom of the range with SENSE_N at -50 mV
+alter vsn dc = -0.05
+alter vi dc = $vi_low
+op
+echo "out_low_v = $&v(out)"
+alter vsn dc = 0
+alter vi dc = 0.95
+
+* VI to OUT and the broken amplifier loop
+ac dec 50 1 100meg
+let response = v(out)
+let response_mag = mag(response)
+let response_phase = 180 / pi * cph(response)
+meas ac corner when response_phase = -90
+meas ac peak find response_mag at = corner
+let f0_khz = corner / 1000
+let q = peak
+echo "f0_khz = $&f0_khz"
+echo "q = $&q"
+let loop = -v(outb) / v(outsb)
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+meas ac unity when loop_db = 0 fall = 1
+meas ac unity_phase find loop_phase at = unity
+let amp_gbw_mhz = unity / 1e6
+let amp_pm_deg = 180 + unity_phase - 360 * floor((unity_phase + 180) / 360)
+echo "amp_gbw_mhz = $&amp_gbw_mhz"
+echo "amp_pm_deg = $&amp_pm_deg"
+
+* supply rejection at 10 kHz, VI held
+alter @vi[acmag] = 0
+alter @vdda[acmag] = 1
+ac lin 1 10k 10k
+let psr_db = -db(v(out))
+echo "psr_db = $&psr_db"
+.endc
+.end

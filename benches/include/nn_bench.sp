@@ -1,0 +1,21 @@
+* what every transient testbench shares: Kelvin lines, clock, control lines, load
+.include ../../spice/narrow_null.sp
+.include nn_system.sp
+
+
+* shunt taps through 2 Ohm Kelvin lines
+Rsp sp_src SENSE_P 2
+Rsn sn_src SENSE_N 2
+
+* 8 MHz clock and control pins through their source impedance
+Vclk clk_src 0 pulse(0 {vddl} 20n 1n 1n 61.5n 125n)
+Rclk clk_src CLK 50
+Rrst rst_src RST_N 1k
+Rtest1 test1_src TEST1 1k
+Rtest0 test0_src TEST0 1k
+
+xdut VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT CLK RST_N TEST1 TEST0 nn_system
+Cadc OUT 0 5p
+
+* reltol 1e-3 halves the run time; at tt it moved the offset by 0.65 uV against 1e-4
+.options method=gear reltol=1e-3 abstol=1e-13

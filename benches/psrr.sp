@@ -1,0 +1,28 @@
+narrow-null psrr: 20 mV pp at 10 kHz on VDDA, 50 mV in, chopping; input-referred rejection
+.include include/nn_bench.sp
+.param vsn=0 vin=0.05
+
+* ripple starts at 50 us, after the loop has settled
+Vdda VDDA 0 dc {vdd} sin({vdd} 10m 10k 50u)
+Vddl VDDL 0 {vddl}
+Iref VDDA IBIAS 5u
+Vsp sp_src 0 {vsn + vin}
+Vsn sn_src 0 {vsn}
+
+Vrst rst_src 0 pwl(0 0 10u 0 10.001u {vddl})
+Vtest1 test1_src 0 0
+Vtest0 test0_src 0 0
+
+.control
+set num_threads=1
+save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) v(VDDA)
+tran 10n 300u 0 10n
+let vo = v(OUT) - v(SENSE_N)
+let vi = v(SENSE_P) - v(SENSE_N)
+let pha = v(xdut.pha)
+let vdda = v(VDDA)
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat vo vi pha vdda
+.endc
+.end

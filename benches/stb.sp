@@ -1,0 +1,77 @@
+narrow-null stb: loop gains, frozen in phase A; the overall loop broken at FB, the filter amplifier's at OUTS
+.param vsn=0 vin=0.05
+
+Vdda VDDA 0 {vdd}
+Vddl VDDL 0 {vddl}
+Iref VDDA IBIAS 5u
+Vsp sp_src 0 {vsn + vin}
+Rsp sp_src SENSE_P 2
+Vsn sn_src 0 {vsn}
+Rsn sn_src SENSE_N 2
+
+* frozen A: PHA and PHC high, PHB low, through the kit buffers
+Vpha pha_l 0 {vddl}
+Vphb phb_l 0 0
+Vphc phc_l 0 {vddl}
+xbuf_a pha pha_l VDDL 0 sg13g2_buf_2
+xbuf_b phb phb_l VDDL 0 sg13g2_buf_2
+xbuf_c phc phc_l VDDL 0 sg13g2_buf_2
+
+* the blocks as narrow_null wires them, with both loops brought out
+xbias VDDA 0 IBIAS ipcore ipfilt nn_bias
+xshift_a VDDA VDDL 0 pha a ab nn_level_shift
+xshift_b VDDA VDDL 0 phb b bb nn_level_shift
+xshift_c VDDA VDDL 0 phc c cb nn_level_shift
+xcore VDDA 0 SENSE_P inn vi a ab b bb c cb ipcore nn_core
+xci1 vi 0 cap_cmim w=81.5u l=81.5u
+xci2 vi 0 cap_cmim w=81.5u l=81.5u
+xci3 vi 0 cap_cmim w=81.5u l=81.5u
+xci4 vi 0 cap_cmim w=81.5u l=81.5u
+xfilter VDDA 0 vi OUT outs ipfilt nn_filter
+xgain OUT fb SENSE_N 0 nn_gain
+Cadc OUT 0 5p
+
+* Each loop is closed at DC through 1 GH and driven at AC through 1 F. The loop not being
+* measured is closed by its 1 Ohm resistor and its 1 F is taken out (1 aF); the one measured has
+* its resistor opened to 1 TOhm.
+Lloop fb inn 1G
+Cloop inject_loop inn 1
+Vloop inject_loop 0 dc 0 ac 1
+Rloop fb inn 1T
+Lamp OUT outs 1G
+Camp inject_amp outs 1e-18
+Vamp inject_amp 0 dc 0 ac 0
+Ramp OUT outs 1
+
+.control
+set num_threads=1
+ac dec 20 10 100Meg
+let loop = -v(fb) / v(inn)
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+meas ac loop_phase_low find loop_phase at=100
+meas ac loop_fc when loop_db=0 fall=1
+meas ac loop_phase_fc find loop_phase at=loop_fc
+* phase taken into (-180, 180] before the margin
+let loop_pm = 180 + loop_phase_fc - 360 * floor((loop_phase_fc + 180) / 360)
+let loop_fc_khz = loop_fc / 1e3
+echo "loop_fc_khz = $&loop_fc_khz"
+echo "loop_pm_deg = $&loop_pm"
+
+alter Vloop acmag=0
+alter Vamp acmag=1
+alter Rloop = 1
+alter Cloop = 1e-18
+alter Ramp = 1e12
+alter Camp = 1
+ac dec 20 10 100Meg
+let amp = -v(OUT) / v(outs)
+let amp_db = db(amp)
+let amp_phase = 180 / pi * cph(amp)
+meas ac amp_fc when amp_db=0 fall=1
+meas ac amp_phase_fc find amp_phase at=amp_fc
+* C1 closes a positive loop around the open amplifier, so its phase climbs past 180 below crossover
+let amp_pm = 180 + amp_phase_fc - 360 * floor((amp_phase_fc + 180) / 360)
+echo "amp_pm_deg = $&amp_pm"
+.endc
+.end

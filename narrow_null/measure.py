@@ -1,0 +1,237 @@
+"""Figures of the narrow-null testbenches, taken from the waveforms that each deck writes."""
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CHOP_PERIOD = 2e-6
+GAIN = 10.0
+
+
+class MeasureError(Exception):
+    """A waveform that can't give its figure."""
+
+
+# waveform files
+
+def read_waveforms(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = path.read_text(errors="replace").split("\n")
+    names = lines[0].split()
+    if len(names) < 2 or names[0] != "time":
+        raise MeasureError(f"{path}: the first line is not a header that starts with time")
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable value ({error})") from None
+    if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != len(names):
+        raise MeasureError(f"{path}: expected {len(names)} columns and at least 10 rows")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def column(waves, name):
+    if name not in waves:
+        raise MeasureError(f"the waveform {name} was not written")
+    return waves[name]
+
+
+# basic measures
+
+def window_mean(time, value, start, stop):
+    """Time average over [start, stop], on the simulator's own uneven time steps."""
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, value)
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def window_span(time, value, start, stop):
+    """Peak-to-peak value over [start, stop]."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"window {start:g} to {stop:g} s holds too few points")
+    values = value[inside]
+    return float(values.max() - values.min())
+
+
+def period_means(time, value, start, stop, period=CHOP_PERIOD):
+    """Means over the whole periods that end at stop."""
+    count = int(math.floor((stop - start) / period + 1e-6))
+    return np.array([window_mean(time, value, stop - (n + 1) * period, stop - n * period) for n in range(count)])
+
+
+def settled_value(time, value, stop, final=50e-6, check=100e-6, tolerance=1e-4, period=CHOP_PERIOD):
+    """Mean of the last `final` seconds before stop; refused while the period means still move."""
+    means = period_means(time, value, stop - check, stop, period)
+    if means.max() - means.min() > tolerance:
+        raise MeasureError(f"not settled: the {period * 1e6:g} us means move by {(means.max() - means.min()) * 1e3:.3f} mV "
+                           f"over the {check * 1e6:g} us before {stop * 1e6:g} us")
+    return window_mean(time, value, stop - final, stop)
+
+
+def rising_edges(time, value, level):
+    above = value > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
+def require_chopping(time, phase, start, stop, level):
+    """Refuse a window in which the chop phase did not toggle once every period."""
+    edges = rising_edges(time, phase, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    expected = int((stop - start) / CHOP_PERIOD)
+    if len(edges) < expected - 1 or len(edges) > expected + 1:
+        raise MeasureError(f"chopping stopped: {len(edges)} phase edges from {start * 1e6:g} to {stop * 1e6:g} us, "
+                           f"{expected} expected")
+
+
+def settle_time(time, value, start, stop, final, band, period=None):
+    """Seconds from start until value (averaged over one period, if given) stays within band of final."""
+    step = min(period / 50 if period else 1e-8, (stop - start) / 1000)
+    grid = np.arange(start, stop, step)
+    trace = np.interp(grid, time, value)
+    if period:
+        width = int(round(period / step))
+        cumulative = np.concatenate([[0.0], np.cumsum(trace)])
+        trace = (cumulative[width:] - cumulative[:-width]) / width
+        grid = grid[width - 1:]
+    outside = np.nonzero(np.abs(trace - final) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(trace) - 1:
+        raise MeasureError(f"never settled within {band * 1e3:g} mV before {stop * 1e6:g} us")
+    return float(grid[outside[-1] + 1] - start)
+
+
+def fourier_amplitude(time, value, frequency, start, cycles):
+    """Amplitude at frequency over whole cycles, with an offset and a slope fitted beside it."""
+    stop = start + cycles / frequency
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"{cycles} cycles from {start:g} s do not fit in the run")
+    grid = np.linspace(start, stop, 4000 * cycles, endpoint=False)
+    trace = np.interp(grid, time, value)
+    phase = 2 * math.pi * frequency * grid
+    basis = np.column_stack([np.ones_like(grid), grid - start, np.cos(phase), np.sin(phase)])
+    weights = np.linalg.lstsq(basis, trace, rcond=None)[0]
+    return float(math.hypot(weights[2], weights[3]))
+
+
+# benches
+
+def chop(waves, ratio_window, window, level):
+    """Output error, offset with the run's own divider ratio, ripple and supply current, chopping."""
+    time = column(waves, "time")
+    out, sense, feedback = column(waves, "vo"), column(waves, "vi"), column(waves, "vfb")
+    require_chopping(time, column(waves, "pha"), window[0], window[1], level)
+    ratio = window_mean(time, out, *ratio_window) / window_mean(time, feedback, *ratio_window)
+    if not 5 < ratio < 20:
+        raise MeasureError(f"divider ratio {ratio:g} from the frozen phase is not near {GAIN:g}")
+    output = settled_value(time, out, window[1], final=window[1] - window[0])
+    applied = window_mean(time, sense, *window)
+    return {
+        "vout_error_pct": abs(output / (GAIN * applied) - 1) * 100,
+        "offset_uv": abs(output / ratio - applied) * 1e6,
+        "ripple_mvpp": window_span(time, out, *window) * 1e3,
+        "idd_ua": window_mean(time, column(waves, "idd"), *window) * 1e6,
+    }
+
+
+def gain(waves, steps, hold):
+    """Worst error of the incremental gains between consecutive input levels."""
+    time, out, sense = column(waves, "time"), column(waves, "vo"), column(waves, "vi")
+    levels = []
+    for end in steps:
+        levels.append((settled_value(time, out, end, final=hold, check=hold), window_mean(time, sense, end - hold, end)))
+    errors = [abs((high[0] - low[0]) / (high[1] - low[1]) / GAIN - 1) * 100 for low, high in zip(levels, levels[1:])]
+    return {"gain_error_pct": max(errors)}
+
+
+def step(waves, edges, stop):
+    """Worst settling, up and down, of the chop-period mean to 1% of the step."""
+    time, out = column(waves, "time"), column(waves, "vo")
+    ends = list(edges[1:]) + [stop]
+    before = settled_value(time, out, edges[0], final=40e-6, check=40e-6)
+    times = []
+    for edge, end in zip(edges, ends):
+        after = settled_value(time, out, end, final=40e-6, check=40e-6)
+        if abs(after - before) < 1e-3:
+            raise MeasureError(f"the output moved only {abs(after - before) * 1e3:.3f} mV at the step at {edge * 1e6:g} us")
+        times.append(settle_time(time, out, edge, end, after, 0.01 * abs(after - before), CHOP_PERIOD))
+        before = after
+    return {"settle_us": max(times) * 1e6}
+
+
+def psrr(waves, frequency, start, cycles, ripple):
+    """Input-referred rejection of a supply ripple of the given amplitude."""
+    time, out = column(waves, "time"), column(waves, "vo")
+    supply = fourier_amplitude(time, column(waves, "vdda"), frequency, start, cycles)
+    if abs(supply / ripple - 1) > 0.2:
+        raise MeasureError(f"supply ripple {supply * 1e3:.2f} mV, {ripple * 1e3:.2f} mV expected")
+    output = fourier_amplitude(time, out, frequency, start, cycles)
+    return {"psrr_db": 20 * math.log10(supply * GAIN / output)}
+
+
+def testmode(waves, changes, stop, band=0.5e-3):
+    """Settling after each test-mode change to within band of the window's final value."""
+    time, out = column(waves, "time"), column(waves, "vo")
+    ends = list(changes[1:]) + [stop]
+    figures = {}
+    for name, change, end in zip(("settle_b_us", "settle_a_us"), changes, ends):
+        final = settled_value(time, out, end)
+        figures[name] = settle_time(time, out, change, end, final, band) * 1e6
+    return figures
+
+
+def startup(waves, start, stop, level):
+    """Time from the supply ramp until the chop-period mean is within 1% of its final value."""
+    time, out = column(waves, "time"), column(waves, "vo")
+    require_chopping(time, column(waves, "pha"), stop - 100e-6, stop, level)
+    final = settled_value(time, out, stop)
+    return {"settle_us": settle_time(time, out, start, stop, final, 0.01 * abs(final), CHOP_PERIOD) * 1e6}
+
+
+# command line, as a bench's post script
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["chop", "gain", "step", "psrr", "testmode", "startup"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--vddl", type=float, default=float(os.environ.get("SIGNOFF_VDDL", "1.2")))
+    args = parser.parse_args(argv)
+    if not args.dir:
+        print("measure: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        waves = read_waveforms(Path(args.dir) / f"{args.bench}.dat")
+        level = args.vddl / 2
+        figures = {
+            "chop": lambda: chop(waves, (25e-6, 30e-6), (160e-6, 200e-6), level),
+            "gain": lambda: gain(waves, [120e-6, 220e-6, 320e-6, 420e-6, 520e-6], 25e-6),
+            "step": lambda: step(waves, [150e-6, 250e-6], 350e-6),
+            "psrr": lambda: psrr(waves, 10e3, 100e-6, 2, 10e-3),
+            "testmode": lambda: testmode(waves, [100e-6, 450e-6], 800e-6),
+            "startup": lambda: startup(waves, 0.0, 420e-6, level),
+        }[args.bench]()
+    except MeasureError as error:
+        print(f"measure {args.bench}: no figure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

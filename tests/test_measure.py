@@ -1,0 +1,146 @@
+import math
+
+import numpy as np
+import pytest
+
+from narrow_null import measure
+from narrow_null.measure import MeasureError
+
+STEP = 5e-9
+
+
+def square(time, period=2e-6, high=1.2):
+    return np.where((time % period) < period / 2, high, 0.0)
+
+
+def triangle(time, period=2e-6, span=1e-3):
+    position = (time % period) / period
+    return span * (2 * np.abs(position - 0.5) - 0.5)
+
+
+def chop_waves(offset, ratio=10.05, ripple=1e-3, stop=200e-6, drift=0.0):
+    time = np.arange(0, stop + STEP / 2, STEP)
+    out = ratio * (0.05 + offset) + triangle(time, span=ripple) + drift * time / stop
+    return {"time": time, "vo": out, "vi": np.full_like(time, 0.05), "vfb": out / ratio,
+            "idd": np.full_like(time, 150e-6), "pha": square(time)}
+
+
+def write(path, waves):
+    names = list(waves)
+    np.savetxt(path, np.column_stack([waves[name] for name in names]), header=" ".join(names), comments="")
+
+
+def test_chop_known_offset_both_signs():
+    for offset in (37e-6, -37e-6):
+        figures = measure.chop(chop_waves(offset), (8e-6, 9e-6), (160e-6, 200e-6), 0.6)
+        assert figures["offset_uv"] == pytest.approx(37, abs=0.5)
+        assert figures["ripple_mvpp"] == pytest.approx(1.0, rel=0.02)
+        assert figures["idd_ua"] == pytest.approx(150, rel=1e-6)
+        assert figures["vout_error_pct"] == pytest.approx(abs(10.05 * (0.05 + offset) / 0.5 - 1) * 100, rel=1e-3)
+
+
+def test_chop_uses_its_own_divider_ratio():
+    figures = measure.chop(chop_waves(0.0, ratio=10.1), (8e-6, 9e-6), (160e-6, 200e-6), 0.6)
+    assert figures["offset_uv"] < 0.5
+    assert figures["vout_error_pct"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_chop_refuses_a_stopped_clock():
+    waves = chop_waves(0.0)
+    waves["pha"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError, match="chopping stopped"):
+        measure.chop(waves, (8e-6, 9e-6), (160e-6, 200e-6), 0.6)
+
+
+def test_chop_refuses_a_moving_output():
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.chop(chop_waves(0.0, drift=2e-3), (8e-6, 9e-6), (160e-6, 200e-6), 0.6)
+
+
+def test_gain_picks_the_worst_increment_in_either_order():
+    levels = [0.01, 0.035, 0.06, 0.085, 0.11]
+    for errors in ([0.005, 0.008, 0.0, 0.0], [0.0, 0.0, 0.008, 0.005]):
+        time = np.arange(0, 400e-6 + STEP, 20e-9)
+        sense, out = np.zeros_like(time), np.zeros_like(time)
+        output = 0.1
+        edges = [0, 100e-6, 175e-6, 250e-6, 325e-6, 400e-6]
+        for number, level in enumerate(levels):
+            if number:
+                output += 10 * (1 + errors[number - 1]) * (level - levels[number - 1])
+            # the output follows the input a microsecond later, as a loop would
+            sense[time >= edges[number]] = level
+            out[time >= edges[number] + 1e-6] = output
+        figures = measure.gain({"time": time, "vo": out, "vi": sense}, edges[1:], 25e-6)
+        assert figures["gain_error_pct"] == pytest.approx(0.8, rel=1e-3)
+
+
+def settling(time, edges, levels, taus):
+    out = np.full_like(time, levels[0])
+    for edge, low, high, tau in zip(edges, levels, levels[1:], taus):
+        after = time >= edge
+        out[after] = high + (low - high) * np.exp(-(time[after] - edge) / tau)
+    return out
+
+
+def test_step_takes_the_slower_edge_in_either_order():
+    time = np.arange(0, 300e-6 + STEP, 10e-9)
+    for taus in ((4e-6, 8e-6), (8e-6, 4e-6)):
+        out = settling(time, [100e-6, 200e-6], [0.5, 0.6, 0.5], taus)
+        figures = measure.step({"time": time, "vo": out}, [100e-6, 200e-6], 300e-6)
+        # 8 us times ln(100), plus about half the 2 us averaging window
+        assert figures["settle_us"] == pytest.approx(8 * math.log(100) + 1, abs=0.6)
+
+
+def test_step_refuses_a_missing_step():
+    time = np.arange(0, 300e-6 + STEP, 10e-9)
+    with pytest.raises(MeasureError, match="moved only"):
+        measure.step({"time": time, "vo": np.full_like(time, 0.5)}, [100e-6, 200e-6], 300e-6)
+
+
+def test_psrr_of_a_known_ripple():
+    time = np.arange(0, 300e-6 + STEP, 10e-9)
+    supply = 3.3 + 10e-3 * np.sin(2 * math.pi * 10e3 * time)
+    out = 0.5 + 1e-4 * np.sin(2 * math.pi * 10e3 * time + 1.0) + 1e-3 * time / 300e-6
+    figures = measure.psrr({"time": time, "vo": out, "vdda": supply}, 10e3, 100e-6, 2, 10e-3)
+    assert figures["psrr_db"] == pytest.approx(60.0, abs=0.05)
+
+
+def test_psrr_refuses_a_missing_supply_ripple():
+    time = np.arange(0, 300e-6 + STEP, 10e-9)
+    with pytest.raises(MeasureError, match="supply ripple"):
+        measure.psrr({"time": time, "vo": np.full_like(time, 0.5), "vdda": np.full_like(time, 3.3)}, 10e3, 100e-6, 2, 10e-3)
+
+
+def test_testmode_names_each_window_by_its_phase():
+    time = np.arange(0, 800e-6 + STEP, 20e-9)
+    out = settling(time, [100e-6, 450e-6], [0.5, 0.56, 0.5], (8e-6, 16e-6))
+    figures = measure.testmode({"time": time, "vo": out}, [100e-6, 450e-6], 800e-6)
+    assert figures["settle_b_us"] == pytest.approx(8 * math.log(60 / 0.5), abs=0.2)
+    assert figures["settle_a_us"] == pytest.approx(16 * math.log(60 / 0.5), abs=0.2)
+
+
+def test_startup_from_the_supply_ramp():
+    time = np.arange(0, 420e-6 + STEP, 10e-9)
+    out = settling(time, [20e-6], [0.0, 0.5], (10e-6,))
+    figures = measure.startup({"time": time, "vo": out, "pha": square(time)}, 0.0, 420e-6, 0.6)
+    assert figures["settle_us"] == pytest.approx(20 + 10 * math.log(100) + 1, abs=0.6)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no such"):
+        measure.read_waveforms(tmp_path / "chop.dat")
+    (tmp_path / "chop.dat").write_text("time vo\n0 0.1\n1e-9 zz\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        measure.read_waveforms(tmp_path / "chop.dat")
+    (tmp_path / "chop.dat").write_text("0 0.1\n1e-9 0.2\n")
+    with pytest.raises(MeasureError, match="header"):
+        measure.read_waveforms(tmp_path / "chop.dat")
+    assert measure.main(["chop", "--dir", str(tmp_path)]) == 1
+
+
+def test_command_line_prints_figures(tmp_path, capsys):
+    write(tmp_path / "chop.dat", chop_waves(20e-6))
+    assert measure.main(["chop", "--dir", str(tmp_path), "--vddl", "1.2"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["offset_uv"]) == pytest.approx(20, abs=0.5)
+    assert set(printed) == {"vout_error_pct", "offset_uv", "ripple_mvpp", "idd_ua"}

@@ -1,0 +1,78 @@
+# narrow-null
+
+narrow-null is a chopper current-sense amplifier IP on IHP SG13G2 (sg13_hv devices). It amplifies
+the drop across a low-side shunt by 10 V/V, referred to the Kelvin pin SENSE_N, for a 1.2 V ADC,
+and holds its input offset within 60 uV without trim while it shares a 3.3 V supply with logic.
+
+```
+make main    # the chop testbench at typical: figures, and a plot of OUT in build/chop_tt.png
+make test    # Python and RTL tests, then signoff run on signoff/narrow_null.toml, then the pending list
+```
+
+Both commands install the Python packages they need (`requirements.txt`) and build the clock logic
+first. They need the tools of this design kit's machine: ngspice 45 with XSPICE and d_cosim, Icarus
+Verilog 13, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a
+last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything
+that failed is on `signoff/pending`.
+
+## How it works
+
+```
+ SENSE_P ──┐
+           ├─ TG input chopper (A, B) ─ PMOS pair ─► fold nodes ─ output chopper (C) ─ NMOS cascodes ─► VI
+ FB ───────┘                                        (NMOS low-voltage cascode mirror)   PMOS sources
+   ▲                                                                                    with chopper (C)
+   │                                         C_I 40 pF (cap_cmim) on VI
+   │                                                   │
+   │        nn_filter: unity-gain Sallen-Key (rppd, cap_cmim) around a PMOS-input Miller two-stage,
+   │        0.4 V level shift in its feedback, so V(VI) = V(OUT) + 0.4 V
+   │                                                   │
+   └── nn_gain: ten rhigh units of 5 kOhm, 45k / 5k, returned to SENSE_N ◄──── OUT (5 pF, ADC)
+
+ CLK 8 MHz, RST_N, TEST[1:0] ─ nn_clock (VDDL) ─ PHA, PHB, PHC ─ nn_level_shift x3 ─ A/AB, B/BB, C/CB
+ IBIAS 5 uA ─ nn_bias (cascoded NMOS sinks) ─ one bias current each to nn_core and nn_filter
+```
+
+The OTA's output chopper sits inside its NMOS low-voltage cascode mirror, between the mirror devices
+and the cascodes' sources. Swapping there exchanges which pair current reaches the mirror's diode
+side, so one chopper demodulates the signal and also chops the pair's and the mirror's mismatch. The
+PMOS current sources at the top have a chopper of their own. The output current integrates on C_I,
+and the Sallen-Key filter takes the chopping ripple off before OUT. The filter's own offset and level
+shift sit inside the loop, so the OTA's DC gain divides them.
+
+The input chopper breaks before it makes: a gap of one clock tick (125 ns) separates phases A and B,
+and the pair gates hold their charge over it. The output and source choppers run from a third phase,
+PHC, which changes in the middle of each gap. Their complementary drive overlaps for about a
+nanosecond, so the two NMOS cascodes (and the two PMOS cascodes) share a source node only then. Were
+they joined for the whole gap, the cascodes' V_T mismatch would reach the output unchopped (150 uV at
+the input for 1 mV of mismatch).
+
+| Pin | Range | Function |
+|---|---|---|
+| VDDA | 3.0 to 3.6 V | analog supply |
+| VDDL | 1.08 to 1.32 V | logic supply (nn_clock, level shifters' input side) |
+| VSS | 0 V | ground and substrate |
+| IBIAS | 5 uA into the pin, pin at about 1.3 V | reference current |
+| SENSE_P | 10 to 110 mV above SENSE_N | shunt, high side |
+| SENSE_N | -50 to +50 mV | Kelvin return, carries the divider current |
+| OUT | SENSE_N + 10 x (SENSE_P - SENSE_N) | to the ADC, 5 pF |
+| CLK | 8 MHz, VDDL levels | chop clock source |
+| RST_N | VDDL levels | reset, active low: B falls at once, A rises after a gap |
+| TEST[1:0] | VDDL levels | 00 and 11 chopping, 01 frozen in phase A, 10 frozen in phase B |
+
+## Results
+
+RESULTS_TABLE
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a block, and the top level `narrow_null` |
+| `rtl/nn_clock.sv` | chop clock, phases and test-mode decode |
+| `benches/` | ngspice testbenches; `include/` holds what the whole-circuit transients share |
+| `narrow_null/measure.py` | figures from the testbenches' waveforms (a post script of each transient bench) |
+| `tools/` | gm/ID sweeps (`gmid.py`), the sizing scripts of each block, the plot of the main job |
+| `tests/` | tests of the measurement code and the nn_clock testbench |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review and design notes |
