@@ -62,7 +62,44 @@ the input for 1 mV of mismatch).
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `signoff run signoff/narrow_null.toml` in the working tree on
+2026-12-24 (8 cores, 1346 s for the specification rows), on the schematic with junction areas and
+estimated wire loads, the clock logic running in d_cosim. None is from a layout or the model yet. Mismatch
+samples (10, fixed seeds) are run at typical, where the limits ask for them.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| function_typical: output error, 50 mV in, chopping | at most 1 % | 0.020 % | | | met |
+| function: the same at every corner | at most 1 % | 0.020 % | 0.015 % | 0.028 % | met |
+| offset, worst of 10 mismatch samples | at most 60 uV | 25.1 uV (nominal 10.6) | 7.4 uV (nominal) | 14.2 uV (nominal) | met |
+| ripple at OUT, worst of 10 samples | at most 1.5 mV pp | 0.034 mV pp | 0.009 (nominal) | 0.020 (nominal) | met |
+| gain error over 10 to 110 mV, SENSE_N at -50 / +50 mV | at most 1 % | 0.070 / 0.040 % | 0.048 / 0.037 % | 0.815 / 0.063 % | met |
+| settling of a 10 mV step to 1 % | at most 100 us | 35.4 us | 28.7 us | 39.2 us | met |
+| PSRR, 20 mV pp at 10 kHz on VDDA | at least 60 dB | 78.7 dB | 75.6 dB | 79.9 dB | met |
+| test mode, frozen A / frozen B | at most 300 us | 0 / 0 us | 0 / 0 us | 0 / 0 us | met |
+| supply current from VDDA, 3.3 V, 27 C | at most 260 uA | 108.0 uA | | | met |
+| loop phase margin, frozen A | at least 45 deg | 69.8 deg | 65.5 deg | 73.2 deg | met |
+| filter amplifier phase margin | at least 45 deg | 61.1 deg | 63.1 deg | 58.9 deg | met |
+| start-up from the supply ramp to 1 % | at most 300 us | 43.4 us | 39.0 us | 46.3 us | met |
+| noise density at 10 kHz, frozen A, an estimate from `.noise` (stretch) | at most 40 nV/rtHz | 48.3 | 42.3 | 54.6 | stretch, missed |
+| offset, worst sample (stretch) | at most 20 uV | 25.1 uV | | | stretch, missed |
+| model ripple against the transistors | at most 25 % | | | | pending: no model |
+| logic bench, logic reset, flow slack and violations | | | | | pending: not built |
+| level_shift_cross: shifter at ss, -40 C, VDDL 1.08 V, VDDA 3.6 V | reaches both rails | | 1 (yes) | | met (project row) |
+| function_cross: output error at the same point | at most 1 % | | 0.020 % | | met (project row) |
+
+The nominal figures at slow_cold and fast_hot come from the same run's corner runs without mismatch.
+The gain error at fast_hot with SENSE_N at -50 mV is the closest to its limit. There the 10 mV input
+puts OUT at 50 mV and VI at about 0.45 V, where the OTA's output cascode is about 22 mV into triode,
+so the loop gain drops at the low end of the range. The test-mode figures are 0 because the nominal
+circuit has almost no raw offset, so frozen A and frozen B give outputs within 0.5 mV of each other;
+that row is not run on mismatch samples.
+
+The whole `signoff run` took about 23 minutes on this machine's 8 cores. CI on 2 cores will take
+roughly four times as long.
+
+What is not built yet, and each row still open, is listed in `signoff/pending`, which `make test`
+prints.
 
 ## Files
 
