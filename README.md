@@ -95,7 +95,8 @@ so the loop gain drops at the low end of the range. The test-mode figures are 0 
 circuit has almost no raw offset, so frozen A and frozen B give outputs within 0.5 mV of each other;
 that row is not run on mismatch samples.
 
-The whole `signoff run` took about 23 minutes on this machine's 8 cores. CI on 2 cores will take
+The whole `signoff run` took about 23 minutes on this machine's 8 cores. `.ci/run` on a fresh clone
+with an empty HOME took 1261 s on the same machine, with the same figures; on 2 cores it will take
 roughly four times as long.
 
 What is not built yet, and each row still open, is listed in `signoff/pending`, which `make test`
