@@ -76,8 +76,8 @@ gives the failing case, how bad it was, what changed and what now shows it.
        1 mV at 60 uS for 2 x 125 ns every 2 us is 7.5 nA, 150 uV at the input.
      - misses a limit
      - A third phase, PHC, drives the output and source choppers. It changes on the falling clock
-       edge in the middle of each gap, and the complementary level-shifter outputs overlap for about
-       a nanosecond, so the cascodes share a node only then.
+       edge in the middle of each gap. The complementary level-shifter outputs cross at 1.3 to 2.1 V,
+       so both switches of a pair conduct only briefly and the cascodes share a node only then.
      - nn_clock testbench (PHC steady while a phase is on); row ``offset``.
    * - The level shifters were never run at their worst supply pair, VDDL 1.08 V with VDDA 3.6 V at
        ss, -40 C, which no corner holds.

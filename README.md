@@ -42,8 +42,10 @@ shift sit inside the loop, so the OTA's DC gain divides them.
 
 The input chopper breaks before it makes: a gap of one clock tick (125 ns) separates phases A and B,
 and the pair gates hold their charge over it. The output and source choppers run from a third phase,
-PHC, which changes in the middle of each gap. Their complementary drive overlaps for about a
-nanosecond, so the two NMOS cascodes (and the two PMOS cascodes) share a source node only then. Were
+PHC, which changes in the middle of each gap. Its complementary pair C/CB crosses at 1.3 to 2.1 V
+(level-shifter testbench), so both switches of a pair conduct only briefly at each change, and the two
+NMOS cascodes (and the two PMOS cascodes) share a source node only then. How long that overlap lasts
+with the real switches has not been measured yet. Were
 they joined for the whole gap, the cascodes' V_T mismatch would reach the output unchopped (150 uV at
 the input for 1 mV of mismatch).
 
