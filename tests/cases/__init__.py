@@ -1,0 +1,1 @@
+"""Generators of the small layouts and inputs that the tests run on."""
