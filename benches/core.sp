@@ -24,7 +24,7 @@ VCM2 cm2 0 {vcm}
 VDIF2 sp2 cm2 pwl(0 2m 10u 2m 10.01u -2m 20u -2m)
 RP2 sp2 inp2 10
 RN2 cm2 inn2 4.5k
-XCI vi2 0 cap_cmim w=163u l=163u
+XCI vi2 0 cap_cmim w=230.5u l=230.5u
 * VI is held at 0.9 V for the operating point and released at 10 ns. Left open, the integrator has no
 * DC solution and the frozen copy's sweeps lose accuracy with it.
 SHOLD vi2 hold2 ctl2 0 swhold
@@ -55,8 +55,9 @@ set idd_s = "$&idd"
 dc VHOLD 0.3 1.9 5m
 let iout = i(vhold)
 meas dc vi0 find v(vi1) when iout=0
-let lo = 0.45 + (vi0 - 1.45) * ((vi0 - 1) gt 0.45)
-let hi = 1.62 + (vi0 - 0.62) * ((vi0 + 1) lt 1.62)
+* VI window of the loop, OUT 0.05 to 1.15 V plus the filter's 0.6 V level shift
+let lo = 0.65
+let hi = 1.75
 meas dc i_lo find iout at=$&lo
 meas dc i_hi find iout at=$&hi
 set vi0_s = "$&vi0"

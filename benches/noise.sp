@@ -1,5 +1,4 @@
-narrow-null noise: input noise density from .noise, frozen in phase A (an estimate: ngspice has no periodic noise)
-.include ../spice/narrow_null.sp
+narrow-null noise: the OTA's own input noise from .noise frozen in phase A, folded by the chopper in the post script (an estimate: ngspice has no periodic noise)
 .param vsn=0 vin=0.05
 
 Vdda VDDA 0 {vdd}
@@ -18,14 +17,34 @@ xbuf_a pha pha_l VDDL 0 sg13g2_buf_2
 xbuf_b phb phb_l VDDL 0 sg13g2_buf_2
 xbuf_c phc phc_l VDDL 0 sg13g2_buf_2
 
-xamp VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT pha phb phc narrow_null
-Cadc OUT 0 5p
+xbias VDDA 0 IBIAS ipcore ipfilt nn_bias
+xshift_a VDDA VDDL 0 pha a ab nn_level_shift
+xshift_b VDDA VDDL 0 phb b bb nn_level_shift
+xshift_c VDDA VDDL 0 phc c cb nn_level_shift
+xcore VDDA 0 SENSE_P fb vi a ab b bb c cb ipcore nn_core
+
+* VI held where chopping puts it, and the OTA's output current read as 1 V/A
+Vhold vi 0 {vsn + 10 * vin + 0.6}
+Hout nout 0 Vhold 1
+
+* OUT held, so FB sees the divider's own resistance
+Vout OUT 0 {vsn + 10 * vin}
+xgain OUT fb SENSE_N 0 nn_gain
+
+* filter as the bias load, on its own output
+xfilter VDDA 0 vi outf outf ipfilt nn_filter
+Cadc outf 0 5p
 
 .control
 set num_threads=1
-noise v(OUT, SENSE_N) Vsp lin 1 10k 10k
+noise v(nout) Vsp dec 40 1k 100Meg
 setplot noise1
-let en_nv = inoise_spectrum * 1e9
-echo "en_nv = $&en_nv"
+* The output chopper brings the current noise at every harmonic down to the signal band, where
+* the signal sees the low-frequency Gm, so the current noise is referred by that Gm alone.
+let gm_low = onoise_spectrum[0] / inoise_spectrum[0]
+let ota_noise = onoise_spectrum / gm_low
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat ota_noise
 .endc
 .end

@@ -27,6 +27,10 @@ xci1 vi 0 cap_cmim w=81.5u l=81.5u
 xci2 vi 0 cap_cmim w=81.5u l=81.5u
 xci3 vi 0 cap_cmim w=81.5u l=81.5u
 xci4 vi 0 cap_cmim w=81.5u l=81.5u
+xci5 vi 0 cap_cmim w=81.5u l=81.5u
+xci6 vi 0 cap_cmim w=81.5u l=81.5u
+xci7 vi 0 cap_cmim w=81.5u l=81.5u
+xci8 vi 0 cap_cmim w=81.5u l=81.5u
 xfilter VDDA 0 vi OUT outs ipfilt nn_filter
 xgain OUT fb SENSE_N 0 nn_gain
 Cadc OUT 0 5p

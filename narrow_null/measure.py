@@ -17,15 +17,15 @@ class MeasureError(Exception):
 
 # waveform files
 
-def read_waveforms(path):
+def read_waveforms(path, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform file")
     lines = path.read_text(errors="replace").split("\n")
     names = lines[0].split()
-    if len(names) < 2 or names[0] != "time":
-        raise MeasureError(f"{path}: the first line is not a header that starts with time")
+    if len(names) < 2 or names[0] != scale:
+        raise MeasureError(f"{path}: the first line is not a header that starts with {scale}")
     try:
         rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
         table = np.array(rows, dtype=float)
@@ -36,7 +36,7 @@ def read_waveforms(path):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value is not finite")
     if np.any(np.diff(table[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+        raise MeasureError(f"{path}: {scale} runs backwards")
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
@@ -203,11 +203,36 @@ def startup(waves, start, stop, level):
     return {"settle_us": settle_time(time, out, start, stop, final, 0.01 * abs(final), CHOP_PERIOD) * 1e6}
 
 
+def chopped_noise(waves, chop_frequency, frequency, harmonics=99):
+    """Input noise with chopping, folded from the frozen phase's density.
+
+    A square-wave chopper moves the density at every odd harmonic k of f_CH to f with the weight
+    (2/k pi)^2, from both sidebands: S(f) = sum over odd k of (2/k pi)^2 (S(k f_CH - f) + S(k f_CH + f)).
+    The weights up to k = 99 add up to 0.996 of a white density.
+    """
+    freq, density = column(waves, "frequency"), column(waves, "ota_noise")
+    if np.any(freq <= 0) or np.any(density <= 0):
+        raise MeasureError("the noise spectrum has a frequency or density that is not positive")
+    highest = harmonics * chop_frequency + frequency
+    if freq[0] > frequency or freq[-1] < highest:
+        raise MeasureError(f"the noise sweep {freq[0]:g} to {freq[-1]:g} Hz does not reach {frequency:g} "
+                           f"and {highest:g} Hz")
+
+    def power(f):
+        return np.exp(np.interp(np.log(f), np.log(freq), np.log(density ** 2)))
+
+    folded = 0.0
+    for k in range(1, harmonics + 1, 2):
+        weight = (2 / (k * math.pi)) ** 2
+        folded += weight * (power(k * chop_frequency - frequency) + power(k * chop_frequency + frequency))
+    return {"en_nv": math.sqrt(folded) * 1e9, "en_frozen_nv": math.sqrt(power(frequency)) * 1e9}
+
+
 # command line, as a bench's post script
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["chop", "gain", "step", "psrr", "testmode", "startup"])
+    parser.add_argument("bench", choices=["chop", "gain", "step", "psrr", "testmode", "startup", "noise"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--vddl", type=float, default=float(os.environ.get("SIGNOFF_VDDL", "1.2")))
     args = parser.parse_args(argv)
@@ -215,7 +240,8 @@ def main(argv=None):
         print("measure: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        waves = read_waveforms(Path(args.dir) / f"{args.bench}.dat")
+        scale = "frequency" if args.bench == "noise" else "time"
+        waves = read_waveforms(Path(args.dir) / f"{args.bench}.dat", scale)
         level = args.vddl / 2
         figures = {
             "chop": lambda: chop(waves, (25e-6, 30e-6), (160e-6, 200e-6), level),
@@ -224,6 +250,7 @@ def main(argv=None):
             "psrr": lambda: psrr(waves, 10e3, 100e-6, 2, 10e-3),
             "testmode": lambda: testmode(waves, [100e-6, 450e-6], 800e-6),
             "startup": lambda: startup(waves, 0.0, 420e-6, level),
+            "noise": lambda: chopped_noise(waves, 1 / CHOP_PERIOD, 10e3),
         }[args.bench]()
     except MeasureError as error:
         print(f"measure {args.bench}: no figure: {error}", file=sys.stderr)

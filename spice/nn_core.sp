@@ -10,13 +10,13 @@ XMPRC  IPB IPB VR VDDA sg13_hv_pmos w=100u l=1u ng=10 as=34p ad=34p ps=207u pd=2
 * cascode gate bias VBNC, and VBPC from it
 XMPN   VN  IPB VDDA VDDA sg13_hv_pmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u    $ 2 units, 2 uA
 XMPNC  VBNC IPB VN VDDA sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=83u pd=83u       $ as XMPRC, so this branch needs no VBPC
-XMNN   VBNC VBNC VSS VSS sg13_hv_nmos w=1.4u l=5u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   $ narrow diode, fold nodes near 0.28 V
-XMNV   VBPC VBNC VSS VSS sg13_hv_nmos w=1.4u l=5u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   $ copy of XMNN
+XMNN   VBNC VBNC VSS VSS sg13_hv_nmos w=1.4u l=12u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   $ narrow long diode, fold nodes near 0.45 V for the mirror's vdsat
+XMNV   VBPC VBNC VSS VSS sg13_hv_nmos w=1.4u l=12u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   $ copy of XMNN
 XMPV   VBPC VBPC VDDA VDDA sg13_hv_pmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak diode, leaves the sources 0.45 V
 
-* tail, 10 uA
-XMPT   VT  IPB VDDA VDDA sg13_hv_pmos w=40u l=8u ng=10 as=13.6p ad=13.6p ps=82.7u pd=82.7u  $ 10 units
-XMPTC  T   VBPC VT VDDA sg13_hv_pmos w=50u l=2u ng=10 as=17p ad=17p ps=101u pd=101u
+* tail, 20 uA
+XMPT   VT  IPB VDDA VDDA sg13_hv_pmos w=80u l=8u ng=20 as=27.2p ad=27.2p ps=165u pd=165u  $ 20 units
+XMPTC  T   VBPC VT VDDA sg13_hv_pmos w=100u l=2u ng=20 as=34p ad=34p ps=202u pd=202u
 
 * input chopper, minimum transmission gates
 XSAN1  INP A  G1 VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -30,12 +30,12 @@ XSBP2  INN BB G1 VDDA sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p ps=1.28u 
 
 * input pair
 * The wells go to VDDA rather than to T, because the body effect then lifts |VTP| to about 1.3 V and keeps the pair saturated with wide fold-node margin.
-XMP1   F1  G1 T VDDA sg13_hv_pmos w=64u l=4u ng=8 as=21.8p ad=21.8p ps=133u pd=133u      $ gm/ID 11, 256 um2 for offset
-XMP2   F2  G2 T VDDA sg13_hv_pmos w=64u l=4u ng=8 as=21.8p ad=21.8p ps=133u pd=133u
+XMP1   F1  G1 T VDDA sg13_hv_pmos w=128u l=4u ng=16 as=43.5p ad=43.5p ps=266u pd=266u     $ gm/ID 11, gm 110 uS sets the noise floor
+XMP2   F2  G2 T VDDA sg13_hv_pmos w=128u l=4u ng=16 as=43.5p ad=43.5p ps=266u pd=266u
 
 * NMOS mirror, fold nodes F1 and F2
-XMN1   F1  D VSS VSS sg13_hv_nmos w=160u l=24u ng=8 as=54.4p ad=54.4p ps=325u pd=325u      $ long for output resistance, low vdsat at 8 uA
-XMN2   F2  D VSS VSS sg13_hv_nmos w=160u l=24u ng=8 as=54.4p ad=54.4p ps=325u pd=325u
+XMN1   F1  D VSS VSS sg13_hv_nmos w=64u l=24u ng=8 as=21.8p ad=21.8p ps=133u pd=133u      $ gm/ID 6 at 13 uA, half the pair's gm, so little noise
+XMN2   F2  D VSS VSS sg13_hv_nmos w=64u l=24u ng=8 as=21.8p ad=21.8p ps=133u pd=133u
 
 * output chopper
 XSC1   F1  C  S1 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

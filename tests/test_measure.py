@@ -144,3 +144,46 @@ def test_command_line_prints_figures(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["offset_uv"]) == pytest.approx(20, abs=0.5)
     assert set(printed) == {"vout_error_pct", "offset_uv", "ripple_mvpp", "idd_ua"}
+
+
+def noise_waves(density):
+    frequency = np.logspace(3, 8, 251)
+    return {"frequency": frequency, "ota_noise": density(frequency)}
+
+
+def test_chopped_noise_of_a_white_floor_is_the_floor():
+    figures = measure.chopped_noise(noise_waves(lambda f: np.full_like(f, 30e-9)), 500e3, 10e3)
+    assert figures["en_nv"] == pytest.approx(30 * math.sqrt(0.996), rel=2e-3)
+    assert figures["en_frozen_nv"] == pytest.approx(30, rel=1e-6)
+
+
+def test_chopped_noise_moves_flicker_away():
+    # 1/f corner at 1 MHz: 300 nV at 10 kHz frozen, and the folded figure sits near the floor
+    flicker = noise_waves(lambda f: 30e-9 * np.sqrt(1 + 1e6 / f))
+    figures = measure.chopped_noise(flicker, 500e3, 10e3)
+    assert figures["en_frozen_nv"] == pytest.approx(30 * math.sqrt(101), rel=1e-3)
+    expected = sum((2 / (k * math.pi)) ** 2 * ((1 + 1e6 / (k * 500e3 - 10e3)) + (1 + 1e6 / (k * 500e3 + 10e3)))
+                   for k in range(1, 100, 2))
+    assert figures["en_nv"] == pytest.approx(30 * math.sqrt(expected), rel=2e-3)
+    assert figures["en_nv"] < figures["en_frozen_nv"] / 5
+
+
+def test_chopped_noise_weighs_the_nearer_harmonics_more():
+    # density only above 1 MHz: the first harmonic sees none of it, the third does
+    high = noise_waves(lambda f: np.where(f > 1e6, 90e-9, 1e-12))
+    figures = measure.chopped_noise(high, 500e3, 10e3)
+    expected = 90 * math.sqrt(sum(2 * (2 / (k * math.pi)) ** 2 for k in range(3, 100, 2)))
+    assert figures["en_nv"] == pytest.approx(expected, rel=0.02)
+
+
+def test_chopped_noise_refuses_a_short_sweep(tmp_path):
+    short = noise_waves(lambda f: np.full_like(f, 30e-9))
+    keep = short["frequency"] < 1e7
+    with pytest.raises(MeasureError, match="does not reach"):
+        measure.chopped_noise({name: value[keep] for name, value in short.items()}, 500e3, 10e3)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.chopped_noise(noise_waves(lambda f: np.zeros_like(f)), 500e3, 10e3)
+    write(tmp_path / "noise.dat", {"time": short["frequency"], "ota_noise": short["ota_noise"]})
+    assert measure.main(["noise", "--dir", str(tmp_path)]) == 1
+    write(tmp_path / "noise.dat", noise_waves(lambda f: np.full_like(f, 30e-9)))
+    assert measure.main(["noise", "--dir", str(tmp_path)]) == 0
