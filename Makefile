@@ -4,9 +4,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/narrow_null.toml
 RUN := build/signoff/narrow_null.sim.chop/spec/chop/tt
 
-.PHONY: all setup rtl gmid main blocks test pytest signoff pending clean
+.PHONY: all setup rtl gds extracted layout_png gmid main blocks crossings test pytest signoff pending clean
 
-all: rtl
+all: rtl gds
 
 setup: build/setup.stamp
 
@@ -21,22 +21,56 @@ build/rtl/nn_clock.vvp: rtl/nn_clock.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+gds: build/gds/nn_core.gds
+
+build/gds/nn_core.gds: layout/nn_core.py build/setup.stamp
+	mkdir -p build/gds
+	$(PYTHON) layout/nn_core.py $@
+
+# the core's extraction, with its fingers merged for the whole-circuit runs
+extracted: build/extracted/nn_core_merged.spice
+
+build/extracted/nn_core.spice: build/gds/nn_core.gds spice/nn_core.sp
+	$(SIGNOFF) extract signoff/nn_core.toml nn_core
+
+build/extracted/nn_core_merged.spice: build/extracted/nn_core.spice narrow_null/fingers.py
+	$(PYTHON) -m narrow_null.fingers $< $@
+
+# the committed picture of the drawn core
+layout_png: build/gds/nn_core.gds
+	$(PYTHON) tools/plot_layout.py $< doc/nn_core_layout.png
+
 gmid: setup
 	$(PYTHON) tools/gmid.py
 
 # main job: the chop testbench at typical, its figures and a plot of OUT
-main: setup rtl
+main: setup rtl extracted
 	$(SIGNOFF) sim $(CONFIG) chop --corner tt --samples 0
 	$(PYTHON) tools/plot_chop.py $(RUN)/chop.dat build/chop_tt.png
 
 # block testbenches at typical
-blocks: setup
+blocks: setup extracted
 	for bench in bias level_shift core filter; do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# outside CI: each block's shortest testbench at the crossings of the ranges, the chop testbench at
+# ff, 100 C, 3.0 V with SENSE_N at -50 mV, and the gain row's mismatch samples at its worst point
+CROSSINGS := ss_hot_3v0,ff_hot_3v0,ff_cold_wcs,ff_cold_bcs,tt_bcs,tt_wcs
+
+crossings: setup rtl extracted
+	mkdir -p build/crossings
+	-$(SIGNOFF) sim signoff/crossings.toml bias core filter level_shift stb chop --corner $(CROSSINGS) \
+	    --samples 0 --out build/crossings/blocks > build/crossings/blocks.log 2>&1
+	-$(SIGNOFF) sim signoff/crossings.toml chop --corner ff_hot_3v0 --samples 0 --at vsn=-0.05 \
+	    --out build/crossings/low > build/crossings/low.log 2>&1
+	-$(SIGNOFF) sim signoff/crossings.toml gain --corner fast_hot --out build/crossings/gain \
+	    > build/crossings/gain.log 2>&1
+	cat build/crossings/blocks.log build/crossings/low.log build/crossings/gain.log
 
 pytest: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl extracted
+	$(SIGNOFF) run signoff/nn_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 pending:

@@ -16,6 +16,12 @@ VBB1 bb1 0 {vdd}
 VC1 c1 0 {vdd}
 VCB1 cb1 0 0
 X1 vdd1 0 inp1 inn1 vi1 a1 ab1 b1 bb1 c1 cb1 ipb1 nn_core
+* Copy of XMP1 at the same bias, for its threshold. The extracted core renumbers its devices, so
+* XMP1 itself can't be probed there.
+EGREF gref 0 x1.g1 0 1
+ETREF tref 0 x1.t 0 1
+EFREF fref 0 x1.f1 0 1
+XREF fref gref tref vdd1 sg13_hv_pmos w=128u l=4u ng=16
 
 * chopping copy on the real integrator
 VDD2 vdd2 0 {vdd}
@@ -52,12 +58,12 @@ set vdd_s = "$&vddv"
 set idd_s = "$&idd"
 
 * balance point and output resistance, zero input
-dc VHOLD 0.3 1.9 5m
+dc VHOLD 0.3 2.0 5m
 let iout = i(vhold)
 meas dc vi0 find v(vi1) when iout=0
-* VI window of the loop, OUT 0.05 to 1.15 V plus the filter's 0.6 V level shift
+* VI window of the loop, OUT 0.05 to 1.15 V plus the filter's level shift (0.61 to 0.73 V)
 let lo = 0.65
-let hi = 1.75
+let hi = 1.9
 meas dc i_lo find iout at=$&lo
 meas dc i_hi find iout at=$&hi
 set vi0_s = "$&vi0"
@@ -94,7 +100,7 @@ set rg_s = "$&rout_gohm"
 * pair saturation with the gates at -50 mV
 alter @vcm1[dc] = -0.05
 op
-let vtp = abs(@n.x1.xmp1.nsg13_hv_pmos[vth])
+let vtp = abs(@n.xref.nsg13_hv_pmos[vth])
 let fold = (v(x1.g1) + vtp - v(x1.f1)) * 1e3
 let vf = v(x1.f1)
 set fold_s = "$&fold"

@@ -100,7 +100,7 @@ def main(argv=None):
         print(f"latchup: {error}", file=sys.stderr)
         return 1
 
-    print(f"latchup.violations = {len(boxes)}")
+    print(f"violations = {len(boxes)}")
     for box in boxes:
         print(f"  ({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f}) um")
     return 0

@@ -60,22 +60,4 @@ XSD4   P2  C  Q1 VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * PMOS cascodes
 XMPC3  D   VBPC Q1 VDDA sg13_hv_pmos w=15u l=2u ng=3 as=5.1p ad=5.1p ps=31u pd=31u
 XMPC4  VI  VBPC Q2 VDDA sg13_hv_pmos w=15u l=2u ng=3 as=5.1p ad=5.1p ps=31u pd=31u
-
-* wire load estimates
-CW1 F1 VSS 5f
-CW2 F2 VSS 5f
-CW3 S1 VSS 3f
-CW4 S2 VSS 3f
-CW5 P1 VSS 3f
-CW6 P2 VSS 3f
-CW7 Q1 VSS 3f
-CW8 Q2 VSS 3f
-CW9 D VSS 5f
-CW10 VI VSS 5f
-CW11 G1 VSS 3f
-CW12 G2 VSS 3f
-CW13 T VSS 5f
-CW14 VBNC VSS 5f
-CW15 VBPC VSS 5f
-CW16 IPB VSS 5f
 .ends nn_core

@@ -20,7 +20,7 @@ def count(result):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     name, value = lines[0].split(" = ")
-    assert name == "latchup.violations"
+    assert name == "violations"
     assert len(lines) == 1 + int(value)
     return int(value)
 
@@ -83,7 +83,7 @@ def test_missing_file(tmp_path):
     result = run(tmp_path / "absent.gds")
     assert result.returncode != 0
     assert "no such layout file" in result.stderr
-    assert "latchup.violations" not in result.stdout
+    assert "violations" not in result.stdout
     with pytest.raises(LatchupError, match="no such layout file"):
         latchup.violations(tmp_path / "absent.gds")
 
