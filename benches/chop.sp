@@ -1,4 +1,4 @@
-narrow-null chop: 50 mV in, chopping from the clock logic; output error, offset, ripple, supply current
+narrow-null chop: 50 mV in, chopping from the clock logic; output error, offset, ripple, supply current, chopper overlap
 .include include/nn_bench.sp
 .param vsn=0 vin=0.05
 
@@ -8,22 +8,27 @@ Iref VDDA IBIAS 5u
 Vsp sp_src 0 {vsn + vin}
 Vsn sn_src 0 {vsn}
 
-* reset held for 30 us, which freezes phase A; the divider ratio is taken at its end
-Vrst rst_src 0 pwl(0 0 30u 0 30.001u {vddl})
+* reset held for 40 us, which freezes phase A; the divider ratio is taken over its last 10 us
+Vrst rst_src 0 pwl(0 0 40u 0 40.001u {vddl})
 Vtest1 test1_src 0 0
 Vtest0 test0_src 0 0
 
 .control
 set num_threads=1
 save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.xamp.fb) i(Vdda) v(xdut.pha)
-tran 10n 200u 0 10n
+save v(xdut.xamp.c) v(xdut.xamp.cb) v(xdut.xamp.xcore.f1) v(xdut.xamp.xcore.p1)
+tran 100n 110u
 let vo = v(OUT) - v(SENSE_N)
 let vi = v(SENSE_P) - v(SENSE_N)
 let vfb = v(xdut.xamp.fb) - v(SENSE_N)
 let idd = -i(Vdda)
 let pha = v(xdut.pha)
+let gate_c = v(xdut.xamp.c)
+let gate_cb = v(xdut.xamp.cb)
+let fold1 = v(xdut.xamp.xcore.f1)
+let source1 = v(xdut.xamp.xcore.p1)
 set wr_singlescale
 set wr_vecnames
-wrdata chop.dat vo vi vfb idd pha
+wrdata chop.dat vo vi vfb idd pha gate_c gate_cb fold1 source1
 .endc
 .end

@@ -55,12 +55,16 @@ let idd = -i(vdda) * 1e6
 echo "vshift_v = $&vshift"
 echo "idd_ua = $&idd"
 let vi_low = 0.05 + vshift
+let vi_mid = 0.6 + vshift
+let vi_high = 1.2 + vshift
 set vi_low = $&vi_low
+set vi_mid = $&vi_mid
+set vi_high = $&vi_high
 set vshift = $&vshift
 
-* output against VI
+* output against VI, OUT 50 mV to 1.2 V (full scale frozen, with raw offset)
 set follow_error = 0
-foreach level 0.45 0.95 1.62
+foreach level $vi_low $vi_mid $vi_high
   alter vi dc = $level
   op
   let shift = v(vi) - v(out)

@@ -23,8 +23,8 @@ xshift_b VDDA VDDL 0 phb b bb nn_level_shift
 xshift_c VDDA VDDL 0 phc c cb nn_level_shift
 xcore VDDA 0 SENSE_P fb vi a ab b bb c cb ipcore nn_core
 
-* VI held where chopping puts it, and the OTA's output current read as 1 V/A
-Vhold vi 0 {vsn + 10 * vin + 0.6}
+* VI held where chopping puts it (the level shift is 0.67 V at tt), and the OTA's output current read as 1 V/A
+Vhold vi 0 {vsn + 10 * vin + 0.67}
 Hout nout 0 Vhold 1
 
 * OUT held, so FB sees the divider's own resistance

@@ -16,7 +16,7 @@ Vtest0 test0_src 0 0
 .control
 set num_threads=1
 save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) v(VDDA)
-tran 10n 300u 0 10n
+tran 100n 260u
 let vo = v(OUT) - v(SENSE_N)
 let vi = v(SENSE_P) - v(SENSE_N)
 let pha = v(xdut.pha)

@@ -15,7 +15,7 @@ Vtest0 test0_src 0 0
 .control
 set num_threads=1
 save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) 
-tran 10n 420u 0 10n
+tran 100n 220u
 let vo = v(OUT) - v(SENSE_N)
 let vi = v(SENSE_P) - v(SENSE_N)
 let pha = v(xdut.pha)

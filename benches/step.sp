@@ -1,11 +1,11 @@
-narrow-null step: 50 to 60 mV at 150 us and back at 250 us, chopping; settling of the chop-period mean to 1 %
+narrow-null step: 50 to 60 mV at 100 us and back at 200 us, chopping; settling of the chop-period mean to 1 %
 .include include/nn_bench.sp
 .param vsn=0
 
 Vdda VDDA 0 {vdd}
 Vddl VDDL 0 {vddl}
 Iref VDDA IBIAS 5u
-Vsp sp_src sn_src pwl(0 0.05 150u 0.05 150.1u 0.06 250u 0.06 250.1u 0.05)
+Vsp sp_src sn_src pwl(0 0.05 100u 0.05 100.1u 0.06 200u 0.06 200.1u 0.05)
 Vsn sn_src 0 {vsn}
 
 Vrst rst_src 0 pwl(0 0 10u 0 10.001u {vddl})
@@ -15,7 +15,7 @@ Vtest0 test0_src 0 0
 .control
 set num_threads=1
 save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) 
-tran 10n 350u 0 10n
+tran 100n 300u
 let vo = v(OUT) - v(SENSE_N)
 let vi = v(SENSE_P) - v(SENSE_N)
 let pha = v(xdut.pha)

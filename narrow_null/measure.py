@@ -9,6 +9,10 @@ import numpy as np
 
 CHOP_PERIOD = 2e-6
 GAIN = 10.0
+# gate drive at which a chopper switch counts as on
+SWITCH_ON = 0.5
+# most that the divider's fit may leave unexplained at FB, rms
+RATIO_RESIDUAL = 0.1e-6
 
 
 class MeasureError(Exception):
@@ -131,22 +135,94 @@ def fourier_amplitude(time, value, frequency, start, cycles):
 
 # benches
 
+def switch_edges(time, on):
+    """Times at which a switch's on-state starts and ends, interpolated between samples."""
+    state = on > 0
+    starts = np.nonzero(~state[:-1] & state[1:])[0]
+    ends = np.nonzero(state[:-1] & ~state[1:])[0]
+
+    def cross(index):
+        return time[index] + on[index] * (time[index + 1] - time[index]) / (on[index] - on[index + 1])
+
+    return cross(starts), cross(ends)
+
+
+def overlap(time, drive_one, drive_two, start, stop):
+    """Signed time for which two complementary switches both conduct, for each switch that turns on.
+
+    drive_one and drive_two are each switch's gate overdrive less its threshold (positive: on). At
+    every turn-on of one switch, the overlap is the other switch's next turn-off less that turn-on
+    (negative: a gap with both off). Returns the mean overlap when the first switch turns on and
+    when the second does.
+    """
+    means = []
+    for rising, falling in ((drive_one, drive_two), (drive_two, drive_one)):
+        ons = switch_edges(time, rising)[0]
+        offs = switch_edges(time, falling)[1]
+        ons = ons[(ons >= start) & (ons <= stop)]
+        expected = int((stop - start) / CHOP_PERIOD)
+        for action, edges in (("on", ons), ("off", offs[(offs >= start) & (offs <= stop)])):
+            if len(edges) < expected - 1 or len(edges) > expected + 1:
+                raise MeasureError(f"a chopper switch turned {action} {len(edges)} times from {start * 1e6:g} to "
+                                   f"{stop * 1e6:g} us, {expected} expected")
+        values = []
+        for on in ons:
+            nearest = offs[np.argmin(np.abs(offs - on))] if len(offs) else math.inf
+            if abs(nearest - on) > CHOP_PERIOD / 4:
+                raise MeasureError(f"no turn-off of the other switch within a quarter period of {on * 1e6:.4f} us")
+            values.append(nearest - on)
+        means.append(float(np.mean(values)))
+    return means
+
+
+def divider_ratio(time, out, feedback, start, stop, points=1001):
+    """OUT over FB with the divider's lag fitted out: FB = (OUT - lag dOUT/dt) / ratio.
+
+    The divider lags a moving OUT by 7 to 17 ns over the corners; at 19 mV/us a plain ratio read
+    2.6e-4 high, 13 uV of offset. The fit is refused where it does not explain FB, as while OUT
+    still slews from a rail.
+    """
+    grid = np.linspace(start, stop, points)
+    output, divided = np.interp(grid, time, out), np.interp(grid, time, feedback)
+    basis = np.column_stack([output, np.gradient(output, grid)])
+    weights = np.linalg.lstsq(basis, divided, rcond=None)[0]
+    residual = math.sqrt(np.mean((divided - basis @ weights) ** 2))
+    if residual > RATIO_RESIDUAL:
+        raise MeasureError(f"FB is not OUT over a lagging divider from {start * 1e6:g} to {stop * 1e6:g} us "
+                           f"({residual * 1e6:.3f} uV rms left)")
+    return 1 / weights[0]
+
+
 def chop(waves, ratio_window, window, level):
     """Output error, offset with the run's own divider ratio, ripple and supply current, chopping."""
     time = column(waves, "time")
     out, sense, feedback = column(waves, "vo"), column(waves, "vi"), column(waves, "vfb")
     require_chopping(time, column(waves, "pha"), window[0], window[1], level)
-    ratio = window_mean(time, out, *ratio_window) / window_mean(time, feedback, *ratio_window)
+    ratio = divider_ratio(time, out, feedback, *ratio_window)
     if not 5 < ratio < 20:
         raise MeasureError(f"divider ratio {ratio:g} from the frozen phase is not near {GAIN:g}")
-    output = settled_value(time, out, window[1], final=window[1] - window[0])
+    length = window[1] - window[0]
+    output = settled_value(time, out, window[1], final=length, check=length)
     applied = window_mean(time, sense, *window)
-    return {
+    figures = {
         "vout_error_pct": abs(output / (GAIN * applied) - 1) * 100,
         "offset_uv": abs(output / ratio - applied) * 1e6,
         "ripple_mvpp": window_span(time, out, *window) * 1e3,
         "idd_ua": window_mean(time, column(waves, "idd"), *window) * 1e6,
     }
+
+    # output chopper (NMOS, sources at F1) and source chopper (PMOS, sources at P1)
+    clock, clock_bar = column(waves, "gate_c"), column(waves, "gate_cb")
+    fold, source = column(waves, "fold1"), column(waves, "source1")
+    pairs = {
+        "n": (clock - fold - SWITCH_ON, clock_bar - fold - SWITCH_ON),
+        "p": (source - clock_bar - SWITCH_ON, source - clock - SWITCH_ON),
+    }
+    for name, (one, two) in pairs.items():
+        first, second = overlap(time, one, two, *window)
+        figures[f"overlap_{name}_ns"] = max(first, second) * 1e9
+        figures[f"overlap_skew_{name}_ns"] = abs(first - second) * 1e9
+    return figures
 
 
 def gain(waves, steps, hold):
@@ -189,9 +265,10 @@ def testmode(waves, changes, stop, band=0.5e-3):
     time, out = column(waves, "time"), column(waves, "vo")
     ends = list(changes[1:]) + [stop]
     figures = {}
-    for name, change, end in zip(("settle_b_us", "settle_a_us"), changes, ends):
+    for phase, change, end in zip("ba", changes, ends):
         final = settled_value(time, out, end)
-        figures[name] = settle_time(time, out, change, end, final, band) * 1e6
+        figures[f"settle_{phase}_us"] = settle_time(time, out, change, end, final, band) * 1e6
+        figures[f"step_{phase}_mv"] = (final - window_mean(time, out, change - 5e-6, change)) * 1e3
     return figures
 
 
@@ -244,12 +321,12 @@ def main(argv=None):
         waves = read_waveforms(Path(args.dir) / f"{args.bench}.dat", scale)
         level = args.vddl / 2
         figures = {
-            "chop": lambda: chop(waves, (25e-6, 30e-6), (160e-6, 200e-6), level),
-            "gain": lambda: gain(waves, [120e-6, 220e-6, 320e-6, 420e-6, 520e-6], 25e-6),
-            "step": lambda: step(waves, [150e-6, 250e-6], 350e-6),
-            "psrr": lambda: psrr(waves, 10e3, 100e-6, 2, 10e-3),
-            "testmode": lambda: testmode(waves, [100e-6, 450e-6], 800e-6),
-            "startup": lambda: startup(waves, 0.0, 420e-6, level),
+            "chop": lambda: chop(waves, (30e-6, 40e-6), (90e-6, 110e-6), level),
+            "gain": lambda: gain(waves, [100e-6, 200e-6, 300e-6, 400e-6, 500e-6], 25e-6),
+            "step": lambda: step(waves, [100e-6, 200e-6], 300e-6),
+            "psrr": lambda: psrr(waves, 10e3, 60e-6, 2, 10e-3),
+            "testmode": lambda: testmode(waves, [60e-6, 410e-6], 760e-6),
+            "startup": lambda: startup(waves, 0.0, 220e-6, level),
             "noise": lambda: chopped_noise(waves, 1 / CHOP_PERIOD, 10e3),
         }[args.bench]()
     except MeasureError as error:

@@ -1,4 +1,4 @@
-* nn_filter: Sallen-Key ripple filter with 0.6 V level shift, drives OUT
+* nn_filter: Sallen-Key ripple filter with a 0.67 V level shift, drives OUT
 .subckt nn_filter VDDA VSS VI OUT OUTS IPB
 
 * bias from IPB
@@ -42,7 +42,7 @@ XMPL N2 VBP VDDA VDDA sg13_hv_pmos w=24u l=1u ng=4 as=5.1p ad=5.1p ps=31.7u pd=3
 + $ 10 uA, two unit sources
 XMPLC FBK IPB N2 N2 sg13_hv_pmos w=24u l=1u ng=4 as=5.1p ad=5.1p ps=31.7u pd=31.7u
 + $ cascode for supply rejection
-XRLS FBK OUTS VSS rppd w=1u l=115.31u b=1 $ 60k, 0.6 V at 10 uA keeps VI above 0.65 V
+XRLS FBK OUTS VSS rppd w=1u l=130u b=1 $ 67.5k, 0.61 V at fast_hot keeps VI above 0.65 V
 CWFBK FBK VSS 5f $ wire load estimate
 
 * Sallen-Key

@@ -18,11 +18,24 @@ def triangle(time, period=2e-6, span=1e-3):
     return span * (2 * np.abs(position - 0.5) - 0.5)
 
 
-def chop_waves(offset, ratio=10.05, ripple=1e-3, stop=200e-6, drift=0.0):
+def clock(time, rise, fall, ramp=10e-9, period=2e-6, high=3.3):
+    """Trapezoid that starts rising at rise and falling at fall, both within one period."""
+    position = time % period
+    edges = [(rise, 0.0), (rise + ramp, high), (fall, high), (fall + ramp, 0.0)]
+    if fall < rise:
+        edges = [(fall, high), (fall + ramp, 0.0), (rise, 0.0), (rise + ramp, high)]
+    points, values = zip(*edges)
+    return np.interp(position, points, values, period=period)
+
+
+def chop_waves(offset, ratio=10.05, ripple=1e-3, stop=200e-6, drift=0.0, late=0.0):
     time = np.arange(0, stop + STEP / 2, STEP)
     out = ratio * (0.05 + offset) + triangle(time, span=ripple) + drift * time / stop
+    # C rises at 0 and falls at 1 us; CB rises late by `late` after 1 us and falls at 0
     return {"time": time, "vo": out, "vi": np.full_like(time, 0.05), "vfb": out / ratio,
-            "idd": np.full_like(time, 150e-6), "pha": square(time)}
+            "idd": np.full_like(time, 150e-6), "pha": square(time),
+            "gate_c": clock(time, 0.0, 1e-6), "gate_cb": clock(time, 1e-6 + late, 0.0),
+            "fold1": np.full_like(time, 0.45), "source1": np.full_like(time, 2.8)}
 
 
 def write(path, waves):
@@ -55,6 +68,67 @@ def test_chop_refuses_a_stopped_clock():
 def test_chop_refuses_a_moving_output():
     with pytest.raises(MeasureError, match="not settled"):
         measure.chop(chop_waves(0.0, drift=2e-3), (8e-6, 9e-6), (160e-6, 200e-6), 0.6)
+
+
+def test_divider_ratio_with_a_lagging_divider():
+    # OUT settles from 0.4 V with a 5 us time constant; FB follows 15 ns late
+    time = np.arange(0, 40e-6, STEP)
+    out = 0.5 - 0.1 * np.exp(-time / 5e-6)
+    feedback = (0.5 - 0.1 * np.exp(-(time - 15e-9) / 5e-6)) / 9.99
+    assert measure.divider_ratio(time, out, feedback, 2e-6, 12e-6) == pytest.approx(9.99, rel=1e-6)
+    # the plain ratio is off by more than 1e-4 there
+    assert abs(out[400:2400].mean() / feedback[400:2400].mean() / 9.99 - 1) > 1e-4
+
+
+def test_divider_ratio_refuses_what_a_lag_does_not_explain():
+    time = np.arange(0, 40e-6, STEP)
+    out = np.full_like(time, 0.5)
+    feedback = out / 10 + 1e-6 * np.sin(2 * math.pi * 1e6 * time)
+    with pytest.raises(MeasureError, match="lagging divider"):
+        measure.divider_ratio(time, out, feedback, 2e-6, 12e-6)
+    waves = chop_waves(0.0)
+    waves["vfb"] = waves["vfb"] + 1e-6 * np.sin(2 * math.pi * 1e6 * waves["time"])
+    with pytest.raises(MeasureError, match="lagging divider"):
+        measure.chop(waves, (8e-6, 9e-6), (160e-6, 200e-6), 0.6)
+
+
+def test_chopper_overlap_of_known_edges():
+    # 10 ns ramps from 0 to 3.3 V: an NMOS with its source at 0.45 V is on above 0.95 V, a PMOS
+    # with its source at 2.8 V below 2.3 V
+    ramp, high = 10.0, 3.3
+    nmos = ramp * (1 - 2 * 0.95 / high)
+    pmos = ramp * 1.3 / high
+    figures = measure.chop(chop_waves(0.0), (8e-6, 9e-6), (160e-6, 200e-6), 0.6)
+    assert figures["overlap_n_ns"] == pytest.approx(nmos, abs=1e-3)
+    assert figures["overlap_p_ns"] == pytest.approx(pmos, abs=1e-3)
+    assert figures["overlap_skew_n_ns"] == pytest.approx(0, abs=1e-3)
+    assert figures["overlap_skew_p_ns"] == pytest.approx(0, abs=1e-3)
+
+    # CB 10 ns late: a gap in the NMOS pair when CB turns on, a longer PMOS overlap when C falls
+    figures = measure.chop(chop_waves(0.0, late=10e-9), (8e-6, 9e-6), (160e-6, 200e-6), 0.6)
+    assert figures["overlap_n_ns"] == pytest.approx(nmos, abs=1e-3)
+    assert figures["overlap_skew_n_ns"] == pytest.approx(10, abs=1e-3)
+    assert figures["overlap_p_ns"] == pytest.approx(pmos + 10, abs=1e-3)
+    assert figures["overlap_skew_p_ns"] == pytest.approx(10, abs=1e-3)
+
+
+def test_chopper_overlap_in_either_order():
+    waves = chop_waves(0.0, late=10e-9)
+    waves["gate_c"], waves["gate_cb"] = waves["gate_cb"], waves["gate_c"]
+    figures = measure.chop(waves, (8e-6, 9e-6), (160e-6, 200e-6), 0.6)
+    assert figures["overlap_p_ns"] == pytest.approx(10 * 1.3 / 3.3 + 10, abs=1e-3)
+    assert figures["overlap_skew_n_ns"] == pytest.approx(10, abs=1e-3)
+
+
+def test_chopper_overlap_refuses_missing_or_stopped_gates():
+    waves = chop_waves(0.0)
+    del waves["source1"]
+    with pytest.raises(MeasureError, match="source1 was not written"):
+        measure.chop(waves, (8e-6, 9e-6), (160e-6, 200e-6), 0.6)
+    waves = chop_waves(0.0)
+    waves["gate_cb"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError, match="turned off 0 times"):
+        measure.chop(waves, (8e-6, 9e-6), (160e-6, 200e-6), 0.6)
 
 
 def test_gain_picks_the_worst_increment_in_either_order():
@@ -117,6 +191,8 @@ def test_testmode_names_each_window_by_its_phase():
     figures = measure.testmode({"time": time, "vo": out}, [100e-6, 450e-6], 800e-6)
     assert figures["settle_b_us"] == pytest.approx(8 * math.log(60 / 0.5), abs=0.2)
     assert figures["settle_a_us"] == pytest.approx(16 * math.log(60 / 0.5), abs=0.2)
+    assert figures["step_b_mv"] == pytest.approx(60, rel=1e-3)
+    assert figures["step_a_mv"] == pytest.approx(-60, rel=1e-3)
 
 
 def test_startup_from_the_supply_ramp():
@@ -143,7 +219,8 @@ def test_command_line_prints_figures(tmp_path, capsys):
     assert measure.main(["chop", "--dir", str(tmp_path), "--vddl", "1.2"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["offset_uv"]) == pytest.approx(20, abs=0.5)
-    assert set(printed) == {"vout_error_pct", "offset_uv", "ripple_mvpp", "idd_ua"}
+    assert set(printed) == {"vout_error_pct", "offset_uv", "ripple_mvpp", "idd_ua", "overlap_n_ns",
+                            "overlap_skew_n_ns", "overlap_p_ns", "overlap_skew_p_ns"}
 
 
 def noise_waves(density):

@@ -13,12 +13,12 @@ AVT = {"nmos": 7e-3, "pmos": 4.5e-3}
 
 # chosen devices: kind, current, W, L (um)
 DEVICES = {
-    "pair": ("pmos", 5e-6, 64, 4),
-    "mirror": ("nmos", 8e-6, 160, 24),
+    "pair": ("pmos", 10e-6, 128, 4),
+    "mirror": ("nmos", 13e-6, 64, 24),
     "ncascode": ("nmos", 3e-6, 128, 16),
     "psource": ("pmos", 3e-6, 12, 8),
     "pcascode": ("pmos", 3e-6, 15, 2),
-    "tail": ("pmos", 10e-6, 40, 8),
+    "tail": ("pmos", 20e-6, 80, 8),
 }
 
 

@@ -12,10 +12,10 @@ IPB = 5e-6
 I_PAIR = 5e-6
 I_OUT = 50e-6
 I_SHIFT = 10e-6
-V_SHIFT = 0.4
+V_SHIFT = 0.67
 VDDA_MIN = 3.0
-VI_MAX = 1.62
-VI_MIN = 0.45
+VI_MAX = 1.93
+VI_MIN = 0.65
 
 F0 = 80e3
 Q = 0.7

@@ -18,4 +18,7 @@ xdut VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT CLK RST_N TEST1 TEST0 nn_system
 Cadc OUT 0 5p
 
 * reltol 1e-3 halves the run time; at tt it moved the offset by 0.65 uV against 1e-4
-.options method=gear reltol=1e-3 abstol=1e-13
+* The logic's outputs are all low at the operating point, so every input-chopper switch is off
+* and the pair gates have no DC path. rshunt puts 1 TOhm on every node, as junction leakage
+* would, and the operating point then converges; it moved the offset at tt by 0.23 uV.
+.options method=gear reltol=1e-3 abstol=1e-13 rshunt=1e12
