@@ -20,17 +20,105 @@ reduction XOR of the outputs against ``1'bx`` instead.
 **Divider ratio taken while the loop was still low.** The chop testbench first took its own
 divider ratio at 8 to 9 us, in the reset window. The output was still near 21 mV there (the loop
 comes up from the transient operating point at the 3 uA folding current), and a few microvolts at
-FB gave 46 uV of apparent offset at tt. Reset is now held for 30 us and the ratio taken over its
-last 5 us, with OUT near 0.5 V; the same run then reads 11 uV.
+FB gave 46 uV of apparent offset at tt. Holding reset for 30 us and taking the ratio over its last
+5 us, with OUT near 0.5 V, the same run read 11 uV.
 
 **Settling windows too short for the 0.1 mV rule.** The loop settles with a time constant of about
 9 to 12 us, so a 250 mV step still moves by more than 0.1 mV over 25 us after 75 us. The gain
-testbench now holds each level for 100 us (520 us in all), and the step testbench waits until
-150 us before its first step.
+testbench holds each level for 100 us (500 us in all), and the step testbench waits until 100 us
+before its first step.
 
 **Simulator tolerance.** With reltol 1e-4 a 200 us chop run took 5 minutes. At reltol 1e-3 it took
 half as long, and at tt the offset moved from 11.2 to 10.55 uV and the output error from 0.0210 to
 0.0204 %, so the testbenches run at 1e-3.
+
+**Operating point with the logic's outputs low.** Every whole-circuit testbench started from
+ngspice's transient fallback: dynamic gmin, true gmin and source stepping all failed. At the
+operating point d_cosim has not yet run the RTL, so PHA, PHB and PHC are low, every input-chopper
+switch is off and the pair gates G1 and G2 have no DC path (the "singular matrix" at the filter's
+node X is a side effect). A copy of the chop testbench with constant frozen-A phases in place of
+the bridge converged by dynamic gmin, and neither the bridge's undefined level nor a .nodeset on VI,
+OUT, G1 and G2 helped. ``rshunt=1e12`` gives every node the 1 TOhm path that junction leakage gives
+on silicon, and the operating point now converges by dynamic gmin. At tt the chop testbench's
+offset moved from 7.53 to 7.30 uV and its output error from 0.01436 to 0.01435 % (``signoff sim
+signoff/narrow_null.toml chop --corner tt`` with and without the option). On 3 of the 33 chop runs
+of the sign-off (tt sample 7, fast_hot samples 5 and 7) gmin stepping still fails and ngspice falls
+back to its transient start; 100 GOhm mended one of the three and not the others, so the option stays
+at 1 TOhm, where its current at VI is under 2 pA (0.02 uV at the input). The phases still start
+low, so OUT starts near a rail and comes back in frozen A within about 30 us. No figure depends on
+that start: the divider ratio is refused unless OUT and FB fit a lagging divider, and every settled
+value is refused while its 2 us means still move.
+
+**Divider ratio taken while OUT still moved.** To save run time the chop testbench first released
+reset at 20 us and took its divider ratio over 15 to 20 us. OUT was still rising at 19 mV/us there,
+the divider lagged it, and the ratio read 10.0026 against 10.0000 when settled, so the offset at tt
+read 20.2 uV against 7.5 uV. On mismatch samples frozen A starts from a rail and settles later, and
+at slow_cold the same error gave offsets of 28 to 181 uV on ten samples whose offset was under
+15 uV. The divider's lag is 7 ns at fast_hot, 12 ns at tt and 17 ns at slow_cold, so the ratio is
+now fitted as FB = (OUT - lag dOUT/dt) / ratio over the last 10 us of a 40 us reset, and refused
+when the fit leaves more than 0.1 uV rms at FB (as it does while OUT slews from a rail). On the 33
+runs of the sign-off the fitted ratio over 30 to 40 us and over 40 to 50 us agreed within 5e-7.
+
+**Run time.** A whole-circuit transient costs about 0.45 to 0.85 s of CPU per simulated
+microsecond, set by the 8 MHz clock's breakpoints rather than by the step limit. On a 40 us chop
+run at tt, ``tran 10n`` with a 10 ns maximum step took 20.1 s and ``tran 100n`` with none took
+18.5 s with the same figures; 5 ns clock edges saved 2 s more, and a sine clock (6 s) stopped the
+chopping, so neither was kept. The savings therefore come from shorter runs, which the settled-value
+checks allow. The table gives each changed testbench at tt, before and after, on the schematic (wall
+time of one run with six to nine runs at once on eight cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Before
+     - After
+     - Figure before
+     - Figure after
+   * - chop
+     - 200 us, 174 s
+     - 110 us
+     - 0.01436 %, 7.53 uV, 0.0131 mV pp
+     - see the results in the README
+   * - gain
+     - 520 us, 429 s
+     - 500 us, 425 s (600 us since)
+     - 0.0267 / 0.0179 %
+     - 0.0269 / 0.0183 %
+   * - step
+     - 350 us, 302 s
+     - 300 us, 217 s
+     - 32.48 us
+     - 32.48 us
+   * - psrr
+     - 300 us, 271 s
+     - 260 us, 186 s
+     - 73.48 dB
+     - 72.88 dB
+   * - testmode
+     - 800 us, 295 s
+     - 760 us, 262 s
+     - 0 / 0 us (nominal)
+     - 0 / 0 us (nominal)
+   * - startup
+     - 420 us, 358 s
+     - 220 us, 182 s
+     - 54.36 us
+     - 54.36 us
+
+**Slow start at the bottom of the range.** On mismatch samples at fast_hot with SENSE_N at -50 mV
+and 10 mV in, the operating point puts OUT near 20 mV, below its 50 mV target, with VI under the
+OTA's window, where the output cascode is in triode and the loop gain is low. OUT leaves that state
+as from an unstable balance, growing exponentially, and came up only about 85 us after reset on two
+samples, then settled within another 60 us. With the gain testbench's first level held 100 us, four
+of the first six samples gave no figure, and held 150 us, two. That level is now held 200 us. We have
+not found the state's cause in the circuit. On silicon, noise would end it sooner than the
+simulator's rounding does, and the start-up row, at 50 mV in, does not see it, but a start at the
+bottom of the range has not been shown within 300 us on every sample.
+
+The psrr figure moved because its two 10 kHz cycles now start at 60 us instead of 100 us. The
+start-up testbench can show a settling time up to about 120 us; a slower start gives no figure, so
+its row fails rather than passes.
 
 nn_core
 -------
@@ -54,8 +142,59 @@ because the VBPC diode was too strong. Lengthening the weak diode from 3 to 6 um
 fast_hot. A longer, wider mirror won it back, but the fold node still spreads by about 55 mV over the
 corners, and the output cascode is 22 mV into triode at V_I = 0.45 V at fast_hot.
 
+**Noise floor set by the mirror.** With a 55 uS pair and the NMOS mirror at gm/ID near 10 and
+8 uA, the OTA's own input-referred floor was about 41 nV/rtHz from 10 to 500 kHz at tt, and the
+mirror added more noise than the pair. The pair is now 128/4 um at a 20 uA tail (gm 108 uS at tt),
+the mirror 64/24 um at 13 uA (gm/ID about 6) and the PMOS sources stay at gm/ID 5. C_I doubled to
+80 pF, so the loop still crosses near 20 kHz (19.6 kHz and 68 degrees at tt). The whole circuit's
+supply current at tt rose from 108 to 118 uA.
+
+**Noise read from the closed loop.** The first noise testbench read the closed loop's
+input-referred density, which climbs past the loop's bandwidth (12.6 uV/rtHz at 500 kHz), so folding
+it by the chopper would have meant nothing. The testbench now holds VI with a source, reads the
+OTA's output current noise through that source, divides by Gm and keeps the divider's resistance at
+FB. The chopped estimate folds this frozen-phase density at the odd harmonics of f_CH.
+
+**Cascode in triode at the low end of VI.** At fast_hot with SENSE_N at -50 mV and 10 mV in, OUT is
+50 mV and VI sat 0.45 V above it, where the output cascode was 22 mV into triode, and the gain error
+was 0.815 %. The fold nodes were raised to about 0.45 V (narrow, long VBNC diodes) and the filter's
+level shift to 0.6 V, which still left 0.534 % at fast_hot, because the shift there was only
+0.545 V (rppd at bcs and 100 C) while the fold node sat highest, at 0.50 V. A 67.5 kOhm level-shift
+resistor gives 0.61, 0.67 and 0.73 V at fast_hot, tt and slow_cold, so VI spans 0.65 to 1.93 V, and
+the gain error at that point is 0.069 % on the schematic. The core testbench's window is now 0.65 to
+1.9 V.
+
+nn_core layout
+--------------
+
+**Threshold probe lost in the extracted netlist.** The core testbench read the pair's threshold
+from ``@n.x1.xmp1...[vth]``, and the extracted netlist renumbers its devices, so every run on the
+layout stopped with an ngspice error. The testbench now biases a copy of XMP1 from the pair's gate,
+tail and fold-node voltages and reads the copy's threshold. The fold margin on the extracted core is
+the same as on the schematic at every corner.
+
+**Extracted core twice as slow.** Magic writes every finger as a device of its own, so the extracted
+core has 160 MOS instances where the schematic has 36, and a whole-circuit run took 2.1 times as
+long (a 30 us chop run at tt: 21.0 s of CPU against 9.9 s with the fingers merged, with the same
+6550 time points). A sign-off run of the whole circuit was still in its gain runs after 34 minutes
+and was stopped. ``narrow_null/fingers.py`` merges each group of fingers with the same nets, model
+and length back into one device with the summed width and junctions, and the whole-circuit
+configuration simulates that netlist; signoff matches it against the schematic and against Magic's
+capacitance. The core's own configuration still simulates Magic's netlist as it is.
+
+**Latch-up check in the core's own configuration.** In a configuration of kind analog a command
+testbench must read the simulated netlist, and our LU.b check reads only the GDS, so it could not
+be judged there. It runs in the whole circuit's configuration instead, on the same GDS, with its
+row at zero.
+
 nn_filter
 ---------
+
+**Tail headroom at the top of VI.** The larger level shift costs the filter's first stage its tail
+headroom at slow_cold. With VI at 1.93 V (OUT at 1.2 V) the tail keeps 0.21 V against the 0.3 V of
+the plan's budget, and OUT still follows VI within 0.82 mV there (filter testbench at slow_cold),
+because the tail is one device at 10 uA.
+
 
 **Phase margin read at the amplifier's break.** The first margin read 424 degrees. With the loop
 broken at OUTS and C1 left in place, C1 closes a positive loop around the open amplifier (up to

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design by readers who had only the specification, the plan and the
 locked limits. They worked concrete cases by hand and ran no simulation. A second reading of the
-plan and the specification, also without simulation, added the last three cases. Each row below
-gives the failing case, how bad it was, what changed and what now shows it.
+plan and the specification, also without simulation, added three cases. The last four rows come
+from a reading of the first cut's netlists, testbenches and waveforms after a clean CI run. Each
+row gives the failing case, how bad it was, what changed and what now shows it.
 
 .. list-table::
    :header-rows: 1
@@ -27,13 +28,14 @@ gives the failing case, how bad it was, what changed and what now shows it.
      - misses a limit
      - Divider lowered to 50 kOhm (4.5 kOhm at FB), minimum input switches, the systematic term
        written into the budget.
-     - Row ``offset`` at every corner. The ff, -40 C, low-resistance crossing is still to be run
-       outside CI.
+     - Row ``offset`` at every corner on 10 samples each; the crossings at ff, -40 C with wcs and
+       with bcs passives (``make crossings``, results in the README).
    * - Output-conductance term of the offset budget was half its real size (1.1 V over 95 dB is
        19.6 uV).
      - margin
      - A_OTA of at least 100 dB at fast_hot, V_I within 1 V of the mirror's balance point.
-     - nn_core testbench (``a_ota_db``, ``vi0_v``) at every corner; row ``offset``.
+     - Locked row ``core_gain`` of nn_core on the extracted layout at every corner; the nn_core
+       testbench (``vi0_v``, ``a_window_db``); row ``offset``.
    * - The filter's supply error is not divided by the OTA at 10 kHz, where the loop gain is
        about 2. An I x R shift from an uncascoded source gives about 44 dB.
      - misses a limit
@@ -43,14 +45,18 @@ gives the failing case, how bad it was, what changed and what now shows it.
    * - Test-mode and start-up benches measured against the window's own last sample, entered A only
        from chopping and allowed 300 us in all for a 300 us row.
      - misses a limit
-     - Frozen A from reset, then B, then A, windows of 350 us; start-up 400 us after reset; the final
-       value is a 50 us mean, and no figure is printed while the 2 us means still move by 0.1 mV.
+     - Frozen A from reset, then B, then A, windows of 350 us; the final value is a 50 us mean, and
+       no figure is printed while the 2 us means still move by 0.1 mV over 100 us. The start-up
+       testbench now ends 220 us after the supply ramp, so a start slower than about 120 us gives
+       no figure and fails the row.
      - Rows ``testmode_a``, ``testmode_b``, ``startup``; the measurement's own tests.
    * - Filter amplifier tail headroom left out V_SG (slow_cold, VDDA 3.0 V, V_I 1.7 V leaves 0.45 V
        for a cascoded tail).
      - margin
-     - Level shift of 0.4 V, headroom written with V_SG from the gm/ID sweeps, single-device tail.
-     - Row ``gain`` at SENSE_N = +50 mV at slow_cold; row ``testmode_b`` at slow_cold.
+     - Single-device tail, headroom written with V_SG from the gm/ID sweeps. The level shift later
+       grew to 0.61 to 0.73 V (case 15), which leaves the tail 0.21 V at slow_cold with VI at 1.93 V.
+     - Row ``gain`` at SENSE_N = +50 mV at slow_cold; row ``testmode_b`` at slow_cold; nn_filter
+       testbench (``tail_room_v``, ``follow_error_mv``).
    * - Divider current understated (35 uA at fast_hot with the 50 kOhm divider).
      - margin
      - The filter's output stage sources 40 uA at OUT = 1.16 V.
@@ -61,8 +67,8 @@ gives the failing case, how bad it was, what changed and what now shows it.
      - Row ``noise`` (stretch, an estimate from ``.noise`` in frozen A).
    * - CI time on two cores and the extracted core's runs were not counted.
      - margin
-     - Shorter benches (chop measures 20 periods).
-     - The CI wall time recorded in the README.
+     - Shorter testbenches, with each cut recorded against the old figures at tt (design notes).
+     - The CI wall time on eight cores recorded in the README; the extracted core is in that run.
    * - An asynchronous reset in phase B switched B to A with no gap.
      - minor
      - B falls at once, A rises after a whole gap tick.
@@ -70,7 +76,7 @@ gives the failing case, how bad it was, what changed and what now shows it.
    * - Ripple is worst with cold transistors and low-resistance passives (about 2x typical).
      - minor
      - Added to the crossings run.
-     - Crossings run outside CI, still to be run.
+     - ``make crossings`` at ff, -40 C with bcs passives (results in the README).
    * - Joining the output and source choppers for a whole gap lets the two NMOS (and two PMOS)
        cascodes share a source node. Their V_T mismatch then drives an unchopped output current:
        1 mV at 60 uS for 2 x 125 ns every 2 us is 7.5 nA, 150 uV at the input.
@@ -78,15 +84,46 @@ gives the failing case, how bad it was, what changed and what now shows it.
      - A third phase, PHC, drives the output and source choppers. It changes on the falling clock
        edge in the middle of each gap. The complementary level-shifter outputs cross at 1.3 to 2.1 V,
        so both switches of a pair conduct only briefly and the cascodes share a node only then.
-     - nn_clock testbench (PHC steady while a phase is on); row ``offset``.
+     - nn_clock testbench (PHC steady while a phase is on); row ``offset``; the chop testbench's
+       ``overlap_n_ns`` and ``overlap_skew_n_ns`` (and the PMOS pair's) at every corner, budgeted
+       in the offset budget.
    * - The level shifters were never run at their worst supply pair, VDDL 1.08 V with VDDA 3.6 V at
        ss, -40 C, which no corner holds.
      - misses a limit
      - The shifter's second input NMOS is driven at its source, and its trip point leaves 0.36 V of
        margin there.
      - Project rows ``level_shift_cross`` and ``function_cross`` at slow_cold with VDDA 3.6 V.
-   * - The specification asks for an own script that measures LU.b and the wide-metal spacing rules
-       besides the kit's decks. The plan left it out.
+   * - The kit's LU.b, as the sign-off's DRC runs it, passes an N+ region when any part of it lies
+       within 20 um of a substrate tie: a 60 um strip that starts 5 um from a tie passes, while an
+       isolated island 40 um away is flagged.
      - misses a requirement
-     - Not built yet: it measures the drawn core, which does not exist yet.
-     - Listed in ``signoff/pending``.
+     - Our own check (``narrow_null/latchup.py``) removes the 20 um zone around the ties from the
+       N+ area outside wells and reports what is left. The wide-line spacing rules are in the kit
+       deck that the sign-off runs, so no copy is written.
+     - The check's tests (such a strip, an island and a clean case); project row ``latchup`` on
+       nn_core, and the planted missing-tie fault that it catches; a ``tool:`` row in
+       ``signoff/pending``.
+   * - Mismatch was drawn at typical only: the offset and ripple rows had samples but no corners.
+     - misses a limit
+     - The locked rows ``offset``, ``ripple`` and ``offset_stretch`` draw 10 samples at every corner.
+     - Those rows, with the core extracted.
+   * - The test-mode rows measured nothing: the nominal circuit has no raw offset, so OUT did not
+       move at the mode change and both rows read 0 us.
+     - misses a limit
+     - The locked test-mode rows draw 3 samples at every corner, and the testbench prints the step
+       that it saw at each change (``step_b_mv``, ``step_a_mv``).
+     - Rows ``testmode_a`` and ``testmode_b`` and their printed steps (3 to 14 mV).
+   * - Gain error 0.815 % at fast_hot with SENSE_N at -50 mV, where the output cascode was 22 mV into
+       triode at V_I = 0.45 V, with up to 0.4 % more from the divider's mismatch.
+     - margin
+     - Fold nodes raised to about 0.45 V and the filter's level shift to 0.61 to 0.73 V, so VI stays
+       above 0.65 V.
+     - Row ``gain`` on the extracted core at every corner; the row ``gain_mismatch`` of the
+       crossings configuration (10 mismatch samples at fast_hot with SENSE_N at -50 mV), run by
+       ``make crossings`` and recorded in the README.
+   * - The noise figure was the frozen phase's density at 10 kHz, flicker included, which chopping
+       moves to f_CH; the NMOS mirror also had more gm than the pair.
+     - stretch
+     - The testbench reads the OTA's own input-referred density with VI held and folds it at the odd
+       harmonics of f_CH. The pair's gm doubled and the mirror's came down to gm/ID about 6.
+     - Row ``noise`` (stretch), with the frozen 10 kHz density printed beside it.

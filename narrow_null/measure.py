@@ -322,7 +322,7 @@ def main(argv=None):
         level = args.vddl / 2
         figures = {
             "chop": lambda: chop(waves, (30e-6, 40e-6), (90e-6, 110e-6), level),
-            "gain": lambda: gain(waves, [100e-6, 200e-6, 300e-6, 400e-6, 500e-6], 25e-6),
+            "gain": lambda: gain(waves, [200e-6, 300e-6, 400e-6, 500e-6, 600e-6], 25e-6),
             "step": lambda: step(waves, [100e-6, 200e-6], 300e-6),
             "psrr": lambda: psrr(waves, 10e3, 60e-6, 2, 10e-3),
             "testmode": lambda: testmode(waves, [60e-6, 410e-6], 760e-6),

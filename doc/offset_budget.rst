@@ -1,0 +1,88 @@
+Offset budget
+=============
+
+narrow-null's residual offset is what is left of the input pair's raw offset after chopping, plus
+the errors that chopping does not remove. The specification allows 60 uV on the worst mismatch
+sample at every corner, and its stretch row 20 uV. We budget each term for the worst corner and a
+3 sigma sample, and compare the sum with the chop testbench's samples (results in the README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 10
+
+   * - Term
+     - How it is estimated
+     - Budget
+   * - Input chopper charge into unequal source impedances (SENSE_P near 0 Ohm, FB at 2.9 to
+       6.5 kOhm over the corners)
+     - 2 f_CH (q dR + dq R) with minimum switches
+     - 6 uV
+   * - OTA output conductance, at the ends of the VI window (0.65 to 1.93 V)
+     - the core testbench's ``vos_window_uv``: 1.0, 0.9 and 2.5 uV at tt, slow_cold and fast_hot,
+       5.5 uV at ss, 100 C, 3.0 V; at 50 mV in, VI lies within 0.3 V of the balance point
+     - 3 uV
+   * - Output-chopper overlap: the two NMOS cascodes share a source node while both switches of
+       a pair conduct, so their V_T mismatch drives an unchopped current
+     - dV_T gm_c (t_1 + t_2) / (T Gm), below
+     - 1 uV
+   * - Chopper skew: the two halves of the chop period differ, so the raw offset does not cancel
+     - V_raw t_skew / T, below
+     - 2 uV
+   * - Filter offset and level shift over A_OTA
+     - 0.73 V over 111.7 dB
+     - 1 uV
+   * - Sum
+     -
+     - 13 uV
+
+Chopper overlap
+---------------
+
+The output chopper (NMOS, sources at the fold nodes) and the source chopper (PMOS, sources at P1
+and P2) change once a period in each direction, in the middle of the gap, from the complementary
+pair C and CB of one level shifter. The chop testbench measures, with the real level shifter and
+its load, how long both switches of a pair conduct at each change. A switch counts as on while its
+gate is 0.5 V beyond its source (above F1 for the NMOS, below P1 for the PMOS). ``overlap`` is the
+longer of the two changes, and ``overlap_skew`` the difference between them (negative overlap is a
+gap with both switches off).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NMOS overlap
+     - NMOS skew
+     - PMOS overlap
+     - PMOS skew
+   * - tt
+     - 1.49 ns
+     - 0.56 ns
+     - -0.07 ns
+     - 0.54 ns
+   * - slow_cold
+     - 1.51 ns
+     - 0.54 ns
+     - -0.12 ns
+     - 0.51 ns
+   * - fast_hot
+     - 1.48 ns
+     - 0.58 ns
+     - -0.03 ns
+     - 0.54 ns
+
+These come from the nominal runs of ``signoff run signoff/narrow_null.toml`` with the core
+extracted. On the 30 mismatch samples of the same run the NMOS overlap stays within 1.46 to 1.54 ns
+and its skew under 0.61 ns. The crossings run (``make crossings``) gives the longest NMOS overlap at ss,
+100 C, 3.0 V (2.19 ns, with a PMOS gap of 0.39 ns) and the largest skew at ff, 100 C, 3.0 V (0.85 ns).
+The budget's two chopper terms grow there to about 1.2 and 2.6 uV.
+
+The NMOS pair overlaps for about 1.5 ns at each of the two changes, so the cascodes share a node for
+about 3 ns in every 2 us. With a 3 sigma cascode mismatch of 0.66 mV (7 mV um over 128 x 16 um, for
+the difference of two devices), a cascode gm_c of about 75 uS (an estimate for 3 uA in weak
+inversion) and Gm of 96 uS at fast_hot, the term is 0.66 mV x 75 uS x 3 ns / (2 us x 96 uS), about
+0.8 uV. At the three corners the PMOS pair never conducts together: it leaves a gap of up to 0.12 ns,
+in which the PMOS sources' 3 uA charges P1 and P2 alone, equally at both changes. At ff, -40 C it
+overlaps by 0.07 ns, which adds far less than the NMOS pair's term.
+
+The skew of at most 0.61 ns makes one half of the chop period longer than the other by that much. A raw
+offset of 6 mV (the plan's design value, 4 sigma) then leaves 6 mV x 0.61 ns / 2 us, about 1.8 uV.

@@ -6,14 +6,19 @@ and holds its input offset within 60 uV without trim while it shares a 3.3 V sup
 
 ```
 make main    # the chop testbench at typical: figures, and a plot of OUT in build/chop_tt.png
-make test    # Python and RTL tests, then signoff run on signoff/narrow_null.toml, then the pending list
+make test    # Python and RTL tests, signoff on the drawn core and on the whole circuit, the pending list
 ```
 
-Both commands install the Python packages they need (`requirements.txt`) and build the clock logic
-first. They need the tools of this design kit's machine: ngspice 45 with XSPICE and d_cosim, Icarus
-Verilog 13, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a
-last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything
-that failed is on `signoff/pending`.
+Both commands install the Python packages they need (`requirements.txt`), build the clock logic,
+draw nn_core (`layout/nn_core.py` writes `build/gds/nn_core.gds`) and extract it. They need the tools
+of this design kit's machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, KLayout's Python
+module, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a last
+line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that
+failed is on `signoff/pending`.
+
+Other targets: `make blocks` runs the block testbenches at typical, `make crossings` runs each
+block's shortest testbench at the crossings of the ranges and the gain row's mismatch samples
+(outside CI), and `make layout_png` redraws `doc/nn_core_layout.png` from the GDS.
 
 ## How it works
 
@@ -22,10 +27,10 @@ that failed is on `signoff/pending`.
            ├─ TG input chopper (A, B) ─ PMOS pair ─► fold nodes ─ output chopper (C) ─ NMOS cascodes ─► VI
  FB ───────┘                                        (NMOS low-voltage cascode mirror)   PMOS sources
    ▲                                                                                    with chopper (C)
-   │                                         C_I 40 pF (cap_cmim) on VI
+   │                                         C_I 80 pF (cap_cmim) on VI
    │                                                   │
    │        nn_filter: unity-gain Sallen-Key (rppd, cap_cmim) around a PMOS-input Miller two-stage,
-   │        0.4 V level shift in its feedback, so V(VI) = V(OUT) + 0.4 V
+   │        level shift in its feedback, so V(VI) = V(OUT) + 0.67 V (0.61 to 0.73 V over corners)
    │                                                   │
    └── nn_gain: ten rhigh units of 5 kOhm, 45k / 5k, returned to SENSE_N ◄──── OUT (5 pF, ADC)
 
@@ -42,12 +47,14 @@ shift sit inside the loop, so the OTA's DC gain divides them.
 
 The input chopper breaks before it makes: a gap of one clock tick (125 ns) separates phases A and B,
 and the pair gates hold their charge over it. The output and source choppers run from a third phase,
-PHC, which changes in the middle of each gap. Its complementary pair C/CB crosses at 1.3 to 2.1 V
-(level-shifter testbench), so both switches of a pair conduct only briefly at each change, and the two
-NMOS cascodes (and the two PMOS cascodes) share a source node only then. How long that overlap lasts
-with the real switches has not been measured yet. Were
-they joined for the whole gap, the cascodes' V_T mismatch would reach the output unchopped (150 uV at
-the input for 1 mV of mismatch).
+PHC, which changes in the middle of each gap. Its complementary pair C/CB crosses at 1.3 to 2.1 V,
+so the two NMOS switches of the output chopper both conduct for about 1.5 ns at each change (2.2 ns
+at the slowest crossing), and the two NMOS cascodes share a source node only then. The PMOS pair of
+the source chopper leaves a gap of up to 0.39 ns, except at ff, -40 C, where it overlaps by 0.07 ns.
+The chop testbench measures both at every corner, and `doc/offset_budget.rst` turns them into
+offset: about 0.8 uV from the overlap and 1.8 uV from the skew of up to 0.61 ns between the two
+changes at the three corners. Were the pairs joined for the whole gap, the cascodes' V_T mismatch
+would reach the output unchopped (150 uV at the input for 1 mV of mismatch).
 
 | Pin | Range | Function |
 |---|---|---|
@@ -62,44 +69,91 @@ the input for 1 mV of mismatch).
 | RST_N | VDDL levels | reset, active low: B falls at once, A rises after a gap |
 | TEST[1:0] | VDDL levels | 00 and 11 chopping, 01 frozen in phase A, 10 frozen in phase B |
 
+## Layout
+
+nn_core, the chopped OTA, is drawn by `layout/nn_core.py`, one gdstk script in which every device,
+placement and wire is typed out. The input pair is a two-dimensional common centroid (ABBA over
+BABA) with a dummy finger at each end, the mirror is AABB over BBAA in four rows, the NMOS cascodes
+ABAB over BABA and the PMOS sources ABBAAB. Both choppers are drawn as equal halves, and the
+extracted wiring capacitance of each pair of chopper nets agrees within 1 % (F1/F2 37.5/37.8 fF,
+S1/S2 36.6/36.6 fF, P1/P2 7.33/7.35 fF, Q1/Q2 5.12/5.12 fF). Substrate-tie rows run between the
+device rows, and every port is labelled on metal in the top cell. The cell is 143.0 x 155.2 um.
+
+![nn_core layout](doc/nn_core_layout.png)
+
+`signoff run signoff/nn_core.toml` checks the core on its own: the kit's DRC deck, LVS against
+`spice/nn_core.sp`, and the locked row `core_gain` (A_OTA at least 100 dB) on the extracted netlist
+at every corner. It also plants a chopper drawn with its sources swapped, which LVS must catch.
+The whole-circuit configuration simulates the core's extraction with Magic's 160 finger devices
+merged back into the schematic's 36 (`narrow_null/fingers.py`), which halves the run time, and runs
+our own LU.b check (`narrow_null/latchup.py`) on the GDS, with a planted missing tie row that the
+kit's deck passes and our check catches. The kit's LU.b, as the sign-off runs it, passes an N+
+region when any part of it lies within 20 um of a substrate tie, so our check tests every part.
+
 ## Results
 
 All figures below come from one run of `signoff run signoff/narrow_null.toml` in the working tree on
-2026-12-24 (8 cores, 1346 s for the specification rows), on the schematic with junction areas and
-estimated wire loads, the clock logic running in d_cosim. None is from a layout or the model yet. Mismatch
-samples (10, fixed seeds) are run at typical, where the limits ask for them.
+2026-12-25 (8 cores, 1107 s for the specification rows, 18.5 minutes in all). nn_core is simulated
+from its drawn layout, extracted with capacitance (fingers merged); the other blocks are simulated
+from their schematics with junction areas, and the clock logic runs in d_cosim. signoff therefore
+marks the rows "met on the schematic". Mismatch samples (10 for offset and ripple, 3 for the test
+modes, fixed seeds) are drawn at every corner.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| function_typical: output error, 50 mV in, chopping | at most 1 % | 0.020 % | | | met |
-| function: the same at every corner | at most 1 % | 0.020 % | 0.015 % | 0.028 % | met |
-| offset, worst of 10 mismatch samples | at most 60 uV | 25.1 uV (nominal 10.6) | 7.4 uV (nominal) | 14.2 uV (nominal) | met |
-| ripple at OUT, worst of 10 samples | at most 1.5 mV pp | 0.034 mV pp | 0.009 (nominal) | 0.020 (nominal) | met |
-| gain error over 10 to 110 mV, SENSE_N at -50 / +50 mV | at most 1 % | 0.070 / 0.040 % | 0.048 / 0.037 % | 0.815 / 0.063 % | met |
-| settling of a 10 mV step to 1 % | at most 100 us | 35.4 us | 28.7 us | 39.2 us | met |
-| PSRR, 20 mV pp at 10 kHz on VDDA | at least 60 dB | 78.7 dB | 75.6 dB | 79.9 dB | met |
-| test mode, frozen A / frozen B | at most 300 us | 0 / 0 us | 0 / 0 us | 0 / 0 us | met |
-| supply current from VDDA, 3.3 V, 27 C | at most 260 uA | 108.0 uA | | | met |
-| loop phase margin, frozen A | at least 45 deg | 69.8 deg | 65.5 deg | 73.2 deg | met |
-| filter amplifier phase margin | at least 45 deg | 61.1 deg | 63.1 deg | 58.9 deg | met |
-| start-up from the supply ramp to 1 % | at most 300 us | 43.4 us | 39.0 us | 46.3 us | met |
-| noise density at 10 kHz, frozen A, an estimate from `.noise` (stretch) | at most 40 nV/rtHz | 48.3 | 42.3 | 54.6 | stretch, missed |
-| offset, worst sample (stretch) | at most 20 uV | 25.1 uV | | | stretch, missed |
+| function_typical: output error, 50 mV in, chopping | at most 1 % | 0.011 % | | | met |
+| function: the same at every corner | at most 1 % | 0.011 % | 0.010 % | 0.014 % | met |
+| offset, worst of 10 mismatch samples | at most 60 uV | 8.1 uV | 7.0 uV | 9.3 uV | met |
+| ripple at OUT, worst of 10 samples | at most 1.5 mV pp | 0.027 mV pp | 0.019 mV pp | 0.040 mV pp | met |
+| gain error over 10 to 110 mV, SENSE_N at -50 / +50 mV | at most 1 % | 0.017 / 0.014 % | 0.014 / 0.012 % | 0.062 / 0.019 % | met |
+| settling of a 10 mV step to 1 % | at most 100 us | 32.4 us | 23.9 us | 36.2 us | met |
+| PSRR, 20 mV pp at 10 kHz on VDDA | at least 60 dB | 72.7 dB | 69.8 dB | 73.2 dB | met |
+| test mode, frozen A / frozen B, worst of 3 samples | at most 300 us | 15.8 / 15.7 us | 14.3 / 14.4 us | 18.3 / 18.3 us | met |
+| supply current from VDDA, 3.3 V, 27 C | at most 260 uA | 118.1 uA | | | met |
+| loop phase margin, frozen A | at least 45 deg | 68.4 deg | 63.7 deg | 72.2 deg | met |
+| filter amplifier phase margin | at least 45 deg | 54.4 deg | 55.3 deg | 53.2 deg | met |
+| start-up from the supply ramp to 1 % | at most 300 us | 57.0 us | 56.6 us | 55.6 us | met |
+| input noise, chopped estimate from `.noise` frozen in A (stretch) | at most 40 nV/rtHz | 28.6 | 24.3 | 33.1 | stretch, met |
+| offset, worst sample (stretch) | at most 20 uV | 8.1 uV | 7.0 uV | 9.3 uV | stretch, met |
 | model ripple against the transistors | at most 25 % | | | | pending: no model |
 | logic bench, logic reset, flow slack and violations | | | | | pending: not built |
 | level_shift_cross: shifter at ss, -40 C, VDDL 1.08 V, VDDA 3.6 V | reaches both rails | | 1 (yes) | | met (project row) |
-| function_cross: output error at the same point | at most 1 % | | 0.020 % | | met (project row) |
+| function_cross: output error at the same point | at most 1 % | | 0.014 % | | met (project row) |
+| latchup: N+ outside wells over 20 um from a tie, nn_core | 0 | 0 | | | met (project row) |
 
-The nominal figures at slow_cold and fast_hot come from the same run's corner runs without mismatch.
-The gain error at fast_hot with SENSE_N at -50 mV is the closest to its limit. There the 10 mV input
-puts OUT at 50 mV and VI at about 0.45 V, where the OTA's output cascode is about 22 mV into triode,
-so the loop gain drops at the low end of the range. The test-mode figures are 0 because the nominal
-circuit has almost no raw offset, so frozen A and frozen B give outputs within 0.5 mV of each other;
-that row is not run on mismatch samples.
+The test-mode rows see a step of 1.3 to 10.4 mV at OUT at each mode change on their samples
+(`testmode.step_b_mv`, `step_a_mv`). The noise row is an estimate: the OTA's own input-referred
+density in frozen A, folded at the odd harmonics of the 500 kHz chop frequency. Its frozen density
+at 10 kHz, flicker included, is 28.9, 24.9 and 33.1 nV/rtHz (`noise.en_frozen_nv`). The chop
+testbench also prints how long the output chopper's two switches both conduct (about 1.5 ns,
+`chop.overlap_n_ns`), which `doc/offset_budget.rst` turns into offset.
 
-The whole `signoff run` took about 23 minutes on this machine's 8 cores. `.ci/run` on a fresh clone
-with an empty HOME took 1261 s on the same machine, with the same figures; on 2 cores it will take
-roughly four times as long.
+### Crossings
+
+`make crossings` ran each block's shortest testbench once at the crossings of the ranges that the
+three corners leave out, on the same tree (nominal devices, nn_core extracted). Every row that these
+testbenches reach was met, and no block needed mending. The figures closest to a limit or a budget:
+
+| Crossing | Closest figures |
+|---|---|
+| ss, 100 C, 3.0 V, wcs | filter GBW 4.53 MHz (budget 5 MHz), filter tail 0.34 V, A_OTA in the VI window 94.0 dB, chopper overlap 2.19 ns, offset 6.3 uV |
+| ff, 100 C, 3.0 V, bcs | fold margin 625 mV, chopper skew 0.85 ns, offset 5.5 uV; with SENSE_N at -50 mV, offset 5.0 uV and output error 0.010 % |
+| ff, -40 C, VDDA 3.6 V, wcs | offset 8.8 uV, output error 0.017 %, loop phase margin 63.1 deg |
+| ff, -40 C, VDDA 3.6 V, bcs | ripple 0.018 mV pp, filter amplifier phase margin 48.9 deg (limit 45), loop crossover 25.2 kHz |
+| tt, bcs | offset 4.5 uV, filter amplifier phase margin 51.9 deg |
+| tt, wcs | offset 6.9 uV, loop phase margin 66.5 deg |
+
+The same run held the gain row's worst point, fast_hot with SENSE_N at -50 mV, on 10 mismatch
+samples: the gain error was 0.035 to 0.435 % (limit 1 %), against 0.063 % on the nominal circuit.
+The spread is mostly the divider's own mismatch.
+
+`signoff run signoff/nn_core.toml` on the same tree passed DRC, LVS and the core_gain row on Magic's
+extraction: A_OTA is 115.5, 116.9 and 111.8 dB at tt, slow_cold and fast_hot (limit 100 dB), against
+115.5, 116.9 and 111.3 dB on the schematic.
+
+`make test` runs both sign-offs after the Python and RTL tests. The whole circuit's run takes about
+19 minutes on 8 cores, so CI stays within 30 minutes there; on 2 cores it takes roughly four times as
+long.
 
 What is not built yet, and each row still open, is listed in `signoff/pending`, which `make test`
 prints.
@@ -110,9 +164,12 @@ prints.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top level `narrow_null` |
 | `rtl/nn_clock.sv` | chop clock, phases and test-mode decode |
+| `layout/nn_core.py` | the drawn core (gdstk), written to `build/gds/nn_core.gds` by `make gds` |
 | `benches/` | ngspice testbenches; `include/` holds what the whole-circuit transients share |
 | `narrow_null/measure.py` | figures from the testbenches' waveforms (a post script of each transient bench) |
-| `tools/` | gm/ID sweeps (`gmid.py`), the sizing scripts of each block, the plot of the main job |
-| `tests/` | tests of the measurement code and the nn_clock testbench |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `narrow_null/latchup.py` | our LU.b check on a GDS |
+| `narrow_null/fingers.py` | merges the extracted core's parallel fingers |
+| `tools/` | gm/ID sweeps (`gmid.py`), the sizing scripts of each block, the plots of the main job and the layout |
+| `tests/` | tests of the Python code and the nn_clock testbench; `cases/` holds their inputs, `faults/` the planted layout faults |
+| `signoff/` | the sign-off configurations (`narrow_null`, `nn_core`, `crossings`), the locked limits and the pending list |
+| `doc/` | design review, design notes, offset budget, layout picture |
