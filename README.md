@@ -145,7 +145,6 @@ testbenches reach was met, and no block needed mending. The figures closest to a
 
 The same run held the gain row's worst point, fast_hot with SENSE_N at -50 mV, on 10 mismatch
 samples: the gain error was 0.035 to 0.435 % (limit 1 %), against 0.063 % on the nominal circuit.
-The spread is mostly the divider's own mismatch.
 
 `signoff run signoff/nn_core.toml` on the same tree passed DRC, LVS and the core_gain row on Magic's
 extraction: A_OTA is 115.5, 116.9 and 111.8 dB at tt, slow_cold and fast_hot (limit 100 dB), against
