@@ -92,8 +92,8 @@ region when any part of it lies within 20 um of a substrate tie, so our check te
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/narrow_null.toml` in the working tree on
-2026-12-25 (8 cores, 1107 s for the specification rows, 18.5 minutes in all). nn_core is simulated
+All figures below come from the `signoff run signoff/narrow_null.toml` of one `.ci/run` on a fresh
+clone of commit 973dbda on 2026-12-25 (8 cores, 1138 s for the specification rows). nn_core is simulated
 from its drawn layout, extracted with capacitance (fingers merged); the other blocks are simulated
 from their schematics with junction areas, and the clock logic runs in d_cosim. signoff therefore
 marks the rows "met on the schematic". Mismatch samples (10 for offset and ripple, 3 for the test
@@ -105,7 +105,7 @@ modes, fixed seeds) are drawn at every corner.
 | function: the same at every corner | at most 1 % | 0.011 % | 0.010 % | 0.014 % | met |
 | offset, worst of 10 mismatch samples | at most 60 uV | 8.1 uV | 7.0 uV | 9.3 uV | met |
 | ripple at OUT, worst of 10 samples | at most 1.5 mV pp | 0.027 mV pp | 0.019 mV pp | 0.040 mV pp | met |
-| gain error over 10 to 110 mV, SENSE_N at -50 / +50 mV | at most 1 % | 0.017 / 0.014 % | 0.014 / 0.012 % | 0.062 / 0.019 % | met |
+| gain error over 10 to 110 mV, SENSE_N at -50 / +50 mV | at most 1 % | 0.019 / 0.015 % | 0.016 / 0.014 % | 0.063 / 0.020 % | met |
 | settling of a 10 mV step to 1 % | at most 100 us | 32.4 us | 23.9 us | 36.2 us | met |
 | PSRR, 20 mV pp at 10 kHz on VDDA | at least 60 dB | 72.7 dB | 69.8 dB | 73.2 dB | met |
 | test mode, frozen A / frozen B, worst of 3 samples | at most 300 us | 15.8 / 15.7 us | 14.3 / 14.4 us | 18.3 / 18.3 us | met |
@@ -128,11 +128,16 @@ at 10 kHz, flicker included, is 28.9, 24.9 and 33.1 nV/rtHz (`noise.en_frozen_nv
 testbench also prints how long the output chopper's two switches both conduct (about 1.5 ns,
 `chop.overlap_n_ns`), which `doc/offset_budget.rst` turns into offset.
 
+`signoff run signoff/nn_core.toml` in the same CI run passed DRC, LVS and the core_gain row on Magic's
+extraction: A_OTA is 115.5, 116.9 and 111.8 dB at tt, slow_cold and fast_hot (limit 100 dB), against
+115.5, 116.9 and 111.3 dB on the schematic.
+
 ### Crossings
 
 `make crossings` ran each block's shortest testbench once at the crossings of the ranges that the
-three corners leave out, on the same tree (nominal devices, nn_core extracted). Every row that these
-testbenches reach was met, and no block needed mending. The figures closest to a limit or a budget:
+three corners leave out, with the circuit and testbenches of commit 8b50d36 (nominal devices,
+nn_core extracted). Every row that these testbenches reach was met, and no block needed mending. The
+figures closest to a limit or a budget:
 
 | Crossing | Closest figures |
 |---|---|
@@ -146,13 +151,8 @@ testbenches reach was met, and no block needed mending. The figures closest to a
 The same run held the gain row's worst point, fast_hot with SENSE_N at -50 mV, on 10 mismatch
 samples: the gain error was 0.035 to 0.435 % (limit 1 %), against 0.063 % on the nominal circuit.
 
-`signoff run signoff/nn_core.toml` on the same tree passed DRC, LVS and the core_gain row on Magic's
-extraction: A_OTA is 115.5, 116.9 and 111.8 dB at tt, slow_cold and fast_hot (limit 100 dB), against
-115.5, 116.9 and 111.3 dB on the schematic.
-
-`make test` runs both sign-offs after the Python and RTL tests. The whole circuit's run takes about
-19 minutes on 8 cores, so CI stays within 30 minutes there; on 2 cores it takes roughly four times as
-long.
+`make test` runs both sign-offs after the Python and RTL tests. The `.ci/run` above, with an empty HOME,
+took 1182 s on 8 cores; on 2 cores it will take roughly four times as long.
 
 What is not built yet, and each row still open, is listed in `signoff/pending`, which `make test`
 prints.
