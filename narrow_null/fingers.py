@@ -103,7 +103,7 @@ def device_line(name, nodes, model, params, fingers):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source", type=Path)
     parser.add_argument("target", type=Path)
     args = parser.parse_args(argv)
@@ -113,8 +113,8 @@ def main(argv=None):
     except (OSError, NetlistError) as error:
         print(f"fingers: {error}", file=sys.stderr)
         return 1
-    devices = sum(1 for line in lines if line[:1] in "Xx")
-    kept = sum(1 for line in merged if line[:1] in "Xx")
+    devices = sum(1 for line in lines if is_device(line))
+    kept = sum(1 for line in merged if is_device(line))
     header = f"* fingers merged by narrow_null.fingers from {args.source.name}: {devices} devices into {kept}"
     args.target.write_text("\n".join([header] + merged) + "\n")
     print(header[2:])

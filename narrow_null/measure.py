@@ -135,18 +135,6 @@ def fourier_amplitude(time, value, frequency, start, cycles):
 
 # benches
 
-def switch_edges(time, on):
-    """Times at which a switch's on-state starts and ends, interpolated between samples."""
-    state = on > 0
-    starts = np.nonzero(~state[:-1] & state[1:])[0]
-    ends = np.nonzero(state[:-1] & ~state[1:])[0]
-
-    def cross(index):
-        return time[index] + on[index] * (time[index + 1] - time[index]) / (on[index] - on[index + 1])
-
-    return cross(starts), cross(ends)
-
-
 def overlap(time, drive_one, drive_two, start, stop):
     """Signed time for which two complementary switches both conduct, for each switch that turns on.
 
@@ -157,8 +145,8 @@ def overlap(time, drive_one, drive_two, start, stop):
     """
     means = []
     for rising, falling in ((drive_one, drive_two), (drive_two, drive_one)):
-        ons = switch_edges(time, rising)[0]
-        offs = switch_edges(time, falling)[1]
+        ons = rising_edges(time, rising, 0.0)
+        offs = rising_edges(time, -falling, 0.0)
         ons = ons[(ons >= start) & (ons <= stop)]
         expected = int((stop - start) / CHOP_PERIOD)
         for action, edges in (("on", ons), ("off", offs[(offs >= start) & (offs <= stop)])):
