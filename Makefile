@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/narrow_null.toml
 RUN := build/signoff/narrow_null.sim.chop/spec/chop/tt
 
-.PHONY: all setup rtl gds extracted layout_png gmid main blocks crossings test pytest signoff pending clean
+.PHONY: all setup rtl gds extracted layout_png gmid main blocks crossings model spectrum datasheet test pytest signoff pending flow clean
 
 all: rtl gds
 
@@ -65,6 +65,31 @@ crossings: setup rtl extracted
 	-$(SIGNOFF) sim signoff/crossings.toml gain --corner fast_hot --out build/crossings/gain \
 	    > build/crossings/gain.log 2>&1
 	cat build/crossings/blocks.log build/crossings/low.log build/crossings/gain.log
+
+# the loop model against the transistors at typical, nominal and on the row's two samples
+MODEL_RUN := build/signoff/narrow_null.sim.model/spec/model
+
+model: setup rtl extracted
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+# outside CI: the model's 20 ms output spectrum at 50 mV in, from the parameters of the nominal
+# typical run, into the datasheet
+spectrum: setup rtl extracted
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/spectrum/signoff
+	$(PYTHON) tools/spectrum.py build/spectrum/signoff/spec/model/tt/model_parameters.json doc/spectrum.png \
+	    --dir build/spectrum/model
+
+# the datasheet's curves and its table, from the last whole sign-off run (make signoff)
+SIGNOFF_RUN := build/signoff/narrow_null/spec
+
+datasheet: setup
+	$(PYTHON) tools/plot_datasheet.py $(SIGNOFF_RUN) doc --prefix datasheet_
+	$(PYTHON) tools/datasheet_table.py $(SIGNOFF_RUN) doc/electrical.rst
+
+# the clock logic through the stock OpenROAD flow
+flow:
+	$(PYTHON) -m narrow_null.flow --out build/flow
 
 pytest: setup rtl
 	$(PYTHON) -m pytest -q tests

@@ -40,6 +40,16 @@ let vinhalf = vlow/2
 set vinhalf = "$&vinhalf"
 
 * delays on the second and third periods
+* A shifter that stops switching leaves the delays and crossings unmeasured. They are set first,
+* so that they then read -1 and the run still prints its rail check.
+let trise2 = -1
+let tfall2 = -1
+let trise3 = -1
+let tfall3 = -1
+let tcross_r = -1
+let tcross_f = -1
+let cross_rise_v = -1
+let cross_fall_v = -1
 meas tran trise2 trig v(in) val=$vinhalf rise=2 targ v(q) val=$vhalf rise=2
 meas tran tfall2 trig v(in) val=$vinhalf fall=2 targ v(q) val=$vhalf fall=2
 meas tran trise3 trig v(in) val=$vinhalf rise=3 targ v(q) val=$vhalf rise=3

@@ -23,14 +23,7 @@ xshift_a VDDA VDDL 0 pha a ab nn_level_shift
 xshift_b VDDA VDDL 0 phb b bb nn_level_shift
 xshift_c VDDA VDDL 0 phc c cb nn_level_shift
 xcore VDDA 0 SENSE_P inn vi a ab b bb c cb ipcore nn_core
-xci1 vi 0 cap_cmim w=81.5u l=81.5u
-xci2 vi 0 cap_cmim w=81.5u l=81.5u
-xci3 vi 0 cap_cmim w=81.5u l=81.5u
-xci4 vi 0 cap_cmim w=81.5u l=81.5u
-xci5 vi 0 cap_cmim w=81.5u l=81.5u
-xci6 vi 0 cap_cmim w=81.5u l=81.5u
-xci7 vi 0 cap_cmim w=81.5u l=81.5u
-xci8 vi 0 cap_cmim w=81.5u l=81.5u
+xint vi 0 nn_integrator
 xfilter VDDA 0 vi OUT outs ipfilt nn_filter
 xgain OUT fb SENSE_N 0 nn_gain
 Cadc OUT 0 5p

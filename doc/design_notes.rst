@@ -235,3 +235,63 @@ The margin is about VDDL - V_TN, 0.36 V at ss, -40 C with VDDA 3.6 V.
 **Bias mirror in triode.** With the cascode four times narrower than the mirror device, the mirror
 device sat at 50 mV and the sinks moved by 1.2 to 1.7 % over their range. A cascode six times
 wider than a long 2u/8u mirror device sets 0.4 V there and 0.2 to 0.4 % regulation.
+
+Loop model
+----------
+
+**Block testbenches drew other mismatch than the transistor run.** The first model testbenches
+simulated each block on its own. On tt sample 1 the divider's ratio read 9.9584 there and 10.0042
+in the chop testbench, because ngspice draws each device's mismatch in netlist order and the
+standalone deck had its devices in another order. Every model testbench now holds the whole top
+level in the chop testbench's order, with one connection opened (the filter on a node of its own,
+or its input taken from the testbench), and the ratio then agreed to five digits.
+
+**The filter's input loaded a ramping VI.** With OUT held and VI free on C_I, frozen A read
+-404 uV against -326 uV in the whole circuit on the same sample. VI ramped at 0.5 mV/us, the
+Sallen-Key lagged it by about 1.4 mV, and R1 carried 7 nA into VI, 70 uV at the input. The core
+testbench now holds VI as well and takes the OTA's current itself.
+
+**The Sallen-Key is no plain biquad above 1 MHz.** A biquad with a constant feedthrough left
+errors of up to 96 % against the filter's AC response. Above about 1 MHz the current through R1
+and C1 into OUT's rising impedance outweighs the biquad, so the feedthrough is s T / (1 + s / w1),
+with T near 0.26 ns and w1 near 2 pi 10 MHz, and the fit is within 6 % from 50 kHz to 2 MHz.
+
+**Spikes at OUT from charge that arrived at once.** Injected in one step, the input chopper's
+charge gave spikes of 14 uV at OUT where the transistors showed 8.5 uV, and the model's ripple
+read 36 % high. The charge reaches OUT through the divider over about 10 ns while the filter
+amplifier answers within about 20 ns. It is now delivered after its measured delay, with a rise
+and a decay fitted to the first 15 ns of the divider's current pulses (turn-on and turn-off edges
+apart, because the turn-on pulses have a slow tail). The model then reads 11 to 22 % below the
+transistors at typical (11.4 and 17.6 % on the row's two samples, 21.8 % on the nominal circuit).
+The rest is mostly the deepest spike, at the end of phase A, which the model still makes about a
+quarter too shallow.
+
+**Charge at each PHC change read on a time grid.** The charges that each PHC change puts into C_I
+first added up to -3.9 fC a period on tt sample 1, which made the model's residual offset -18 uV,
+while the core testbench's own mean current gave -4.2 uV. The current was interpolated onto a
+0.5 ns grid, which missed the sub-nanosecond spikes of the switches. Every charge is now taken from
+the current integrated on the simulator's own time points, and the charges and the settled currents
+add up to the testbench's mean current exactly.
+
+Clock logic flow
+----------------
+
+**Power grid at 40 % utilisation.** The stock grid stopped with PDN-0185, because its TopMetal1
+stripes need a core wider than 51 um. The floorplan is now at 25 % utilisation (a 100.8 um square).
+
+**Density markers in the flow's DRC.** The kit's deck, as the flow's ``make drc`` runs it, also
+checks global density. Without fill every one of its 15 markers is a density rule (Activ,
+GatPoly, Metal1 to Metal5, TopMetal1 and 2), and with the flow's metal fill 13 remain, because the
+flow cannot fill Activ or GatPoly. Density is a rule for the whole chip after its fill, so the
+flow script runs the deck with its own switch ``densityRules=false``, and every other rule reads
+0. This is written into the datasheet as a check that was left out.
+
+**Per-corner slack.** The flow's final report gives one worst setup slack over all corners and no
+hold slack in text. A hook after the final report writes the worst setup and hold slack at each
+corner from inside the flow's last timing session (OpenSTA's scenes), and the script checks them
+against the flow's own metrics within 1 ps.
+
+**A race in the gap check.** The gap check of the logic testbench never fired on a planted fault
+that let A rise on the edge on which B fell, because Icarus could judge the rise before it
+recorded the fall in the same time step. Each rise is now judged 1 ps late, and the fault shows as
+74 missing gaps.

@@ -49,7 +49,11 @@ row gives the failing case, how bad it was, what changed and what now shows it.
        no figure is printed while the 2 us means still move by 0.1 mV over 100 us. The start-up
        testbench now ends 220 us after the supply ramp, so a start slower than about 120 us gives
        no figure and fails the row.
-     - Rows ``testmode_a``, ``testmode_b``, ``startup``; the measurement's own tests.
+     - Rows ``testmode_a``, ``testmode_b``, ``startup``; the measurement's own tests. No planted
+       slowed-loop fault runs in CI: a loop slowed enough to miss 300 us settles outside the
+       testbench's 350 us window, where the row fails for want of a figure rather than on a
+       measured one, and the test-mode rows would rerun 9 runs of 760 us. The planted C_I fault
+       (C_I at half its size) moves the loop's speed and is caught by ``loop_stability``.
    * - Filter amplifier tail headroom left out V_SG (slow_cold, VDDA 3.0 V, V_I 1.7 V leaves 0.45 V
        for a cascoded tail).
      - margin
@@ -72,7 +76,9 @@ row gives the failing case, how bad it was, what changed and what now shows it.
    * - An asynchronous reset in phase B switched B to A with no gap.
      - minor
      - B falls at once, A rises after a whole gap tick.
-     - nn_clock testbench, which asserts reset in each of the 16 ticks in every mode.
+     - Rows ``logic_bench`` and ``logic_reset``: the reset testbench asserts reset in each of the
+       16 ticks in every mode and counts unknown outputs, and the logic testbench around the loop
+       model checks every mode change for a gap. The planted gap fault is caught by ``logic_bench``.
    * - Ripple is worst with cold transistors and low-resistance passives (about 2x typical).
      - minor
      - Added to the crossings run.
@@ -84,7 +90,7 @@ row gives the failing case, how bad it was, what changed and what now shows it.
      - A third phase, PHC, drives the output and source choppers. It changes on the falling clock
        edge in the middle of each gap. The complementary level-shifter outputs cross at 1.3 to 2.1 V,
        so both switches of a pair conduct only briefly and the cascodes share a node only then.
-     - nn_clock testbench (PHC steady while a phase is on); row ``offset``; the chop testbench's
+     - Row ``logic_bench`` (PHC steady while a phase is on); row ``offset``; the chop testbench's
        ``overlap_n_ns`` and ``overlap_skew_n_ns`` (and the PMOS pair's) at every corner, budgeted
        in the offset budget.
    * - The level shifters were never run at their worst supply pair, VDDL 1.08 V with VDDA 3.6 V at

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from narrow_null.raw_offset import raw_offset
+
 CHOP_PERIOD = 2e-6
 GAIN = 10.0
 # gate drive at which a chopper switch counts as on
@@ -249,14 +251,16 @@ def psrr(waves, frequency, start, cycles, ripple):
 
 
 def testmode(waves, changes, stop, band=0.5e-3):
-    """Settling after each test-mode change to within band of the window's final value."""
+    """Settling after each test-mode change to within band of the window's final value, and the raw offset."""
     time, out = column(waves, "time"), column(waves, "vo")
     ends = list(changes[1:]) + [stop]
-    figures = {}
+    figures, finals = {}, {}
     for phase, change, end in zip("ba", changes, ends):
         final = settled_value(time, out, end)
+        finals[phase] = final
         figures[f"settle_{phase}_us"] = settle_time(time, out, change, end, final, band) * 1e6
         figures[f"step_{phase}_mv"] = (final - window_mean(time, out, change - 5e-6, change)) * 1e3
+    figures["raw_offset_uv"] = raw_offset(finals, GAIN) * 1e6
     return figures
 
 

@@ -10,15 +10,7 @@ xshift_c VDDA VDDL VSS PHC c cb nn_level_shift
 
 xcore VDDA VSS SENSE_P fb vi a ab b bb c cb ipcore nn_core
 
-* integrator C_I, 80 pF as eight 81.5 um squares, so Gm/C_I stays where the loop was set
-xci1 vi VSS cap_cmim w=81.5u l=81.5u
-xci2 vi VSS cap_cmim w=81.5u l=81.5u
-xci3 vi VSS cap_cmim w=81.5u l=81.5u
-xci4 vi VSS cap_cmim w=81.5u l=81.5u
-xci5 vi VSS cap_cmim w=81.5u l=81.5u
-xci6 vi VSS cap_cmim w=81.5u l=81.5u
-xci7 vi VSS cap_cmim w=81.5u l=81.5u
-xci8 vi VSS cap_cmim w=81.5u l=81.5u
+xint vi VSS nn_integrator
 
 xfilter VDDA VSS vi OUT OUT ipfilt nn_filter
 xgain OUT fb SENSE_N VSS nn_gain

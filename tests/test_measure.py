@@ -195,6 +195,15 @@ def test_testmode_names_each_window_by_its_phase():
     assert figures["step_a_mv"] == pytest.approx(-60, rel=1e-3)
 
 
+def test_testmode_raw_offset_of_known_frozen_outputs():
+    # 50 mV in with 0.75 mV raw: A settles at 507.5 mV, B at 492.5 mV
+    time = np.arange(0, 800e-6 + STEP, 20e-9)
+    for phase_a, phase_b, expected in ((0.5075, 0.4925, 750.0), (0.4925, 0.5075, -750.0)):
+        out = settling(time, [100e-6, 450e-6], [phase_a, phase_b, phase_a], (8e-6, 16e-6))
+        figures = measure.testmode({"time": time, "vo": out}, [100e-6, 450e-6], 800e-6)
+        assert figures["raw_offset_uv"] == pytest.approx(expected, abs=0.05)
+
+
 def test_startup_from_the_supply_ramp():
     time = np.arange(0, 420e-6 + STEP, 10e-9)
     out = settling(time, [20e-6], [0.0, 0.5], (10e-6,))

@@ -1,20 +1,19 @@
-import shutil
+import os
 import subprocess
+import sys
 from pathlib import Path
-
-import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_nn_clock_testbench(tmp_path):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
-    image = tmp_path / "nn_clock_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl/nn_clock.sv"), str(ROOT / "tests/rtl/nn_clock_tb.sv")],
-                   check=True, capture_output=True, text=True)
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
-    print(run.stdout)
+def test_nn_clock_benches(tmp_path):
+    # the logic bench around the loop model and the reset test, as signoff runs them
+    run = subprocess.run([sys.executable, "-m", "narrow_null.logic"], cwd=ROOT, capture_output=True, text=True,
+                         env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    print(run.stderr)
+    for bench in ("nn_logic_tb", "nn_reset_tb"):
+        log = tmp_path / f"{bench}.log"
+        if log.is_file():
+            print(log.read_text()[-3000:])
     assert run.returncode == 0
-    assert "0 failures" in run.stdout
-    assert "FATAL" not in run.stdout + run.stderr
+    assert run.stdout == "failures = 0\nunknown_outputs = 0\n"

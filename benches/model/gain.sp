@@ -1,0 +1,18 @@
+narrow-null model: nn_gain, lag of FB behind OUT with FB's wiring load
+.include header.spice
+.include cells.spice
+
+VOUT OUT 0 dc 0.5 ac 1
+VSN SENSE_N 0 0
+XG OUT FB SENSE_N 0 nn_gain
+CFB FB 0 20f
+
+.options reltol=1e-4
+
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let lag_ns = -cph(v(fb)) / (2 * pi * 1e6) * 1e9
+echo "lag_ns = $&lag_ns"
+.endc
+.end

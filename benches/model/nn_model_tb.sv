@@ -1,0 +1,92 @@
+// Runs nn_model with nn_clock as the chop testbench runs the transistors: 8 MHz clock, reset
+// released at RESET_NS, TEST at 00, and writes OUT - SENSE_N from START_NS to STOP_NS.
+`timescale 1ns / 1ps
+
+module nn_model_tb;
+
+    parameter real GM = 108e-6;
+    parameter real ROUT = 5.5e9;
+    parameter real VI0 = 1.17;
+    parameter real VOS_RAW = 0.0;
+    parameter real VOS_RES = 0.0;
+    parameter real C_I = 80e-12;
+    parameter real F0 = 80e3;
+    parameter real Q = 0.7;
+    parameter real T_FT = 0.0;
+    parameter real F_FT = 10e6;
+    parameter real VSHIFT = 0.67;
+    parameter real RATIO = 10.0;
+    parameter real TAU_DIV = 12e-9;
+    parameter real Q_VI_AB = 0.0;
+    parameter real Q_VI_BA = 0.0;
+    parameter real Q_OUT_A_ON = 0.0;
+    parameter real Q_OUT_A_OFF = 0.0;
+    parameter real Q_OUT_B_ON = 0.0;
+    parameter real Q_OUT_B_OFF = 0.0;
+    parameter real DELAY_Q_ON = 3e-9;
+    parameter real RISE_Q_ON = 1.5e-9;
+    parameter real TAU_Q_ON = 5e-9;
+    parameter real DELAY_Q_OFF = 3e-9;
+    parameter real RISE_Q_OFF = 1.5e-9;
+    parameter real TAU_Q_OFF = 4e-9;
+    parameter real Z_A0 = 1e16;
+    parameter real Z_A1 = 1e8;
+    parameter real Z_B0 = 0.0;
+    parameter real Z_B1 = 2e11;
+    parameter real VSENSE_P = 0.05;
+    parameter real VSENSE_N = 0.0;
+    parameter real RESET_NS = 40000.0;
+    parameter real START_NS = 90000.0;
+    parameter real STOP_NS = 110000.0;
+    parameter real SAMPLE_NS = 1.0;
+    parameter real STEP = 1.0;
+    parameter string FILE = "model.dat";
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic [1:0] test = 2'b00;
+    logic pha, phb, phc;
+    real sense_p = VSENSE_P;
+    real sense_n = VSENSE_N;
+    real out, vi;
+    integer file;
+
+    nn_clock clock (.CLK(clk), .RST_N(rst_n), .TEST(test), .PHA(pha), .PHB(phb), .PHC(phc));
+
+    nn_model #(
+        .GM(GM), .ROUT(ROUT), .VI0(VI0), .VOS_RAW(VOS_RAW), .VOS_RES(VOS_RES), .C_I(C_I),
+        .F0(F0), .Q(Q), .T_FT(T_FT), .F_FT(F_FT), .VSHIFT(VSHIFT), .RATIO(RATIO), .TAU_DIV(TAU_DIV),
+        .Q_VI_AB(Q_VI_AB), .Q_VI_BA(Q_VI_BA), .Q_OUT_A_ON(Q_OUT_A_ON), .Q_OUT_A_OFF(Q_OUT_A_OFF),
+        .Q_OUT_B_ON(Q_OUT_B_ON), .Q_OUT_B_OFF(Q_OUT_B_OFF),
+        .DELAY_Q_ON(DELAY_Q_ON), .RISE_Q_ON(RISE_Q_ON), .TAU_Q_ON(TAU_Q_ON),
+        .DELAY_Q_OFF(DELAY_Q_OFF), .RISE_Q_OFF(RISE_Q_OFF), .TAU_Q_OFF(TAU_Q_OFF), .Z_A0(Z_A0), .Z_A1(Z_A1), .Z_B0(Z_B0), .Z_B1(Z_B1), .STEP(STEP)
+    ) model (
+        .sense_p(sense_p), .sense_n(sense_n), .pha(pha), .phb(phb), .phc(phc), .out(out), .vi(vi)
+    );
+
+    // as the testbenches' clock source: first rising edge at 20.5 ns
+    initial begin
+        #20.5;
+        forever begin
+            clk = 1'b1;
+            #62.5 clk = 1'b0;
+            #62.5;
+        end
+    end
+
+    initial begin
+        file = $fopen(FILE, "w");
+        if (file == 0) $fatal(1, "can't open %s", FILE);
+        $fdisplay(file, "time vo vi pha");
+        #(RESET_NS) rst_n = 1'b1;
+        #(START_NS - RESET_NS);
+        while ($realtime < STOP_NS) begin
+            $fdisplay(file, "%.10e %.9e %.9e %0d", $realtime * 1e-9, out - sense_n, vi, pha);
+            #(SAMPLE_NS);
+        end
+        $fclose(file);
+        $display("model run done");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,239 @@
+narrow-null datasheet
+=====================
+
+narrow-null is a chopper-stabilised current-sense amplifier IP on IHP SG13G2 (sg13_hv devices). It
+amplifies the drop across a low-side shunt by 10 V/V, referred to the Kelvin pin SENSE_N, and
+drives a 1.2 V ADC with 5 pF of load. It holds its input offset within 60 uV without trim, runs
+from the 3.3 V supply that it shares with the serializer's logic, and takes its 500 kHz chop
+clock from an 8 MHz logic clock. Two test pins freeze the chopper in either phase, so the
+production tester can read the amplifier's raw offset.
+
+Block diagram
+-------------
+
+::
+
+   SENSE_P ──┐
+             ├─ input chopper (A, B) ─ PMOS pair ─ folded cascode, output chopper (C) ─► VI
+   FB ───────┘                                                                      │
+     ▲                                                          C_I 80 pF (nn_integrator)
+     │                                                                              │
+     │     nn_filter: unity-gain Sallen-Key (80 kHz, Q 0.75) around a Miller two-stage,
+     │     with a 0.67 V level shift in its feedback, so VI = OUT + 0.67 V
+     │                                                                              │
+     └── nn_gain: 45 kOhm / 5 kOhm rhigh divider to SENSE_N ◄───────────────────── OUT
+
+   CLK 8 MHz, RST_N, TEST[1:0] ─ nn_clock ─ PHA, PHB, PHC ─ nn_level_shift x3 ─ A/AB, B/BB, C/CB
+   IBIAS 5 uA ─ nn_bias ─ the core's and the filter's bias currents
+
+The integrator closes the loop with a very large DC gain, so the closed-loop gain is the divider's
+ratio, and the filter's own offset and level shift are divided by the OTA's gain. The input
+chopper and the output chopper in the OTA's NMOS mirror move the pair's and the mirror's offset
+to 500 kHz, where C_I and the Sallen-Key take it off as a small ripple.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Range
+     - Function
+   * - VDDA
+     - 3.0 to 3.6 V
+     - analog supply, shared with the serializer's logic
+   * - VDDL
+     - 1.08 to 1.32 V
+     - logic supply of nn_clock and the level shifters' input side
+   * - VSS
+     - 0 V
+     - ground and substrate
+   * - IBIAS
+     - 5 uA into the pin, pin at about 1.3 V
+     - reference current
+   * - SENSE_P
+     - 10 to 110 mV above SENSE_N
+     - shunt, high side
+   * - SENSE_N
+     - -50 to +50 mV
+     - Kelvin return; carries the divider's current, 15 to 35 uA at full scale
+   * - OUT
+     - SENSE_N + 10 x (SENSE_P - SENSE_N), 0.05 to 1.16 V
+     - to the ADC, 5 pF
+   * - CLK
+     - 8 MHz, VDDL levels
+     - chop clock source
+   * - RST_N
+     - VDDL levels
+     - reset, active low
+   * - TEST[1:0]
+     - VDDL levels
+     - test mode, see below
+
+Supply and bias
+---------------
+
+VDDA may be anywhere from 3.0 to 3.6 V and VDDL from 1.08 to 1.32 V, independently of each
+other, at junction temperatures of -40 to 100 C. The IP draws about 118 uA from VDDA at 3.3 V
+and 27 C, the 5 uA of IBIAS included. IBIAS must be a 5 uA current into the pin from a source
+that can sit at about 1.3 V. The chop clock is CLK divided by 16, so CLK must be 8 MHz for the
+500 kHz that the loop and the filter are designed for. The divider's current (up to 35 uA) returns
+through SENSE_N, so SENSE_N must be a Kelvin connection to the shunt's low side.
+
+Electrical characteristics
+--------------------------
+
+The table below is written by ``tools/datasheet_table.py`` (``make datasheet``) from the figures
+of the whole sign-off run, ``signoff run signoff/narrow_null.toml``, of a ``make test`` run of these sources on 2026-12-25.
+Min and max are
+over every corner and mismatch sample that the row holds, and typical is the nominal tt value (the
+median where the row runs mismatch samples only).
+
+.. include:: electrical.rst
+
+The transient rows run the whole circuit at each corner, with nn_clock's RTL in d_cosim driving
+the level shifters through kit buffers, nn_core simulated from its drawn and extracted layout and
+the other blocks from their schematics with junction areas and wire-load estimates. The corners
+are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, VDDL 1.08 V) and fast_hot (ff, 3.0 V, 100 C,
+VDDL 1.32 V). Offset and ripple are given over 10 fixed-seed mismatch samples at each corner and
+the test modes over 3. The noise row is an estimate: the OTA's own input-referred density from
+``.noise`` in frozen phase A, folded at the odd harmonics of the chop frequency, because ngspice
+has no periodic noise analysis.
+
+Typical curves
+--------------
+
+The curves are drawn by ``tools/plot_datasheet.py`` (``make datasheet``) from the waveforms of the
+same run, except the spectrum, which ``tools/spectrum.py`` draws from the model.
+
+Gain error at each level of the input range, at each corner and both ends of the SENSE_N range.
+The row itself judges the incremental gain between neighbouring levels. The largest point,
++0.11 % at 10 mV in at fast_hot with SENSE_N at -50 mV, is 11 uV at the input, at the bottom of the range where
+OUT is only 50 mV above ground.
+
+.. image:: datasheet_gain_error.png
+
+Input offset of every mismatch sample at each corner, with the core extracted.
+
+.. image:: datasheet_offset.png
+
+The 10 mV step from 50 to 60 mV and back, with the 1 % band.
+
+.. image:: datasheet_step.png
+
+Start-up from both supplies ramping, with reset released at 20 us.
+
+.. image:: datasheet_startup.png
+
+The output spectrum of a 20 ms record at 50 mV in. It comes from the loop model, not from the
+transistors, with the parameters of the nominal typical circuit (``make spectrum``). The chop tone
+at 500 kHz is 0.52 uV peak at OUT, and its harmonics at 1 and 1.5 MHz are 0.043 and 0.015 uV.
+The harmonics that rise again towards 5 MHz are those of the short spikes at each phase change.
+The model's residual offset is -1.8 uV at the input. The model holds no noise, so the plot shows no
+noise floor.
+
+.. image:: spectrum.png
+
+The drawn core (nn_core, 143.0 x 155.2 um).
+
+.. image:: nn_core_layout.png
+
+Test modes and the raw offset
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - TEST[1:0]
+     - Mode
+   * - 00, 11
+     - chopping
+   * - 01
+     - frozen in phase A
+   * - 10
+     - frozen in phase B
+
+TEST passes a two-flop synchroniser, and every change of phase passes through a whole gap tick
+(125 ns), so the input chopper never shorts SENSE_P to FB. In a frozen phase the amplifier works
+unchopped, and its output carries the raw offset of the pair and the mirror with the sign of the
+phase. After a mode change the output settles within 0.5 mV of its final value in at most
+300 us (18.3 us on the worst sample of the last run).
+
+The production tester derives the raw offset as follows:
+
+1. With the intended input applied, set TEST to 01 and wait at least 300 us. Read OUT against
+   SENSE_N as V_A.
+2. Set TEST to 10, wait at least 300 us, and read V_B in the same way.
+3. The raw offset is (V_A - V_B) / (2 G), with G = 10. ``narrow_null.raw_offset`` computes it from
+   the two readings, given in either order, and refuses a missing or non-finite reading.
+4. Set TEST back to 00.
+
+For example, V_A = 0.5125 V and V_B = 0.4875 V give a raw offset of +1.25 mV. The testmode
+testbench prints this figure for each of its mismatch samples (``testmode.raw_offset_uv``).
+
+Clock logic
+-----------
+
+nn_clock goes through the stock OpenROAD flow on sg13g2_stdcell by ``narrow_null/flow.py``, with
+the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - worst setup slack, slow corner
+     - 4.644 ns
+     - at least 0
+   * - worst setup slack, fast corner
+     - 4.858 ns
+     -
+   * - worst hold slack, fast corner
+     - 0.108 ns
+     - at least 0
+   * - worst hold slack, slow corner
+     - 0.334 ns
+     -
+   * - detailed-route, antenna and DRC violations
+     - 0
+     - 0
+   * - die
+     - 100.8 um square, 25 % utilisation
+     -
+
+The worst setup slack is that of the 5 ns bound on the asynchronous inputs (RST_N into the reset
+synchroniser). The flow's DRC runs the kit's deck without its global density rules, which the
+block breaks with or without the flow's metal fill (15 and 13 markers) and which apply to the
+whole chip after its fill. Every other rule of the deck reads 0.
+
+The loop model
+--------------
+
+``model/nn_model.sv`` is a real-number SystemVerilog model of the loop: the input chopper with its
+hold over the gaps, the OTA's Gm with its raw and residual offset and output conductance, the
+output chopper, C_I, the Sallen-Key as a biquad with its feedthrough, the level shift, the divider
+and the charge that each phase change injects into C_I and, through the divider, into OUT. Its
+parameters come from testbenches of the blocks in place, run at the same corner and on the same
+mismatch sample as the transistors. At typical, on mismatch samples 1 and 2, the model's ripple at
+OUT is 11.4 % and 17.6 % below that of the transistors (the row allows 25 %), and on the nominal
+circuit 21.8 % below (``make spectrum``). The loop model also runs inside the logic testbench,
+where nn_clock's RTL drives it through every mode change.
+
+Not yet met, and what was left out
+----------------------------------
+
+Every row of the specification is met in the last run. These items remain:
+
+- The kit's LU.b, as the sign-off's DRC runs it, passes an N+ region when any part of it lies
+  within 20 um of a substrate tie. Our own check of every part stands in and reads 0 on nn_core,
+  and the sign-off's gap stays open as a ``tool:`` row in ``signoff/pending``.
+- The flow's DRC leaves out the kit's global density rules, as said above.
+- The model's ripple is 11 to 22 % below the transistors' at typical. The deepest spike, at the end
+  of phase A, is about a quarter too shallow in the model.
+- On 3 of the 33 chop runs ngspice's operating point falls back to a transient start. No figure
+  depends on that start.
+- Some mismatch samples at fast_hot with SENSE_N at -50 mV and 10 mV in start near OUT = 20 mV and
+  come up only about 85 us after reset. The cause in the circuit has not been found.
+- The noise figure is an estimate, as said above.

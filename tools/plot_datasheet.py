@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""Datasheet plots of a sign-off run: gain error, offset, step and start-up."""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from narrow_null import measure  # noqa: E402
+from narrow_null.measure import CHOP_PERIOD, GAIN, MeasureError, read_waveforms  # noqa: E402
+
+from datasheet_table import CONFIG, DatasheetError, expected_points, folder_name, load_spec, read_values  # noqa: E402
+
+# level ends and windows, as the post scripts of the gain, step and startup benches take them
+GAIN_ENDS = [200e-6, 300e-6, 400e-6, 500e-6, 600e-6]
+GAIN_HOLD = 25e-6
+STEP_EDGES = [100e-6, 200e-6]
+STEP_STOP = 300e-6
+STEP_FINAL = 40e-6
+STARTUP_STOP = 220e-6
+
+SIZE = (6.4, 3.4)
+DPI = 100
+COLOURS = {"tt": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def colour(corner):
+    return COLOURS.get(corner, "tab:green")
+
+
+def spec_row(rows, name):
+    for row in rows:
+        if row["name"] == name:
+            return row
+    raise DatasheetError(f"the configuration has no row {name}")
+
+
+def bound(row, side):
+    if side not in row:
+        raise DatasheetError(f"the row {row['name']} has no {side} limit")
+    return row[side]
+
+
+def waveforms(run, bench, where):
+    return read_waveforms(Path(run) / bench / folder_name(where) / f"{bench}.dat")
+
+
+# figures
+
+def level_errors(waves, ends=GAIN_ENDS, hold=GAIN_HOLD):
+    """Input (V) and error of OUT - SENSE_N against GAIN x input (%) at each settled level."""
+    time, out, sense = measure.column(waves, "time"), measure.column(waves, "vo"), measure.column(waves, "vi")
+    levels = []
+    for end in ends:
+        output = measure.settled_value(time, out, end, final=hold, check=hold)
+        applied = measure.window_mean(time, sense, end - hold, end)
+        levels.append((applied, (output / (GAIN * applied) - 1) * 100))
+    return levels
+
+
+def step_settling(waves, edges=STEP_EDGES, stop=STEP_STOP):
+    """Value before the first edge, and (edge, end, final value, 1 % band, settling time) of each step."""
+    time, out = measure.column(waves, "time"), measure.column(waves, "vo")
+    initial = before = measure.settled_value(time, out, edges[0], final=STEP_FINAL, check=STEP_FINAL)
+    steps = []
+    for edge, end in zip(edges, list(edges[1:]) + [stop]):
+        after = measure.settled_value(time, out, end, final=STEP_FINAL, check=STEP_FINAL)
+        band = 0.01 * abs(after - before)
+        settle = measure.settle_time(time, out, edge, end, after, band, CHOP_PERIOD)
+        steps.append((edge, end, after, band, settle))
+        before = after
+    return initial, steps
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", word.lower())
+    if not match:
+        raise DatasheetError(f"{word!r} is not a SPICE number")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def pwl_times(deck, name):
+    """Time points of the pwl source `name` in a deck."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise DatasheetError(f"{deck}: no such deck")
+    for line in deck.read_text().splitlines():
+        words = line.split(None, 3)
+        if words and words[0].lower() == name.lower() and len(words) == 4:
+            match = re.match(r"pwl\s*\((.*)\)", words[3].strip(), re.IGNORECASE)
+            if match:
+                return [spice_number(word) for word in match.group(1).split()[0::2]]
+    raise DatasheetError(f"{deck}: no pwl source {name}")
+
+
+# plots
+
+def plot_gain(run, corners, rows):
+    row = spec_row(rows, "gain")
+    values = {record["where"]: record["value"] for record in read_values(Path(run) / "values.csv")
+              if record["row"] == "gain"}
+    missing = [where for where in expected_points(row, corners) if where not in values]
+    if missing:
+        raise DatasheetError(f"values.csv has no gain row at {', '.join(missing)}")
+    curves = []
+    for where in expected_points(row, corners):
+        corner, _, setting = where.partition(" vsn=")
+        if not setting:
+            raise DatasheetError(f"the gain row at {where} does not set SENSE_N alone")
+        sense_n = float(setting)
+        curves.append((corner, sense_n, level_errors(waveforms(run, "gain", where)), values[where]))
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, sense_n, levels, incremental in curves:
+        inputs, errors = zip(*levels)
+        low = sense_n < 0
+        axes.plot(np.array(inputs) * 1e3, errors, color=colour(corner), linestyle="-" if low else "--",
+                  marker="o" if low else "s", markersize=4, linewidth=1,
+                  label=f"{corner}, SENSE_N {sense_n * 1e3:+.0f} mV, row {incremental:.3f} %")
+    axes.axhline(0, color="grey", linewidth=0.5)
+    axes.set_xticks([level * 1e3 for level, _ in curves[0][2]])
+    axes.xaxis.set_major_formatter("{x:.0f}")
+    axes.set_xlabel("SENSE_P - SENSE_N (mV)")
+    axes.set_ylabel("gain error (%)")
+    axes.set_title("Error of OUT - SENSE_N against 10 x (SENSE_P - SENSE_N)", fontsize=10)
+    axes.legend(fontsize=7, loc="upper right")
+    axes.grid(True, linewidth=0.3)
+    figure.text(0.01, 0.015, f"Each level is the mean of the last {GAIN_HOLD * 1e6:g} us before it ends. The gain row "
+                "(gain_error_pct) judges\nthe incremental gain between consecutive levels, against its limit of "
+                f"{bound(row, 'max'):g} %.", fontsize=7)
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
+    return figure
+
+
+def plot_offset(run, corners, rows):
+    limit, stretch = spec_row(rows, "offset"), spec_row(rows, "offset_stretch")
+    values = {record["where"]: record["value"] for record in read_values(Path(run) / "values.csv")
+              if record["row"] == "offset"}
+    missing = [where for where in expected_points(limit, corners) if where not in values]
+    if missing:
+        raise DatasheetError(f"values.csv has no offset row at {', '.join(missing)}")
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    names = limit.get("corners", [corner["name"] for corner in corners])
+    samples = bound(limit, "samples")
+    for position, corner in enumerate(names):
+        offsets = [values[f"{corner} sample {n}"] for n in range(1, samples + 1)]
+        spread = position + (np.arange(samples) - (samples - 1) / 2) * 0.3 / samples
+        axes.plot(spread, offsets, "o", color=colour(corner), markersize=5)
+        axes.annotate(f"worst {max(offsets):.1f} uV", (position, max(offsets)), textcoords="offset points",
+                      xytext=(0, 8), ha="center", fontsize=7)
+    axes.axhline(bound(limit, "max"), color="tab:red", linewidth=1, label=f"limit {bound(limit, 'max'):g} uV")
+    axes.axhline(bound(stretch, "max"), color="tab:orange", linewidth=1, linestyle="--",
+                 label=f"stretch {bound(stretch, 'max'):g} uV")
+    details = {corner["name"]: corner for corner in corners}
+    labels = []
+    for name in names:
+        corner = details.get(name, {})
+        labels.append(f"{name}\n{corner.get('process', '')}, {corner.get('temp', '')} C, {corner.get('vdd', '')} V")
+    axes.set_xticks(range(len(names)))
+    axes.set_xticklabels(labels, fontsize=8)
+    axes.set_xlim(-0.6, len(names) - 0.4)
+    axes.set_ylim(0, bound(limit, "max") * 1.12)
+    axes.set_ylabel("input offset (uV)")
+    axes.set_title(f"Input offset, chopping, 50 mV in, {samples} mismatch samples at each corner", fontsize=10)
+    axes.legend(fontsize=7, loc="center right")
+    axes.grid(True, axis="y", linewidth=0.3)
+    figure.tight_layout()
+    return figure
+
+
+def plot_step(run, corners, rows):
+    traces = []
+    for where in expected_points(spec_row(rows, "settling"), corners):
+        waves = waveforms(run, "step", where)
+        start, steps = step_settling(waves)
+        traces.append((where, waves["time"], waves["vo"], start, steps))
+    if "tt" not in [trace[0] for trace in traces]:
+        raise DatasheetError("the settling row is not run at tt")
+    traces.sort(key=lambda trace: trace[0] == "tt")
+
+    figure, (whole, detail) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    shown = (STEP_EDGES[0] - 20e-6, STEP_STOP)
+    for where, time, out, start, steps in traces:
+        style = {"color": colour(where), "linewidth": 0.9} if where == "tt" else \
+            {"color": colour(where), "linewidth": 0.7, "alpha": 0.4}
+        inside = time >= shown[0]
+        whole.plot(time[inside] * 1e6, out[inside] * 1e3, label=where, **style)
+
+        # distance from each window's own final value, where the 1 % band shows
+        windows = [(shown[0], STEP_EDGES[0], start)] + [(edge, end, final) for edge, end, final, _, _ in steps]
+        for begin, end, final in windows:
+            part = (time >= begin) & (time <= end)
+            detail.plot(time[part] * 1e6, (out[part] - final) * 1e3, **style)
+
+    *_, steps = traces[-1]
+    for edge, end, final, band, settle in steps:
+        detail.fill_between([edge * 1e6, end * 1e6], -band * 1e3, band * 1e3, color="tab:green", alpha=0.25,
+                            linewidth=0, label="1 % of the step" if edge == STEP_EDGES[0] else None)
+        detail.axvline((edge + settle) * 1e6, color="tab:green", linewidth=0.8, linestyle=":")
+        detail.annotate(f"tt {settle * 1e6:.1f} us", ((edge + settle) * 1e6, 2.6 * band * 1e3), xytext=(3, 0),
+                        textcoords="offset points", fontsize=7)
+    detail.set_ylim(-4 * steps[0][3] * 1e3, 4 * steps[0][3] * 1e3)
+    whole.set_ylabel("OUT - SENSE_N\n(mV)", fontsize=8)
+    detail.set_ylabel("from final\nvalue (mV)", fontsize=8)
+    detail.set_xlabel("time (us)")
+    detail.set_xlim(shown[0] * 1e6, shown[1] * 1e6)
+    whole.set_title("10 mV step at the input, 50 to 60 mV and back", fontsize=10)
+    handles, labels = whole.get_legend_handles_labels()
+    whole.legend(handles[::-1], labels[::-1], fontsize=7, loc="upper right", ncol=3)
+    detail.legend(fontsize=7, loc="lower right")
+    for axes in (whole, detail):
+        axes.grid(True, linewidth=0.3)
+        axes.tick_params(labelsize=8)
+    figure.tight_layout()
+    return figure
+
+
+def plot_startup(run, corners, rows):
+    curves = []
+    for where in expected_points(spec_row(rows, "startup"), corners):
+        waves = waveforms(run, "startup", where)
+        time, out = measure.column(waves, "time"), measure.column(waves, "vo")
+        final = measure.settled_value(time, out, STARTUP_STOP)
+        settle = measure.settle_time(time, out, 0.0, STARTUP_STOP, final, 0.01 * abs(final), CHOP_PERIOD)
+        deck = Path(run) / "startup" / folder_name(where) / "run.sp"
+        ramp, reset = pwl_times(deck, "Vdda")[-1], pwl_times(deck, "Vrst")[-1]
+        curves.append((where, time, out, final, settle, ramp, reset))
+    if len({(ramp, reset) for *_, ramp, reset in curves}) != 1:
+        raise DatasheetError("the startup decks ramp the supplies or release reset at different times")
+    ramp, reset = curves[0][-2:]
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.axvspan(0, ramp * 1e6, color="grey", alpha=0.2, linewidth=0, label=f"supplies ramp, 0 to {ramp * 1e6:g} us")
+    axes.axvline(reset * 1e6, color="grey", linestyle="--", linewidth=0.8,
+                 label=f"RST_N released, {reset * 1e6:.0f} us")
+    for where, time, out, final, settle, _, _ in curves:
+        axes.plot(time * 1e6, out * 1e3, color=colour(where), linewidth=0.9,
+                  label=f"{where}, within 1 % at {settle * 1e6:.1f} us")
+        axes.axhspan((final * 0.99) * 1e3, (final * 1.01) * 1e3, color=colour(where), alpha=0.12, linewidth=0)
+        axes.plot(settle * 1e6, np.interp(settle, time, out) * 1e3, "o", color=colour(where), markersize=4)
+    # The run goes on to 220 us, well after the slowest corner has settled, so the plot stops sooner.
+    latest = max(settle for _, _, _, _, settle, _, _ in curves)
+    axes.set_xlim(0, min(STARTUP_STOP, np.ceil(1.6 * latest / 20e-6) * 20e-6) * 1e6)
+    axes.set_xlabel("time from the supply ramp (us)")
+    axes.set_ylabel("OUT - SENSE_N (mV)")
+    axes.set_title("Start-up at 50 mV in, with the 1 % band of each final value", fontsize=10)
+    axes.legend(fontsize=7, loc="lower right")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    return figure
+
+
+PLOTS = {"gain_error.png": plot_gain, "offset.png": plot_offset, "step.png": plot_step, "startup.png": plot_startup}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="spec folder of the run")
+    parser.add_argument("output", help="folder for the PNGs")
+    parser.add_argument("--config", default=str(CONFIG), help="sign-off configuration (default %(default)s)")
+    parser.add_argument("--prefix", default="", help="put before each PNG's name")
+    args = parser.parse_args(argv)
+    output = Path(args.output)
+    output.mkdir(parents=True, exist_ok=True)
+    try:
+        corners, rows, _ = load_spec(args.config)
+    except DatasheetError as error:
+        print(f"plot_datasheet: {error}", file=sys.stderr)
+        return 1
+
+    failed = 0
+    for name, plot in PLOTS.items():
+        image = output / (args.prefix + name)
+        try:
+            figure = plot(args.run, corners, rows)
+        except (DatasheetError, MeasureError) as error:
+            # Remove an image left from an earlier run, because it would pass for this run's.
+            image.unlink(missing_ok=True)
+            print(f"plot_datasheet: {name} not written: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        figure.savefig(image, dpi=DPI)
+        plt.close(figure)
+        print(f"{name} written")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -11,14 +11,19 @@ make test    # Python and RTL tests, signoff on the drawn core and on the whole 
 
 Both commands install the Python packages they need (`requirements.txt`), build the clock logic,
 draw nn_core (`layout/nn_core.py` writes `build/gds/nn_core.gds`) and extract it. They need the tools
-of this design kit's machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, KLayout's Python
-module, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a last
-line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that
-failed is on `signoff/pending`.
+of this design kit's machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, KLayout and its
+Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with
+OpenROAD and Yosys, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS`
+from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is on
+`signoff/pending`.
 
-Other targets: `make blocks` runs the block testbenches at typical, `make crossings` runs each
-block's shortest testbench at the crossings of the ranges and the gain row's mismatch samples
-(outside CI), and `make layout_png` redraws `doc/nn_core_layout.png` from the GDS.
+Other targets, all outside CI: `make blocks` runs the block testbenches at typical, `make crossings`
+runs each block's shortest testbench at the crossings of the ranges and the gain row's mismatch
+samples, `make model` runs the loop model against the transistors at typical, `make spectrum` runs
+the model's 20 ms output spectrum into `doc/spectrum.png`, `make flow` takes the clock logic through
+the OpenROAD flow into `build/flow`, `make datasheet` redraws the datasheet's curves and table from
+the last `make signoff`, and `make layout_png` redraws `doc/nn_core_layout.png` from the GDS. The
+datasheet is `doc/datasheet.rst`.
 
 ## How it works
 
@@ -27,7 +32,7 @@ block's shortest testbench at the crossings of the ranges and the gain row's mis
            ├─ TG input chopper (A, B) ─ PMOS pair ─► fold nodes ─ output chopper (C) ─ NMOS cascodes ─► VI
  FB ───────┘                                        (NMOS low-voltage cascode mirror)   PMOS sources
    ▲                                                                                    with chopper (C)
-   │                                         C_I 80 pF (cap_cmim) on VI
+   │                                         C_I 80 pF (nn_integrator, cap_cmim) on VI
    │                                                   │
    │        nn_filter: unity-gain Sallen-Key (rppd, cap_cmim) around a PMOS-input Miller two-stage,
    │        level shift in its feedback, so V(VI) = V(OUT) + 0.67 V (0.61 to 0.73 V over corners)
@@ -92,12 +97,12 @@ region when any part of it lies within 20 um of a substrate tie, so our check te
 
 ## Results
 
-All figures below come from the `signoff run signoff/narrow_null.toml` of one `.ci/run` on a fresh
-clone of commit 973dbda on 2026-12-25 (8 cores, 1138 s for the specification rows). nn_core is simulated
+All figures below come from the `signoff run signoff/narrow_null.toml` of a `make test` run of these sources in the working tree on 2026-12-25 (8 cores). It ended
+SIGNOFF PASS, and `signoff run signoff/nn_core.toml` in the same run did too. nn_core is simulated
 from its drawn layout, extracted with capacitance (fingers merged); the other blocks are simulated
 from their schematics with junction areas, and the clock logic runs in d_cosim. signoff therefore
 marks the rows "met on the schematic". Mismatch samples (10 for offset and ripple, 3 for the test
-modes, fixed seeds) are drawn at every corner.
+modes, 2 for the model, fixed seeds) are drawn at every corner that a row names.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -115,8 +120,11 @@ modes, fixed seeds) are drawn at every corner.
 | start-up from the supply ramp to 1 % | at most 300 us | 57.0 us | 56.6 us | 55.6 us | met |
 | input noise, chopped estimate from `.noise` frozen in A (stretch) | at most 40 nV/rtHz | 28.6 | 24.3 | 33.1 | stretch, met |
 | offset, worst sample (stretch) | at most 20 uV | 8.1 uV | 7.0 uV | 9.3 uV | stretch, met |
-| model ripple against the transistors | at most 25 % | | | | pending: no model |
-| logic bench, logic reset, flow slack and violations | | | | | pending: not built |
+| model_ripple: model's ripple against the transistors, samples 1 and 2 | at most 25 % | 11.4 / 17.6 % | | | met |
+| logic_bench: failed checks around the model | 0 | 0 | | | met |
+| logic_reset: outputs unknown after reset | 0 | 0 | | | met |
+| flow_setup, flow_hold: worst slack, slow and fast, 5 % derate | at least 0 ns | 4.644 / 0.108 ns | | | met |
+| flow_violations: routing, DRC and antenna | 0 | 0 | | | met |
 | level_shift_cross: shifter at ss, -40 C, VDDL 1.08 V, VDDA 3.6 V | reaches both rails | | 1 (yes) | | met (project row) |
 | function_cross: output error at the same point | at most 1 % | | 0.014 % | | met (project row) |
 | latchup: N+ outside wells over 20 um from a tie, nn_core | 0 | 0 | | | met (project row) |
@@ -151,11 +159,40 @@ figures closest to a limit or a budget:
 The same run held the gain row's worst point, fast_hot with SENSE_N at -50 mV, on 10 mismatch
 samples: the gain error was 0.035 to 0.435 % (limit 1 %), against 0.063 % on the nominal circuit.
 
-`make test` runs both sign-offs after the Python and RTL tests. The `.ci/run` above, with an empty HOME,
-took 1182 s on 8 cores; on 2 cores it will take roughly four times as long.
+`make test` runs both sign-offs after the Python and RTL tests. In that run the whole circuit's
+sign-off took 1349 s on 8 cores, with the model's spectrum running beside it; on 2 cores it will
+take roughly four times as long.
 
-What is not built yet, and each row still open, is listed in `signoff/pending`, which `make test`
-prints.
+## Clock logic, loop model and planted faults
+
+nn_clock (`rtl/nn_clock.sv`) has two command testbenches in Icarus (`narrow_null/logic.py`). The
+logic testbench drives the loop model with the RTL, checks that chopping gives 10 x the input within
+the model's residual offset from 10 to 110 mV with SENSE_N at -50, 0 and +50 mV, that frozen A and B
+give the model's raw offset through the production tester's formula (`narrow_null/raw_offset.py`),
+and that every mode change passes a gap with the phases never overlapping. The reset testbench
+asserts reset at each of the 16 ticks in every mode and counts unknown outputs. `narrow_null/flow.py`
+takes nn_clock through the stock OpenROAD flow on sg13g2_stdcell (inputs in `flow/`) at the kit's
+slow and fast corners with a 5 % derate, and reads slack and violations from the flow's own reports.
+Its DRC runs the kit's deck without the global density rules, which are rules for the whole chip
+after its fill (this 100.8 um block shows 15 density markers without fill and 13 with the flow's
+metal fill).
+
+The loop model (`model/nn_model.sv`) takes its parameters from testbenches of the blocks in place
+(`benches/model/`, run by `narrow_null/model.py` as the command bench `model`), at the same corner
+and on the same mismatch sample as the transistor chop testbench that it is held against. Each of
+those testbenches holds the whole top level in the chop testbench's device order, with one
+connection opened, because ngspice draws mismatch in netlist order.
+
+| Planted fault | Patch | Caught by |
+|---|---|---|
+| C_I drawn at 40 pF: moves the model's C_I and the loop's crossover | `tests/faults/nn_integrator_40pf.patch` | row `loop_stability` (43 deg at slow_cold, limit 45) |
+| level shifter's latch PMOS sized like its input NMOS | `tests/faults/nn_level_shift_strong_latch.patch` | row `level_shift_cross` (0, the shifter stops switching) |
+| a missing substrate-tie row in nn_core's layout | `tests/faults/nn_core_missing_tie.patch` | row `latchup` |
+| a phase change into A that skips the gap, in nn_clock | `tests/faults/nn_clock_no_gap.patch` | row `logic_bench` |
+| a chopper drawn with its sources swapped, in nn_core | `tests/faults/nn_core_swapped_chopper.patch` | LVS of `signoff/nn_core.toml` |
+
+`signoff/pending`, which `make test` prints, holds the `tool:` row for the kit's LU.b and the row
+that says why the wide-line rules are not copied. Every row of the specification is built and met.
 
 ## Files
 
@@ -163,12 +200,16 @@ prints.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top level `narrow_null` |
 | `rtl/nn_clock.sv` | chop clock, phases and test-mode decode |
+| `model/nn_model.sv` | real-number model of the loop |
 | `layout/nn_core.py` | the drawn core (gdstk), written to `build/gds/nn_core.gds` by `make gds` |
-| `benches/` | ngspice testbenches; `include/` holds what the whole-circuit transients share |
+| `flow/` | the OpenROAD flow's configuration and constraints for nn_clock |
+| `benches/` | ngspice testbenches; `include/` holds what the whole-circuit transients share, `model/` the model's block testbenches and its Icarus testbench, `logic/` the logic testbenches |
 | `narrow_null/measure.py` | figures from the testbenches' waveforms (a post script of each transient bench) |
+| `narrow_null/raw_offset.py` | the production tester's raw offset from the two frozen phases |
+| `narrow_null/model.py`, `logic.py`, `flow.py` | the command benches of the model, the logic testbenches and the flow |
 | `narrow_null/latchup.py` | our LU.b check on a GDS |
 | `narrow_null/fingers.py` | merges the extracted core's parallel fingers |
-| `tools/` | gm/ID sweeps (`gmid.py`), the sizing scripts of each block, the plots of the main job and the layout |
-| `tests/` | tests of the Python code and the nn_clock testbench; `cases/` holds their inputs, `faults/` the planted layout faults |
+| `tools/` | gm/ID sweeps (`gmid.py`), the sizing scripts of each block, the plots of the main job, the layout, the spectrum and the datasheet, and the datasheet's table |
+| `tests/` | tests of the Python code and of the logic testbenches; `cases/` holds their inputs, `faults/` the planted faults |
 | `signoff/` | the sign-off configurations (`narrow_null`, `nn_core`, `crossings`), the locked limits and the pending list |
-| `doc/` | design review, design notes, offset budget, layout picture |
+| `doc/` | datasheet and its generated table and curves, design review, design notes, offset budget, layout picture |
