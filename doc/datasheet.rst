@@ -85,8 +85,8 @@ Electrical characteristics
 --------------------------
 
 The table below is written by ``tools/datasheet_table.py`` (``make datasheet``) from the figures
-of the whole sign-off run, ``signoff run signoff/narrow_null.toml``, of a ``make test`` run of these sources on 2026-12-25.
-Min and max are
+of the whole sign-off run, ``signoff run signoff/narrow_null.toml``, of the ``.ci/run`` on a fresh clone of commit a247f1f on
+2026-12-25, which ended SIGNOFF PASS. Min and max are
 over every corner and mismatch sample that the row holds, and typical is the nominal tt value (the
 median where the row runs mismatch samples only).
 

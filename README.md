@@ -97,7 +97,8 @@ region when any part of it lies within 20 um of a substrate tie, so our check te
 
 ## Results
 
-All figures below come from the `signoff run signoff/narrow_null.toml` of a `make test` run of these sources in the working tree on 2026-12-25 (8 cores). It ended
+All figures below come from the `signoff run signoff/narrow_null.toml` of one `.ci/run` on a fresh clone of commit a247f1f on 2026-12-25 (8 cores, an empty HOME).
+The values equal those of a `make test` run in the working tree of the same sources. It ended
 SIGNOFF PASS, and `signoff run signoff/nn_core.toml` in the same run did too. nn_core is simulated
 from its drawn layout, extracted with capacitance (fingers merged); the other blocks are simulated
 from their schematics with junction areas, and the clock logic runs in d_cosim. signoff therefore
@@ -159,9 +160,9 @@ figures closest to a limit or a budget:
 The same run held the gain row's worst point, fast_hot with SENSE_N at -50 mV, on 10 mismatch
 samples: the gain error was 0.035 to 0.435 % (limit 1 %), against 0.063 % on the nominal circuit.
 
-`make test` runs both sign-offs after the Python and RTL tests. In that run the whole circuit's
-sign-off took 1349 s on 8 cores, with the model's spectrum running beside it; on 2 cores it will
-take roughly four times as long.
+`make test` runs both sign-offs after the Python and RTL tests. The `.ci/run` above took 1346 s on
+8 cores, 1198 s of them for the whole circuit's rows; on 2 cores it will take roughly four times as
+long.
 
 ## Clock logic, loop model and planted faults
 
