@@ -67,8 +67,8 @@ module nn_model #(
     real late_on = 0.0;
     real early_off = 0.0;
     real late_off = 0.0;
-    real moved_on, moved_off, delivered_on, delivered_off;
     real rising_on, decay_on, rising_off, decay_off;
+    real delivered_on, delivered_off;
     real spike_x = 0.0;         // OUT impedance state and its derivative
     real spike_dx = 0.0;
     real spike_x_next, spike_dx_next;
@@ -80,6 +80,17 @@ module nn_model #(
     real m11, m12, m21, m22;
 
     logic last_a = 1'b0, last_b = 1'b0, last_c = 1'b1;
+
+    // one step of two lags in a row, and the charge that reaches OUT in it
+    task automatic deliver(inout real early, inout real late, input real arriving, input real rising,
+                           input real decay, output real delivered);
+        real moved;
+        early = early + arriving;
+        moved = early * rising;
+        delivered = late * decay;
+        early = early - moved;
+        late = late + moved - delivered;
+    endtask
 
     initial begin
         real sigma, omega, decay, cosine, sine, root;
@@ -149,19 +160,11 @@ module nn_model #(
         vi_last = vi;
 
         // injected charge on OUT's impedance
-        early_on = early_on + arriving_on;
-        early_off = early_off + arriving_off;
+        deliver(early_on, late_on, arriving_on, rising_on, decay_on, delivered_on);
+        deliver(early_off, late_off, arriving_off, rising_off, decay_off, delivered_off);
+        spike_dx = spike_dx + delivered_on + delivered_off;
         arriving_on = 0.0;
         arriving_off = 0.0;
-        moved_on = early_on * rising_on;
-        moved_off = early_off * rising_off;
-        delivered_on = late_on * decay_on;
-        delivered_off = late_off * decay_off;
-        early_on = early_on - moved_on;
-        early_off = early_off - moved_off;
-        late_on = late_on + moved_on - delivered_on;
-        late_off = late_off + moved_off - delivered_off;
-        spike_dx = spike_dx + delivered_on + delivered_off;
         spike_x_next = m11 * spike_x + m12 * spike_dx;
         spike_dx_next = m21 * spike_x + m22 * spike_dx;
         spike_x = spike_x_next;
