@@ -16,7 +16,7 @@ from narrow_null import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 2e-6
-TICK = 125e-9
+# input of every model testbench, so OUT sits at GAIN x INPUT
 INPUT = 0.05
 # 10 fC into OUT in the filter testbench
 TEST_CHARGE = 10e-15
@@ -215,7 +215,8 @@ def core_parameters(waves, start=10e-6, step_at=20e-6, stop=30e-6, settled=0.4):
     # decay, from the first 15 ns after each edge, fitted on the charge passed so far. The pulses
     # of the turn-on edges carry a slow tail of a few percent, which would stretch the decay that
     # sets the height of the spike at OUT.
-    base = (np.interp(step_at, time, passed_charge(time, divider)) - np.interp(start, time, passed_charge(time, divider))) / (step_at - start)
+    through = passed_charge(time, divider)
+    base = (np.interp(step_at, time, through) - np.interp(start, time, through)) / (step_at - start)
     delivered = passed_charge(time, divider - base)
     offsets = np.linspace(-5e-9, 15e-9, 401)
     passed = {}
@@ -294,8 +295,9 @@ def run(folder, header, netlist, vddl):
     prepare(folder, header, netlist)
     figures = {}
 
+    level = measure.GAIN * INPUT
     lag = figure(spice(folder, "gain.sp"), "lag_ns", "gain.sp")
-    filtered = spice(folder, "filter.sp", {"vi_start": 0.5 + 0.67})
+    filtered = spice(folder, "filter.sp", {"vi_start": level + 0.67})
     shift = figure(filtered, "vshift_v", "filter.sp")
     ac = measure.read_waveforms(folder / "filter_ac.dat", "frequency")
     sallen_key = fit_filter(ac["frequency"], ac["real_part"] + 1j * ac["imag_part"])
@@ -305,20 +307,16 @@ def run(folder, header, netlist, vddl):
     response = (np.interp(grid, charge["time"], charge["dout"]) - base) / TEST_CHARGE
     impedance = fit_impedance(grid - 1.001e-6, response)
 
-    c_i = figure(spice(folder, "ci.sp", {"vi_start": 0.5 + shift}), "c_i_pf", "ci.sp") * 1e-12
-    opened = spice(folder, "core.sp", {"vi_start": 0.5 + shift})
+    c_i = figure(spice(folder, "ci.sp", {"vi_start": level + shift}), "c_i_pf", "ci.sp") * 1e-12
+    opened = spice(folder, "core.sp", {"vi_start": level + shift})
     ratio = figure(opened, "ratio", "core.sp")
     core = core_parameters(measure.read_waveforms(folder / "core.dat"))
 
+    # every figure of the core is a parameter of nn_model under the same name
     parameters = {
-        "gm": core["gm"], "vi0": 0.5 + shift, "vos_raw": core["vos_raw"], "vos_res": core["vos_res"], "c_i": c_i,
-        "f0": sallen_key["f0"], "q": sallen_key["q"], "t_ft": sallen_key["t_ft"], "f_ft": sallen_key["f_ft"], "vshift": shift,
-        "ratio": ratio, "tau_div": lag * 1e-9, "q_vi_ab": core["q_vi_ab"], "q_vi_ba": core["q_vi_ba"],
-        "q_out_a_on": core["q_out_a_on"], "q_out_a_off": core["q_out_a_off"],
-        "q_out_b_on": core["q_out_b_on"], "q_out_b_off": core["q_out_b_off"], 
-        "delay_q_on": core["delay_q_on"], "rise_q_on": core["rise_q_on"], "tau_q_on": core["tau_q_on"],
-        "delay_q_off": core["delay_q_off"], "rise_q_off": core["rise_q_off"], "tau_q_off": core["tau_q_off"],
-        "z_a0": impedance["z_a0"], "z_a1": impedance["z_a1"], "z_b0": impedance["z_b0"], "z_b1": impedance["z_b1"],
+        **core, "vi0": level + shift, "c_i": c_i, "f0": sallen_key["f0"], "q": sallen_key["q"],
+        "t_ft": sallen_key["t_ft"], "f_ft": sallen_key["f_ft"], "vshift": shift, "ratio": ratio, "tau_div": lag * 1e-9,
+        **{name: value for name, value in impedance.items() if name.startswith("z_")},
     }
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     model = model_ripple(parameters, folder)
