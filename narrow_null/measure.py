@@ -16,6 +16,14 @@ SWITCH_ON = 0.5
 # most that the divider's fit may leave unexplained at FB, rms
 RATIO_RESIDUAL = 0.1e-6
 
+# level ends and windows of the gain, step and startup testbenches
+GAIN_ENDS = [200e-6, 300e-6, 400e-6, 500e-6, 600e-6]
+GAIN_HOLD = 25e-6
+STEP_EDGES = [100e-6, 200e-6]
+STEP_STOP = 300e-6
+STEP_FINAL = 40e-6
+STARTUP_STOP = 220e-6
+
 
 class MeasureError(Exception):
     """A waveform that can't give its figure."""
@@ -215,29 +223,39 @@ def chop(waves, ratio_window, window, level):
     return figures
 
 
+def gain_levels(waves, ends, hold):
+    """Settled OUT - SENSE_N and the input of each level, the level's last `hold` seconds before its end."""
+    time, out, sense = column(waves, "time"), column(waves, "vo"), column(waves, "vi")
+    return [(settled_value(time, out, end, final=hold, check=hold), window_mean(time, sense, end - hold, end))
+            for end in ends]
+
+
 def gain(waves, steps, hold):
     """Worst error of the incremental gains between consecutive input levels."""
-    time, out, sense = column(waves, "time"), column(waves, "vo"), column(waves, "vi")
-    levels = []
-    for end in steps:
-        levels.append((settled_value(time, out, end, final=hold, check=hold), window_mean(time, sense, end - hold, end)))
+    levels = gain_levels(waves, steps, hold)
     errors = [abs((high[0] - low[0]) / (high[1] - low[1]) / GAIN - 1) * 100 for low, high in zip(levels, levels[1:])]
     return {"gain_error_pct": max(errors)}
 
 
-def step(waves, edges, stop):
-    """Worst settling, up and down, of the chop-period mean to 1% of the step."""
+def step_settling(waves, edges=STEP_EDGES, stop=STEP_STOP, final=STEP_FINAL):
+    """Value before the first edge, and (edge, end, final value, 1 % band, settling time) of each step."""
     time, out = column(waves, "time"), column(waves, "vo")
-    ends = list(edges[1:]) + [stop]
-    before = settled_value(time, out, edges[0], final=40e-6, check=40e-6)
-    times = []
-    for edge, end in zip(edges, ends):
-        after = settled_value(time, out, end, final=40e-6, check=40e-6)
+    initial = before = settled_value(time, out, edges[0], final=final, check=final)
+    steps = []
+    for edge, end in zip(edges, list(edges[1:]) + [stop]):
+        after = settled_value(time, out, end, final=final, check=final)
         if abs(after - before) < 1e-3:
             raise MeasureError(f"the output moved only {abs(after - before) * 1e3:.3f} mV at the step at {edge * 1e6:g} us")
-        times.append(settle_time(time, out, edge, end, after, 0.01 * abs(after - before), CHOP_PERIOD))
+        band = 0.01 * abs(after - before)
+        steps.append((edge, end, after, band, settle_time(time, out, edge, end, after, band, CHOP_PERIOD)))
         before = after
-    return {"settle_us": max(times) * 1e6}
+    return initial, steps
+
+
+def step(waves, edges, stop):
+    """Worst settling, up and down, of the chop-period mean to 1% of the step."""
+    _, steps = step_settling(waves, edges, stop)
+    return {"settle_us": max(settle for *_, settle in steps) * 1e6}
 
 
 def psrr(waves, frequency, start, cycles, ripple):
@@ -314,11 +332,11 @@ def main(argv=None):
         level = args.vddl / 2
         figures = {
             "chop": lambda: chop(waves, (30e-6, 40e-6), (90e-6, 110e-6), level),
-            "gain": lambda: gain(waves, [200e-6, 300e-6, 400e-6, 500e-6, 600e-6], 25e-6),
-            "step": lambda: step(waves, [100e-6, 200e-6], 300e-6),
+            "gain": lambda: gain(waves, GAIN_ENDS, GAIN_HOLD),
+            "step": lambda: step(waves, STEP_EDGES, STEP_STOP),
             "psrr": lambda: psrr(waves, 10e3, 60e-6, 2, 10e-3),
             "testmode": lambda: testmode(waves, [60e-6, 410e-6], 760e-6),
-            "startup": lambda: startup(waves, 0.0, 220e-6, level),
+            "startup": lambda: startup(waves, 0.0, STARTUP_STOP, level),
             "noise": lambda: chopped_noise(waves, 1 / CHOP_PERIOD, 10e3),
         }[args.bench]()
     except MeasureError as error:

@@ -13,17 +13,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from narrow_null import measure  # noqa: E402
-from narrow_null.measure import CHOP_PERIOD, GAIN, MeasureError, read_waveforms  # noqa: E402
+from narrow_null.measure import (CHOP_PERIOD, GAIN, GAIN_ENDS, GAIN_HOLD, STARTUP_STOP, STEP_EDGES,  # noqa: E402
+                                  STEP_STOP, MeasureError, read_waveforms, step_settling)
 
 from datasheet_table import CONFIG, DatasheetError, expected_points, folder_name, load_spec, read_values  # noqa: E402
-
-# level ends and windows, as the post scripts of the gain, step and startup benches take them
-GAIN_ENDS = [200e-6, 300e-6, 400e-6, 500e-6, 600e-6]
-GAIN_HOLD = 25e-6
-STEP_EDGES = [100e-6, 200e-6]
-STEP_STOP = 300e-6
-STEP_FINAL = 40e-6
-STARTUP_STOP = 220e-6
 
 SIZE = (6.4, 3.4)
 DPI = 100
@@ -56,27 +49,7 @@ def waveforms(run, bench, where):
 
 def level_errors(waves, ends=GAIN_ENDS, hold=GAIN_HOLD):
     """Input (V) and error of OUT - SENSE_N against GAIN x input (%) at each settled level."""
-    time, out, sense = measure.column(waves, "time"), measure.column(waves, "vo"), measure.column(waves, "vi")
-    levels = []
-    for end in ends:
-        output = measure.settled_value(time, out, end, final=hold, check=hold)
-        applied = measure.window_mean(time, sense, end - hold, end)
-        levels.append((applied, (output / (GAIN * applied) - 1) * 100))
-    return levels
-
-
-def step_settling(waves, edges=STEP_EDGES, stop=STEP_STOP):
-    """Value before the first edge, and (edge, end, final value, 1 % band, settling time) of each step."""
-    time, out = measure.column(waves, "time"), measure.column(waves, "vo")
-    initial = before = measure.settled_value(time, out, edges[0], final=STEP_FINAL, check=STEP_FINAL)
-    steps = []
-    for edge, end in zip(edges, list(edges[1:]) + [stop]):
-        after = measure.settled_value(time, out, end, final=STEP_FINAL, check=STEP_FINAL)
-        band = 0.01 * abs(after - before)
-        settle = measure.settle_time(time, out, edge, end, after, band, CHOP_PERIOD)
-        steps.append((edge, end, after, band, settle))
-        before = after
-    return initial, steps
+    return [(applied, (output / (GAIN * applied) - 1) * 100) for output, applied in measure.gain_levels(waves, ends, hold)]
 
 
 def spice_number(word):
