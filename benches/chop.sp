@@ -1,6 +1,6 @@
 narrow-null chop: 50 mV in, chopping from the clock logic; output error, offset, ripple, supply current, chopper overlap
 .include include/nn_bench.sp
-.param vsn=0 vin=0.05
+.param vsn=0 vin=0.05 g20=0
 
 Vdda VDDA 0 {vdd}
 Vddl VDDL 0 {vddl}
@@ -8,14 +8,16 @@ Iref VDDA IBIAS 5u
 Vsp sp_src 0 {vsn + vin}
 Vsn sn_src 0 {vsn}
 
-* reset held for 40 us, which freezes phase A; the divider ratio is taken over its last 10 us
-Vrst rst_src 0 pwl(0 0 40u 0 40.001u {vddl})
+* frozen in phase A until 40 us, and the divider ratio taken over its last 10 us
+Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
 Vtest1 test1_src 0 0
-Vtest0 test0_src 0 0
+Vtest0 test0_src 0 pwl(0 {vddl} 40u {vddl} 40.001u 0)
+Ven en_src 0 {vddl}
+Vgain gain_src 0 {g20 * vddl}
 
 .control
 set num_threads=1
-save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.xamp.fb) i(Vdda) v(xdut.pha)
+save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.xamp.fb) i(Vdda) v(xdut.pha) v(GAIN)
 save v(xdut.xamp.c) v(xdut.xamp.cb) v(xdut.xamp.xcore.f1) v(xdut.xamp.xcore.p1)
 tran 100n 110u
 let vo = v(OUT) - v(SENSE_N)
@@ -27,8 +29,9 @@ let gate_c = v(xdut.xamp.c)
 let gate_cb = v(xdut.xamp.cb)
 let fold1 = v(xdut.xamp.xcore.f1)
 let source1 = v(xdut.xamp.xcore.p1)
+let gain_pin = v(GAIN)
 set wr_singlescale
 set wr_vecnames
-wrdata chop.dat vo vi vfb idd pha gate_c gate_cb fold1 source1
+wrdata chop.dat vo vi vfb idd pha gate_c gate_cb fold1 source1 gain_pin
 .endc
 .end

@@ -1,29 +1,31 @@
-narrow-null gain: input stepped through 10, 35, 60, 85 and 110 mV, chopping; incremental gain error
+narrow-null gain: input stepped through 10, 35, 60, 85 and 110 mV (half at gain 20), chopping; incremental gain error
 .include include/nn_bench.sp
-.param vsn=0
+.param vsn=0 g20=0
 
 Vdda VDDA 0 {vdd}
 Vddl VDDL 0 {vddl}
 Iref VDDA IBIAS 5u
-* The first level is held 200 us: mismatch samples at fast_hot with SENSE_N at -50 mV start stuck
-* near OUT = 20 mV and came up only 85 us after reset, then settled within another 60 us.
-Vsp sp_src sn_src pwl(0 0.01 200u 0.01 200.1u 0.035 300u 0.035 300.1u 0.06 400u 0.06 400.1u 0.085 500u 0.085 500.1u 0.11)
+Vsp sp_src sn_src pwl(0 {0.01 / (1 + g20)} 100u {0.01 / (1 + g20)} 100.1u {0.035 / (1 + g20)} 200u {0.035 / (1 + g20)}
++ 200.1u {0.06 / (1 + g20)} 300u {0.06 / (1 + g20)} 300.1u {0.085 / (1 + g20)} 400u {0.085 / (1 + g20)} 400.1u {0.11 / (1 + g20)})
 Vsn sn_src 0 {vsn}
 
-Vrst rst_src 0 pwl(0 0 10u 0 10.001u {vddl})
+Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
 Vtest1 test1_src 0 0
 Vtest0 test0_src 0 0
+Ven en_src 0 {vddl}
+Vgain gain_src 0 {g20 * vddl}
 
 .control
 set num_threads=1
-save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) 
-tran 100n 600u
+save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) v(GAIN)
+tran 100n 500u
 let vo = v(OUT) - v(SENSE_N)
 let vi = v(SENSE_P) - v(SENSE_N)
 let pha = v(xdut.pha)
+let gain_pin = v(GAIN)
 
 set wr_singlescale
 set wr_vecnames
-wrdata gain.dat vo vi pha 
+wrdata gain.dat vo vi pha gain_pin
 .endc
 .end

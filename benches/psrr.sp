@@ -1,6 +1,6 @@
 narrow-null psrr: 20 mV pp at 10 kHz on VDDA, 50 mV in, chopping; input-referred rejection
 .include include/nn_bench.sp
-.param vsn=0 vin=0.05
+.param vsn=0 vin=0.05 g20=0
 
 * ripple starts at 50 us, after the loop has settled
 Vdda VDDA 0 dc {vdd} sin({vdd} 10m 10k 50u)
@@ -9,20 +9,23 @@ Iref VDDA IBIAS 5u
 Vsp sp_src 0 {vsn + vin}
 Vsn sn_src 0 {vsn}
 
-Vrst rst_src 0 pwl(0 0 10u 0 10.001u {vddl})
+Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
 Vtest1 test1_src 0 0
 Vtest0 test0_src 0 0
+Ven en_src 0 {vddl}
+Vgain gain_src 0 {g20 * vddl}
 
 .control
 set num_threads=1
-save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) v(VDDA)
+save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) v(VDDA) v(GAIN)
 tran 100n 260u
 let vo = v(OUT) - v(SENSE_N)
 let vi = v(SENSE_P) - v(SENSE_N)
 let pha = v(xdut.pha)
+let gain_pin = v(GAIN)
 let vdda = v(VDDA)
 set wr_singlescale
 set wr_vecnames
-wrdata psrr.dat vo vi pha vdda
+wrdata psrr.dat vo vi pha vdda gain_pin
 .endc
 .end

@@ -1,27 +1,34 @@
-narrow-null startup: both supplies ramp in 10 us, reset released at 20 us, 50 mV in; settling to 1 %
+narrow-null startup: supplies ramp in 10 us, reset released at 20 us; power-down from 90 to 105 us, then wake; settling to 1 %, power-down current and OUT
 .include include/nn_bench.sp
-.param vsn=0 vin=0.05
+.param vsn=0 vin=0.05 g20=0
 
 Vdda VDDA 0 pwl(0 0 10u {vdd})
 Vddl VDDL 0 pwl(0 0 10u {vddl})
-Iref VDDA IBIAS pwl(0 0 10u 5u)
+* The reference has a supply of its own, so i(Vdda) is the IP's own current.
+Vref ref_supply 0 pwl(0 0 10u {vdd})
+Iref ref_supply IBIAS pwl(0 0 10u 5u)
 Vsp sp_src 0 {vsn + vin}
 Vsn sn_src 0 {vsn}
 
 Vrst rst_src 0 pwl(0 0 20u 0 20.001u {vddl})
 Vtest1 test1_src 0 0
 Vtest0 test0_src 0 0
+Ven en_src 0 pwl(0 {vddl} 90u {vddl} 90.001u 0 105u 0 105.001u {vddl})
+Vgain gain_src 0 {g20 * vddl}
 
 .control
 set num_threads=1
-save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) 
-tran 100n 220u
+save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) v(xdut.pd) i(Vdda) v(GAIN)
+tran 100n 270u
 let vo = v(OUT) - v(SENSE_N)
 let vi = v(SENSE_P) - v(SENSE_N)
+let out = v(OUT)
 let pha = v(xdut.pha)
-
+let pd = v(xdut.pd)
+let idd = -i(Vdda)
+let gain_pin = v(GAIN)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat vo vi pha 
+wrdata startup.dat vo vi out pha pd idd gain_pin
 .endc
 .end

@@ -1,5 +1,5 @@
 narrow-null stb: loop gains, frozen in phase A; the overall loop broken at FB, the filter amplifier's at OUTS
-.param vsn=0 vin=0.05
+.param vsn=0 vin=0.05 g20=0
 
 Vdda VDDA 0 {vdd}
 Vddl VDDL 0 {vddl}
@@ -17,15 +17,29 @@ xbuf_a pha pha_l VDDL 0 sg13g2_buf_2
 xbuf_b phb phb_l VDDL 0 sg13g2_buf_2
 xbuf_c phc phc_l VDDL 0 sg13g2_buf_2
 
+* powered, running, tap of the gain that g20 selects
+Vpd pd_l 0 0
+Vrun hold_n_l 0 {vddl}
+Vg10 g10_l 0 {(1 - g20) * vddl}
+Vg20 g20_l 0 {g20 * vddl}
+xbuf_pd pd pd_l VDDL 0 sg13g2_buf_2
+xbuf_hold hold_n hold_n_l VDDL 0 sg13g2_buf_2
+xbuf_g10 g10 g10_l VDDL 0 sg13g2_buf_2
+xbuf_g20 g20 g20_l VDDL 0 sg13g2_buf_2
+
 * the blocks as narrow_null wires them, with both loops brought out
-xbias VDDA 0 IBIAS ipcore ipfilt nn_bias
+xbias VDDA 0 IBIAS ipcore ipfilt off on nn_bias
 xshift_a VDDA VDDL 0 pha a ab nn_level_shift
 xshift_b VDDA VDDL 0 phb b bb nn_level_shift
 xshift_c VDDA VDDL 0 phc c cb nn_level_shift
+xshift_pd VDDA VDDL 0 pd off on nn_level_shift
+xshift_hold VDDA VDDL 0 hold_n run hold nn_level_shift
+xshift_g10 VDDA VDDL 0 g10 tap10 tap10b nn_level_shift
+xshift_g20 VDDA VDDL 0 g20 tap20 tap20b nn_level_shift
 xcore VDDA 0 SENSE_P inn vi a ab b bb c cb ipcore nn_core
-xint vi 0 nn_integrator
-xfilter VDDA 0 vi OUT outs ipfilt nn_filter
-xgain OUT fb SENSE_N 0 nn_gain
+xint vi 0 tap20b nn_integrator
+xfilter VDDA 0 vi OUT outs ipfilt off hold run nn_filter
+xgain OUT fb SENSE_P SENSE_N 0 tap10 tap20 hold nn_gain
 Cadc OUT 0 5p
 
 * Each loop is closed at DC through 1 GH and driven at AC through 1 F. The loop not being

@@ -1,6 +1,6 @@
 narrow-null testmode: frozen A from reset, B at 60 us, A again at 410 us, 50 mV in; settling to 0.5 mV
 .include include/nn_bench.sp
-.param vsn=0 vin=0.05
+.param vsn=0 vin=0.05 g20=0
 
 Vdda VDDA 0 {vdd}
 Vddl VDDL 0 {vddl}
@@ -9,20 +9,23 @@ Vsp sp_src 0 {vsn + vin}
 Vsn sn_src 0 {vsn}
 
 * TEST = 01 (frozen A), 10 (frozen B) from 60 us, 01 again from 410 us
-Vrst rst_src 0 pwl(0 0 10u 0 10.001u {vddl})
+Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
 Vtest1 test1_src 0 pwl(0 0 60u 0 60.001u {vddl} 410u {vddl} 410.001u 0)
 Vtest0 test0_src 0 pwl(0 {vddl} 60u {vddl} 60.001u 0 410u 0 410.001u {vddl})
+Ven en_src 0 {vddl}
+Vgain gain_src 0 {g20 * vddl}
 
 .control
 set num_threads=1
-save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) 
+save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) v(GAIN)
 tran 100n 760u
 let vo = v(OUT) - v(SENSE_N)
 let vi = v(SENSE_P) - v(SENSE_N)
 let pha = v(xdut.pha)
+let gain_pin = v(GAIN)
 
 set wr_singlescale
 set wr_vecnames
-wrdata testmode.dat vo vi pha 
+wrdata testmode.dat vo vi pha gain_pin
 .endc
 .end

@@ -10,19 +10,26 @@ import numpy as np
 from narrow_null.raw_offset import raw_offset
 
 CHOP_PERIOD = 2e-6
+# nominal gain with the GAIN pin low and high
 GAIN = 10.0
+GAIN_HIGH = 20.0
 # gate drive at which a chopper switch counts as on
 SWITCH_ON = 0.5
 # most that the divider's fit may leave unexplained at FB, rms
 RATIO_RESIDUAL = 0.1e-6
 
 # level ends and windows of the gain, step and startup testbenches
-GAIN_ENDS = [200e-6, 300e-6, 400e-6, 500e-6, 600e-6]
+GAIN_ENDS = [100e-6, 200e-6, 300e-6, 400e-6, 500e-6]
 GAIN_HOLD = 25e-6
 STEP_EDGES = [100e-6, 200e-6]
 STEP_STOP = 300e-6
 STEP_FINAL = 40e-6
-STARTUP_STOP = 220e-6
+# start-up testbench: EN low from POWER_DOWN to WAKE, and the power-down figures over the last
+# PD_WINDOW before WAKE
+POWER_DOWN = 90e-6
+WAKE = 105e-6
+STARTUP_STOP = 270e-6
+PD_WINDOW = 5e-6
 
 
 class MeasureError(Exception):
@@ -94,6 +101,16 @@ def settled_value(time, value, stop, final=50e-6, check=100e-6, tolerance=1e-4, 
         raise MeasureError(f"not settled: the {period * 1e6:g} us means move by {(means.max() - means.min()) * 1e3:.3f} mV "
                            f"over the {check * 1e6:g} us before {stop * 1e6:g} us")
     return window_mean(time, value, stop - final, stop)
+
+
+def nominal_gain(waves, level):
+    """10 or 20 from the GAIN pin, which must hold one level for the whole run."""
+    pin = column(waves, "gain_pin")
+    if np.all(pin < level):
+        return GAIN
+    if np.all(pin > level):
+        return GAIN_HIGH
+    raise MeasureError("the GAIN pin changed during the run")
 
 
 def rising_edges(time, value, level):
@@ -195,15 +212,16 @@ def chop(waves, ratio_window, window, level):
     """Output error, offset with the run's own divider ratio, ripple and supply current, chopping."""
     time = column(waves, "time")
     out, sense, feedback = column(waves, "vo"), column(waves, "vi"), column(waves, "vfb")
+    gain_set = nominal_gain(waves, level)
     require_chopping(time, column(waves, "pha"), window[0], window[1], level)
     ratio = divider_ratio(time, out, feedback, *ratio_window)
-    if not 5 < ratio < 20:
-        raise MeasureError(f"divider ratio {ratio:g} from the frozen phase is not near {GAIN:g}")
+    if not 0.5 < ratio / gain_set < 1.5:
+        raise MeasureError(f"divider ratio {ratio:g} from the frozen phase is not near {gain_set:g}")
     length = window[1] - window[0]
     output = settled_value(time, out, window[1], final=length, check=length)
     applied = window_mean(time, sense, *window)
     figures = {
-        "vout_error_pct": abs(output / (GAIN * applied) - 1) * 100,
+        "vout_error_pct": abs(output / (gain_set * applied) - 1) * 100,
         "offset_uv": abs(output / ratio - applied) * 1e6,
         "ripple_mvpp": window_span(time, out, *window) * 1e3,
         "idd_ua": window_mean(time, column(waves, "idd"), *window) * 1e6,
@@ -230,10 +248,11 @@ def gain_levels(waves, ends, hold):
             for end in ends]
 
 
-def gain(waves, steps, hold):
+def gain(waves, steps, hold, level):
     """Worst error of the incremental gains between consecutive input levels."""
+    gain_set = nominal_gain(waves, level)
     levels = gain_levels(waves, steps, hold)
-    errors = [abs((high[0] - low[0]) / (high[1] - low[1]) / GAIN - 1) * 100 for low, high in zip(levels, levels[1:])]
+    errors = [abs((high[0] - low[0]) / (high[1] - low[1]) / gain_set - 1) * 100 for low, high in zip(levels, levels[1:])]
     return {"gain_error_pct": max(errors)}
 
 
@@ -258,19 +277,21 @@ def step(waves, edges, stop):
     return {"settle_us": max(settle for *_, settle in steps) * 1e6}
 
 
-def psrr(waves, frequency, start, cycles, ripple):
+def psrr(waves, frequency, start, cycles, ripple, level):
     """Input-referred rejection of a supply ripple of the given amplitude."""
     time, out = column(waves, "time"), column(waves, "vo")
+    gain_set = nominal_gain(waves, level)
     supply = fourier_amplitude(time, column(waves, "vdda"), frequency, start, cycles)
     if abs(supply / ripple - 1) > 0.2:
         raise MeasureError(f"supply ripple {supply * 1e3:.2f} mV, {ripple * 1e3:.2f} mV expected")
     output = fourier_amplitude(time, out, frequency, start, cycles)
-    return {"psrr_db": 20 * math.log10(supply * GAIN / output)}
+    return {"psrr_db": 20 * math.log10(supply * gain_set / output)}
 
 
-def testmode(waves, changes, stop, band=0.5e-3):
+def testmode(waves, changes, stop, level, band=0.5e-3):
     """Settling after each test-mode change to within band of the window's final value, and the raw offset."""
     time, out = column(waves, "time"), column(waves, "vo")
+    gain_set = nominal_gain(waves, level)
     ends = list(changes[1:]) + [stop]
     figures, finals = {}, {}
     for phase, change, end in zip("ba", changes, ends):
@@ -278,16 +299,33 @@ def testmode(waves, changes, stop, band=0.5e-3):
         finals[phase] = final
         figures[f"settle_{phase}_us"] = settle_time(time, out, change, end, final, band) * 1e6
         figures[f"step_{phase}_mv"] = (final - window_mean(time, out, change - 5e-6, change)) * 1e3
-    figures["raw_offset_uv"] = raw_offset(finals, GAIN) * 1e6
+    figures["raw_offset_uv"] = raw_offset(finals, gain_set) * 1e6
     return figures
 
 
-def startup(waves, start, stop, level):
-    """Time from the supply ramp until the chop-period mean is within 1% of its final value."""
+def startup(waves, level, power_down=POWER_DOWN, wake=WAKE, stop=STARTUP_STOP, window=PD_WINDOW):
+    """Start-up from the supply ramp and wake from power-down, each to 1 % of the final value, and
+    the supply current and OUT at the end of the power-down.
+
+    The final value is taken at the end of the run, after the wake. Start-up must stay within its
+    band from its settling time until power-down begins.
+    """
     time, out = column(waves, "time"), column(waves, "vo")
     require_chopping(time, column(waves, "pha"), stop - 100e-6, stop, level)
+    require_chopping(time, column(waves, "pha"), power_down - 30e-6, power_down, level)
+    powered_down = column(waves, "pd")[(time >= power_down + 1e-6) & (time <= wake)]
+    if len(powered_down) < 10 or np.any(powered_down < level):
+        raise MeasureError(f"the logic's PD line was not high from {(power_down + 1e-6) * 1e6:g} to {wake * 1e6:g} us")
     final = settled_value(time, out, stop)
-    return {"settle_us": settle_time(time, out, start, stop, final, 0.01 * abs(final), CHOP_PERIOD) * 1e6}
+    band = 0.01 * abs(final)
+    current = window_mean(time, column(waves, "idd"), wake - window, wake)
+    inside = (time >= wake - window) & (time <= wake)
+    return {
+        "settle_us": settle_time(time, out, 0.0, power_down, final, band, CHOP_PERIOD) * 1e6,
+        "wake_us": settle_time(time, out, wake, stop, final, band, CHOP_PERIOD) * 1e6,
+        "pd_idd_ua": abs(current) * 1e6,
+        "pd_out_mv": float(np.max(np.abs(column(waves, "out")[inside]))) * 1e3,
+    }
 
 
 def chopped_noise(waves, chop_frequency, frequency, harmonics=99):
@@ -332,11 +370,11 @@ def main(argv=None):
         level = args.vddl / 2
         figures = {
             "chop": lambda: chop(waves, (30e-6, 40e-6), (90e-6, 110e-6), level),
-            "gain": lambda: gain(waves, GAIN_ENDS, GAIN_HOLD),
+            "gain": lambda: gain(waves, GAIN_ENDS, GAIN_HOLD, level),
             "step": lambda: step(waves, STEP_EDGES, STEP_STOP),
-            "psrr": lambda: psrr(waves, 10e3, 60e-6, 2, 10e-3),
-            "testmode": lambda: testmode(waves, [60e-6, 410e-6], 760e-6),
-            "startup": lambda: startup(waves, 0.0, STARTUP_STOP, level),
+            "psrr": lambda: psrr(waves, 10e3, 60e-6, 2, 10e-3, level),
+            "testmode": lambda: testmode(waves, [60e-6, 410e-6], 760e-6, level),
+            "startup": lambda: startup(waves, level),
             "noise": lambda: chopped_noise(waves, 1 / CHOP_PERIOD, 10e3),
         }[args.bench]()
     except MeasureError as error:

@@ -1,21 +1,25 @@
 * narrow_null: chopper current-sense amplifier, top level
 
-.subckt narrow_null VDDA VDDL VSS IBIAS SENSE_P SENSE_N OUT PHA PHB PHC
-xbias VDDA VSS IBIAS ipcore ipfilt nn_bias
+.subckt narrow_null VDDA VDDL VSS IBIAS SENSE_P SENSE_N OUT PHA PHB PHC PD HOLD_N G10 G20
+xbias VDDA VSS IBIAS ipcore ipfilt off on nn_bias
 
-* chop phases to VDDA levels
+* chop phases and modes to VDDA levels
 xshift_a VDDA VDDL VSS PHA a ab nn_level_shift
 xshift_b VDDA VDDL VSS PHB b bb nn_level_shift
 xshift_c VDDA VDDL VSS PHC c cb nn_level_shift
+xshift_pd VDDA VDDL VSS PD off on nn_level_shift
+xshift_hold VDDA VDDL VSS HOLD_N run hold nn_level_shift
+xshift_g10 VDDA VDDL VSS G10 tap10 tap10b nn_level_shift
+xshift_g20 VDDA VDDL VSS G20 tap20 tap20b nn_level_shift
 
 xcore VDDA VSS SENSE_P fb vi a ab b bb c cb ipcore nn_core
 
-xint vi VSS nn_integrator
+xint vi VSS tap20b nn_integrator
 
-xfilter VDDA VSS vi OUT OUT ipfilt nn_filter
-xgain OUT fb SENSE_N VSS nn_gain
+xfilter VDDA VSS vi OUT OUT ipfilt off hold run nn_filter
+xgain OUT fb SENSE_P SENSE_N VSS tap10 tap20 hold nn_gain
 
-* wire load estimates: phase lines run across the core
+* wire load estimates: phase lines run across the core, mode lines to their blocks
 cwa a VSS 30f
 cwab ab VSS 30f
 cwb b VSS 30f
@@ -24,4 +28,11 @@ cwc c VSS 30f
 cwcb cb VSS 30f
 cwfb fb VSS 20f
 cwvi vi VSS 50f
+cwoff off VSS 20f
+cwon on VSS 30f
+cwhold hold VSS 30f
+cwrun run VSS 20f
+cwtap10 tap10 VSS 20f
+cwtap20 tap20 VSS 20f
+cwtap20b tap20b VSS 20f
 .ends narrow_null

@@ -1,5 +1,5 @@
 * nn_filter: Sallen-Key ripple filter with a 0.67 V level shift, drives OUT
-.subckt nn_filter VDDA VSS VI OUT OUTS IPB
+.subckt nn_filter VDDA VSS VI OUT OUTS IPB PD HOLD HOLD_N
 
 * bias from IPB
 * The cascodes sit in their own n-wells, bulk tied to source, so that V_SG matches the
@@ -44,6 +44,25 @@ XMPLC FBK IPB N2 N2 sg13_hv_pmos w=24u l=1u ng=4 as=5.1p ad=5.1p ps=31.7u pd=31.
 + $ cascode for supply rejection
 XRLS FBK OUTS VSS rppd w=1u l=130u b=1 $ 67.5k, 0.61 V at fast_hot keeps VI above 0.65 V
 CWFBK FBK VSS 5f $ wire load estimate
+
+* power-down: OUT and the output device's gate to VSS
+* G2 is pulled low, not high: high, it would drive XMPP backwards into the tail, whose well is
+* the tail itself, and XMPN with its gate at VSS would carry that current into D1.
+XNPG G2 PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ no current to carry
+XNPO OUT PD VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1.6 uA of divider current at under 1 mV
+
+* start level of VI while HOLD is high
+* Eight unit sources into XRH give 1.44 times the level shift, from the same bias and rppd, so OUT
+* starts near 0.3 V, inside the range, at every corner. In power-down the sources are off and XRH
+* takes VI to VSS.
+XMPH VHS VBP VDDA VDDA sg13_hv_pmos w=96u l=1u ng=16 as=17.1p ad=17.1p ps=106u pd=106u
++ $ 40 uA, eight unit sources, for a 2 us charge of C_I
+XSPH VH HOLD_N VHS VDDA sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
++ $ 0.1 V drop at 40 uA
+XRH VH VSS VSS rppd w=1u l=94u b=0 $ 24.2k
+XSNH VI HOLD VH VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
++ $ 2 kOhm on, long for low leakage off
+CWVH VH VSS 5f $ wire load estimate
 
 * Sallen-Key
 XR1 VI X VSS rppd w=1u l=76.22u b=9 $ 200k

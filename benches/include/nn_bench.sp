@@ -13,8 +13,10 @@ Rclk clk_src CLK 50
 Rrst rst_src RST_N 1k
 Rtest1 test1_src TEST1 1k
 Rtest0 test0_src TEST0 1k
+Ren en_src EN 1k
+Rgain gain_src GAIN 1k
 
-xdut VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT CLK RST_N TEST1 TEST0 nn_system
+xdut VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT CLK RST_N TEST1 TEST0 EN GAIN nn_system
 Cadc OUT 0 5p
 
 * reltol 1e-3 halves the run time; at tt it moved the offset by 0.65 uV against 1e-4
