@@ -2,8 +2,10 @@ narrow-null psrr: 20 mV pp at 10 kHz on VDDA, 50 mV in, chopping; input-referred
 .include include/nn_bench.sp
 .param vsn=0 vin=0.05 g20=0
 
-* ripple starts at 50 us, after the loop has settled
-Vdda VDDA 0 dc {vdd} sin({vdd} 10m 10k 50u)
+* Ripple starts at 80 us, after the loop has settled: from the hold level at OUT near 0.3 V, OUT
+* slews up at about 35 mV/us and was within 0.03 mV of its final value by 80 us at fast_hot with
+* OUT at 1.1 V.
+Vdda VDDA 0 dc {vdd} sin({vdd} 10m 10k 80u)
 Vddl VDDL 0 {vddl}
 Iref VDDA IBIAS 5u
 Vsp sp_src 0 {vsn + vin}
@@ -18,7 +20,7 @@ Vgain gain_src 0 {g20 * vddl}
 .control
 set num_threads=1
 save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) v(VDDA) v(GAIN)
-tran 100n 260u
+tran 100n 290u
 let vo = v(OUT) - v(SENSE_N)
 let vi = v(SENSE_P) - v(SENSE_N)
 let pha = v(xdut.pha)

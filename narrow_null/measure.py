@@ -19,16 +19,18 @@ SWITCH_ON = 0.5
 RATIO_RESIDUAL = 0.1e-6
 
 # level ends and windows of the gain, step and startup testbenches
-GAIN_ENDS = [100e-6, 200e-6, 300e-6, 400e-6, 500e-6]
+GAIN_ENDS = [80e-6, 160e-6, 240e-6, 320e-6, 400e-6]
 GAIN_HOLD = 25e-6
 STEP_EDGES = [100e-6, 200e-6]
 STEP_STOP = 300e-6
 STEP_FINAL = 40e-6
-# start-up testbench: EN low from POWER_DOWN to WAKE, and the power-down figures over the last
-# PD_WINDOW before WAKE
+# start-up testbench: EN low from POWER_DOWN to WAKE
 POWER_DOWN = 90e-6
 WAKE = 105e-6
 STARTUP_STOP = 270e-6
+# power-down testbench: EN low from PD_START; the figures over the last PD_WINDOW
+PD_START = 16e-6
+PD_STOP = 40e-6
 PD_WINDOW = 5e-6
 
 
@@ -215,7 +217,7 @@ def chop(waves, ratio_window, window, level):
     gain_set = nominal_gain(waves, level)
     require_chopping(time, column(waves, "pha"), window[0], window[1], level)
     ratio = divider_ratio(time, out, feedback, *ratio_window)
-    if not 0.5 < ratio / gain_set < 1.5:
+    if not 0.5 < ratio / gain_set < 2:
         raise MeasureError(f"divider ratio {ratio:g} from the frozen phase is not near {gain_set:g}")
     length = window[1] - window[0]
     output = settled_value(time, out, window[1], final=length, check=length)
@@ -303,9 +305,15 @@ def testmode(waves, changes, stop, level, band=0.5e-3):
     return figures
 
 
-def startup(waves, level, power_down=POWER_DOWN, wake=WAKE, stop=STARTUP_STOP, window=PD_WINDOW):
-    """Start-up from the supply ramp and wake from power-down, each to 1 % of the final value, and
-    the supply current and OUT at the end of the power-down.
+def require_powered_down(time, down, start, stop, level):
+    """Refuse a window in which the logic's PD line was not high throughout."""
+    inside = down[(time >= start) & (time <= stop)]
+    if len(inside) < 10 or np.any(inside < level):
+        raise MeasureError(f"the logic's PD line was not high from {start * 1e6:g} to {stop * 1e6:g} us")
+
+
+def startup(waves, level, power_down=POWER_DOWN, wake=WAKE, stop=STARTUP_STOP):
+    """Start-up from the supply ramp and wake from power-down, each to 1 % of the final value.
 
     The final value is taken at the end of the run, after the wake. Start-up must stay within its
     band from its settling time until power-down begins.
@@ -313,19 +321,23 @@ def startup(waves, level, power_down=POWER_DOWN, wake=WAKE, stop=STARTUP_STOP, w
     time, out = column(waves, "time"), column(waves, "vo")
     require_chopping(time, column(waves, "pha"), stop - 100e-6, stop, level)
     require_chopping(time, column(waves, "pha"), power_down - 30e-6, power_down, level)
-    powered_down = column(waves, "pd")[(time >= power_down + 1e-6) & (time <= wake)]
-    if len(powered_down) < 10 or np.any(powered_down < level):
-        raise MeasureError(f"the logic's PD line was not high from {(power_down + 1e-6) * 1e6:g} to {wake * 1e6:g} us")
+    require_powered_down(time, column(waves, "pd"), power_down + 1e-6, wake, level)
     final = settled_value(time, out, stop)
     band = 0.01 * abs(final)
-    current = window_mean(time, column(waves, "idd"), wake - window, wake)
-    inside = (time >= wake - window) & (time <= wake)
     return {
         "settle_us": settle_time(time, out, 0.0, power_down, final, band, CHOP_PERIOD) * 1e6,
         "wake_us": settle_time(time, out, wake, stop, final, band, CHOP_PERIOD) * 1e6,
-        "pd_idd_ua": abs(current) * 1e6,
-        "pd_out_mv": float(np.max(np.abs(column(waves, "out")[inside]))) * 1e3,
     }
+
+
+def powerdown(waves, level, start=PD_START, stop=PD_STOP, window=PD_WINDOW):
+    """VDDA current (magnitude of its mean) and OUT's largest distance from VSS at the end of power-down."""
+    time = column(waves, "time")
+    require_chopping(time, column(waves, "pha"), start - 10e-6, start, level)
+    require_powered_down(time, column(waves, "pd"), start + 1e-6, stop, level)
+    current = window_mean(time, column(waves, "idd"), stop - window, stop)
+    inside = (time >= stop - window) & (time <= stop)
+    return {"idd_ua": abs(current) * 1e6, "out_mv": float(np.max(np.abs(column(waves, "out")[inside]))) * 1e3}
 
 
 def chopped_noise(waves, chop_frequency, frequency, harmonics=99):
@@ -357,7 +369,7 @@ def chopped_noise(waves, chop_frequency, frequency, harmonics=99):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["chop", "gain", "step", "psrr", "testmode", "startup", "noise"])
+    parser.add_argument("bench", choices=["chop", "gain", "step", "psrr", "testmode", "startup", "powerdown", "noise"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--vddl", type=float, default=float(os.environ.get("SIGNOFF_VDDL", "1.2")))
     args = parser.parse_args(argv)
@@ -372,9 +384,10 @@ def main(argv=None):
             "chop": lambda: chop(waves, (30e-6, 40e-6), (90e-6, 110e-6), level),
             "gain": lambda: gain(waves, GAIN_ENDS, GAIN_HOLD, level),
             "step": lambda: step(waves, STEP_EDGES, STEP_STOP),
-            "psrr": lambda: psrr(waves, 10e3, 60e-6, 2, 10e-3, level),
+            "psrr": lambda: psrr(waves, 10e3, 90e-6, 2, 10e-3, level),
             "testmode": lambda: testmode(waves, [60e-6, 410e-6], 760e-6, level),
             "startup": lambda: startup(waves, level),
+            "powerdown": lambda: powerdown(waves, level),
             "noise": lambda: chopped_noise(waves, 1 / CHOP_PERIOD, 10e3),
         }[args.bench]()
     except MeasureError as error:

@@ -28,14 +28,15 @@ def clock(time, rise, fall, ramp=10e-9, period=2e-6, high=3.3):
     return np.interp(position, points, values, period=period)
 
 
-def chop_waves(offset, ratio=10.05, ripple=1e-3, stop=200e-6, drift=0.0, late=0.0):
+def chop_waves(offset, ratio=10.05, ripple=1e-3, stop=200e-6, drift=0.0, late=0.0, signal=0.05, gain_pin=0.0):
     time = np.arange(0, stop + STEP / 2, STEP)
-    out = ratio * (0.05 + offset) + triangle(time, span=ripple) + drift * time / stop
+    out = ratio * (signal + offset) + triangle(time, span=ripple) + drift * time / stop
     # C rises at 0 and falls at 1 us; CB rises late by `late` after 1 us and falls at 0
-    return {"time": time, "vo": out, "vi": np.full_like(time, 0.05), "vfb": out / ratio,
+    return {"time": time, "vo": out, "vi": np.full_like(time, signal), "vfb": out / ratio,
             "idd": np.full_like(time, 150e-6), "pha": square(time),
             "gate_c": clock(time, 0.0, 1e-6), "gate_cb": clock(time, 1e-6 + late, 0.0),
-            "fold1": np.full_like(time, 0.45), "source1": np.full_like(time, 2.8)}
+            "fold1": np.full_like(time, 0.45), "source1": np.full_like(time, 2.8),
+            "gain_pin": np.full_like(time, gain_pin)}
 
 
 def write(path, waves):
@@ -56,6 +57,26 @@ def test_chop_uses_its_own_divider_ratio():
     figures = measure.chop(chop_waves(0.0, ratio=10.1), (8e-6, 9e-6), (160e-6, 200e-6), 0.6)
     assert figures["offset_uv"] < 0.5
     assert figures["vout_error_pct"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_chop_at_gain_20():
+    # 25 mV in, a 20.1 divider and 12 uV of offset: the error is against 20 x 25 mV
+    figures = measure.chop(chop_waves(12e-6, ratio=20.1, signal=0.025, gain_pin=1.2), (8e-6, 9e-6), (160e-6, 200e-6), 0.6)
+    assert figures["offset_uv"] == pytest.approx(12, abs=0.5)
+    assert figures["vout_error_pct"] == pytest.approx(abs(20.1 * 0.025012 / 0.5 - 1) * 100, rel=1e-3)
+    # the same run read as gain 10 would be 100 % off, and a ratio far from the pin's gain is refused
+    with pytest.raises(MeasureError, match="not near 10"):
+        measure.chop(chop_waves(12e-6, ratio=20.1, signal=0.025), (8e-6, 9e-6), (160e-6, 200e-6), 0.6)
+
+
+def test_nominal_gain_from_the_pin():
+    time = np.arange(0, 10e-6, 1e-7)
+    assert measure.nominal_gain({"time": time, "gain_pin": np.full_like(time, 0.01)}, 0.6) == 10
+    assert measure.nominal_gain({"time": time, "gain_pin": np.full_like(time, 1.19)}, 0.6) == 20
+    with pytest.raises(MeasureError, match="changed"):
+        measure.nominal_gain({"time": time, "gain_pin": np.where(time < 5e-6, 0.0, 1.2)}, 0.6)
+    with pytest.raises(MeasureError, match="gain_pin was not written"):
+        measure.nominal_gain({"time": time}, 0.6)
 
 
 def test_chop_refuses_a_stopped_clock():
@@ -131,21 +152,34 @@ def test_chopper_overlap_refuses_missing_or_stopped_gates():
         measure.chop(waves, (8e-6, 9e-6), (160e-6, 200e-6), 0.6)
 
 
+def gain_waves(errors, gain=10, pin=0.0):
+    levels = [level * 10 / gain for level in (0.01, 0.035, 0.06, 0.085, 0.11)]
+    time = np.arange(0, 400e-6 + STEP, 20e-9)
+    sense, out = np.zeros_like(time), np.zeros_like(time)
+    output = 0.1
+    edges = [0, 100e-6, 175e-6, 250e-6, 325e-6, 400e-6]
+    for number, level in enumerate(levels):
+        if number:
+            output += gain * (1 + errors[number - 1]) * (level - levels[number - 1])
+        # the output follows the input a microsecond later, as a loop would
+        sense[time >= edges[number]] = level
+        out[time >= edges[number] + 1e-6] = output
+    return {"time": time, "vo": out, "vi": sense, "gain_pin": np.full_like(time, pin)}, edges[1:]
+
+
 def test_gain_picks_the_worst_increment_in_either_order():
-    levels = [0.01, 0.035, 0.06, 0.085, 0.11]
     for errors in ([0.005, 0.008, 0.0, 0.0], [0.0, 0.0, 0.008, 0.005]):
-        time = np.arange(0, 400e-6 + STEP, 20e-9)
-        sense, out = np.zeros_like(time), np.zeros_like(time)
-        output = 0.1
-        edges = [0, 100e-6, 175e-6, 250e-6, 325e-6, 400e-6]
-        for number, level in enumerate(levels):
-            if number:
-                output += 10 * (1 + errors[number - 1]) * (level - levels[number - 1])
-            # the output follows the input a microsecond later, as a loop would
-            sense[time >= edges[number]] = level
-            out[time >= edges[number] + 1e-6] = output
-        figures = measure.gain({"time": time, "vo": out, "vi": sense}, edges[1:], 25e-6)
+        waves, ends = gain_waves(errors)
+        figures = measure.gain(waves, ends, 25e-6, 0.6)
         assert figures["gain_error_pct"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_gain_at_gain_20():
+    waves, ends = gain_waves([0.0, -0.004, 0.002, 0.0], gain=20, pin=1.2)
+    assert measure.gain(waves, ends, 25e-6, 0.6)["gain_error_pct"] == pytest.approx(0.4, rel=1e-3)
+    # read against 10 V/V the same output is 100 % off
+    waves["gain_pin"][:] = 0.0
+    assert measure.gain(waves, ends, 25e-6, 0.6)["gain_error_pct"] == pytest.approx(100.4, rel=1e-3)
 
 
 def settling(time, edges, levels, taus):
@@ -175,20 +209,24 @@ def test_psrr_of_a_known_ripple():
     time = np.arange(0, 300e-6 + STEP, 10e-9)
     supply = 3.3 + 10e-3 * np.sin(2 * math.pi * 10e3 * time)
     out = 0.5 + 1e-4 * np.sin(2 * math.pi * 10e3 * time + 1.0) + 1e-3 * time / 300e-6
-    figures = measure.psrr({"time": time, "vo": out, "vdda": supply}, 10e3, 100e-6, 2, 10e-3)
-    assert figures["psrr_db"] == pytest.approx(60.0, abs=0.05)
+    waves = {"time": time, "vo": out, "vdda": supply, "gain_pin": np.zeros_like(time)}
+    assert measure.psrr(waves, 10e3, 100e-6, 2, 10e-3, 0.6)["psrr_db"] == pytest.approx(60.0, abs=0.05)
+    # the same output at gain 20 is half the error at the input
+    waves["gain_pin"][:] = 1.2
+    assert measure.psrr(waves, 10e3, 100e-6, 2, 10e-3, 0.6)["psrr_db"] == pytest.approx(66.02, abs=0.05)
 
 
 def test_psrr_refuses_a_missing_supply_ripple():
     time = np.arange(0, 300e-6 + STEP, 10e-9)
     with pytest.raises(MeasureError, match="supply ripple"):
-        measure.psrr({"time": time, "vo": np.full_like(time, 0.5), "vdda": np.full_like(time, 3.3)}, 10e3, 100e-6, 2, 10e-3)
+        measure.psrr({"time": time, "vo": np.full_like(time, 0.5), "vdda": np.full_like(time, 3.3),
+                      "gain_pin": np.zeros_like(time)}, 10e3, 100e-6, 2, 10e-3, 0.6)
 
 
 def test_testmode_names_each_window_by_its_phase():
     time = np.arange(0, 800e-6 + STEP, 20e-9)
     out = settling(time, [100e-6, 450e-6], [0.5, 0.56, 0.5], (8e-6, 16e-6))
-    figures = measure.testmode({"time": time, "vo": out}, [100e-6, 450e-6], 800e-6)
+    figures = measure.testmode({"time": time, "vo": out, "gain_pin": np.zeros_like(time)}, [100e-6, 450e-6], 800e-6, 0.6)
     assert figures["settle_b_us"] == pytest.approx(8 * math.log(60 / 0.5), abs=0.2)
     assert figures["settle_a_us"] == pytest.approx(16 * math.log(60 / 0.5), abs=0.2)
     assert figures["step_b_mv"] == pytest.approx(60, rel=1e-3)
@@ -200,15 +238,64 @@ def test_testmode_raw_offset_of_known_frozen_outputs():
     time = np.arange(0, 800e-6 + STEP, 20e-9)
     for phase_a, phase_b, expected in ((0.5075, 0.4925, 750.0), (0.4925, 0.5075, -750.0)):
         out = settling(time, [100e-6, 450e-6], [phase_a, phase_b, phase_a], (8e-6, 16e-6))
-        figures = measure.testmode({"time": time, "vo": out}, [100e-6, 450e-6], 800e-6)
-        assert figures["raw_offset_uv"] == pytest.approx(expected, abs=0.05)
+        waves = {"time": time, "vo": out, "gain_pin": np.zeros_like(time)}
+        assert measure.testmode(waves, [100e-6, 450e-6], 800e-6, 0.6)["raw_offset_uv"] == pytest.approx(expected, abs=0.05)
+        # at gain 20 the same outputs are half the raw offset
+        waves["gain_pin"][:] = 1.2
+        assert measure.testmode(waves, [100e-6, 450e-6], 800e-6, 0.6)["raw_offset_uv"] == pytest.approx(expected / 2, abs=0.05)
 
 
-def test_startup_from_the_supply_ramp():
-    time = np.arange(0, 420e-6 + STEP, 10e-9)
-    out = settling(time, [20e-6], [0.0, 0.5], (10e-6,))
-    figures = measure.startup({"time": time, "vo": out, "pha": square(time)}, 0.0, 420e-6, 0.6)
-    assert figures["settle_us"] == pytest.approx(20 + 10 * math.log(100) + 1, abs=0.6)
+def startup_waves(taus, final=0.1):
+    """Start from 0 at 20 us, power-down from 90 to 105 us (OUT at VSS, no chopping), wake at 105 us."""
+    time = np.arange(0, 270e-6 + STEP, 10e-9)
+    out = settling(time, [20e-6], [0.0, final], taus[:1])
+    awake = time >= 105e-6
+    out[awake] = final * (1 - np.exp(-(time[awake] - 105e-6) / taus[1]))
+    down = (time > 90.2e-6) & (time < 105.1e-6)
+    out[down & ~awake] = 0.0
+    return {"time": time, "vo": out, "pha": np.where(down, 1.2, square(time)), "pd": np.where(down, 1.2, 0.0)}
+
+
+def test_startup_and_wake_in_either_order():
+    for taus in ((8e-6, 5e-6), (5e-6, 8e-6)):
+        figures = measure.startup(startup_waves(taus), 0.6)
+        # tau times ln(100), plus about half the 2 us averaging window
+        assert figures["settle_us"] == pytest.approx(20 + taus[0] * 1e6 * math.log(100) + 1, abs=0.6)
+        assert figures["wake_us"] == pytest.approx(taus[1] * 1e6 * math.log(100) + 1, abs=0.6)
+
+
+def test_startup_refuses_a_missing_power_down_or_a_late_start():
+    waves = startup_waves((8e-6, 5e-6))
+    waves["pd"][:] = 0.0
+    with pytest.raises(MeasureError, match="PD line"):
+        measure.startup(waves, 0.6)
+    # a start that is still out of its band when power-down begins
+    with pytest.raises(MeasureError, match="never settled"):
+        measure.startup(startup_waves((20e-6, 5e-6)), 0.6)
+
+
+def powerdown_waves(current, out_low):
+    time = np.arange(0, 40e-6 + STEP, 10e-9)
+    down = time > 16.2e-6
+    return {"time": time, "out": np.where(down, out_low, 0.5), "pha": np.where(down, 1.2, square(time)),
+            "pd": np.where(down, 1.2, 0.0), "idd": np.where(down, current, 118e-6)}
+
+
+def test_powerdown_current_and_output():
+    figures = measure.powerdown(powerdown_waves(25e-9, 0.4e-3), 0.6)
+    assert figures["idd_ua"] == pytest.approx(0.025, rel=1e-6)
+    assert figures["out_mv"] == pytest.approx(0.4, rel=1e-6)
+    # OUT below VSS counts by its distance, and a current that reads negative by its size
+    figures = measure.powerdown(powerdown_waves(-3e-9, -0.7e-3), 0.6)
+    assert figures["idd_ua"] == pytest.approx(0.003, rel=1e-6)
+    assert figures["out_mv"] == pytest.approx(0.7, rel=1e-6)
+
+
+def test_powerdown_refuses_a_run_that_never_powered_down():
+    waves = powerdown_waves(25e-9, 0.4e-3)
+    waves["pd"][:] = 0.0
+    with pytest.raises(MeasureError, match="PD line"):
+        measure.powerdown(waves, 0.6)
 
 
 def test_missing_and_garbled_files_fail(tmp_path):

@@ -5,18 +5,25 @@ name = "tt"
 process = "tt"
 vdd = 3.3
 temp = 27
+params = {vddl = 1.2}
 
 [[corner]]
 name = "slow_cold"
 process = "ss"
 vdd = 3.0
 temp = -40
+res = "wcs"
+cap = "wcs"
+params = {vddl = 1.08}
 
 [[corner]]
 name = "fast_hot"
 process = "ff"
 vdd = 3.6
 temp = 100
+res = "bcs"
+cap = "bcs"
+params = {vddl = 1.32}
 
 [[spec]]
 name = "offset"

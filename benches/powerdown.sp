@@ -1,0 +1,31 @@
+narrow-null powerdown: chopping from 2 us, EN low from 16 us; VDDA current and OUT over the last 5 us of power-down
+.include include/nn_bench.sp
+.param vsn=0 vin=0.05 g20=0
+
+Vdda VDDA 0 {vdd}
+Vddl VDDL 0 {vddl}
+* The reference has a supply of its own, so i(Vdda) is the IP's own current.
+Vref ref_supply 0 {vdd}
+Iref ref_supply IBIAS 5u
+Vsp sp_src 0 {vsn + vin}
+Vsn sn_src 0 {vsn}
+
+Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
+Vtest1 test1_src 0 0
+Vtest0 test0_src 0 0
+Ven en_src 0 pwl(0 {vddl} 16u {vddl} 16.001u 0)
+Vgain gain_src 0 {g20 * vddl}
+
+.control
+set num_threads=1
+save v(OUT) v(xdut.pha) v(xdut.pd) i(Vdda)
+tran 100n 40u
+let out = v(OUT)
+let pha = v(xdut.pha)
+let pd = v(xdut.pd)
+let idd = -i(Vdda)
+set wr_singlescale
+set wr_vecnames
+wrdata powerdown.dat out pha pd idd
+.endc
+.end
