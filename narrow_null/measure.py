@@ -328,29 +328,143 @@ def startup(waves, level, power_down=POWER_DOWN, wake=WAKE, stop=STARTUP_STOP, w
     }
 
 
-def chopped_noise(waves, chop_frequency, frequency, harmonics=99):
-    """Input noise with chopping, folded from the frozen phase's density.
+# noise testbench: the OTA's top-level instances, and how chopping treats each
+# The divider and the Kelvin lines lie ahead of the input chopper, so both choppers pass their noise
+# unchanged. The core's cascodes and bias branch are not chopped either, but they add only 0.12 to
+# 0.21 nV/rtHz at 10 kHz over the corners, so the core is folded whole. Every other instance,
+# nn_bias included, is taken unfolded from the closed loop.
+OTA_PARTS = {"xcore": "chopped", "xgain": "direct", "rsp": "direct", "rsn": "direct"}
 
-    A square-wave chopper moves the density at every odd harmonic k of f_CH to f with the weight
-    (2/k pi)^2, from both sidebands: S(f) = sum over odd k of (2/k pi)^2 (S(k f_CH - f) + S(k f_CH + f)).
-    The weights up to k = 99 add up to 0.996 of a white density.
+
+def read_noise_raw(path):
+    """Frequency, output and input totals, and each device's output power, from an ngspice binary
+    raw file of a .noise run with sqrnoise and a summary at every point.
+
+    ngspice writes each device's total as onoise_DEVICE and each of its generators as
+    onoise_DEVICE_GENERATOR. Only the totals are kept. They must add up to onoise_spectrum, and a
+    negative one, which no physical source gives, is refused.
     """
-    freq, density = column(waves, "frequency"), column(waves, "ota_noise")
-    if np.any(freq <= 0) or np.any(density <= 0):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such noise file")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not an ngspice binary raw file")
+    header = data[:marker].decode(errors="replace").split("\n")
+    fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+    if "V^2" not in fields.get("Plotname", "") or fields.get("Flags", "").strip() != "real":
+        raise MeasureError(f"{path}: not a real noise density in V^2/Hz (set sqrnoise)")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        first = header.index("Variables:") + 1
+        names = [header[first + index].split("\t")[2] for index in range(count)]
+        table = np.frombuffer(data, "<f8", count * points, marker + len("Binary:\n")).reshape(points, count)
+    except (KeyError, IndexError, ValueError) as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None
+    if names[0] != "frequency" or points < 10 or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: expected a frequency sweep of at least 10 finite points")
+    vectors = dict(zip(names, table.T))
+    if "onoise_spectrum" not in vectors or "inoise_spectrum" not in vectors:
+        raise MeasureError(f"{path}: no noise totals")
+
+    prefix = "onoise_"
+    summaries = {name[len(prefix):]: value for name, value in vectors.items()
+                 if name.startswith(prefix) and name != "onoise_spectrum"}
+    devices = {name: value for name, value in summaries.items()
+               if not any(name[:index] in summaries for index, letter in enumerate(name) if letter == "_")}
+    total = vectors["onoise_spectrum"]
+    if not devices or np.any(np.abs(sum(devices.values()) - total) > 1e-6 * total):
+        raise MeasureError(f"{path}: the devices' noise does not add up to onoise_spectrum")
+    negative = sorted(name for name, value in devices.items() if np.any(value < 0))
+    if negative:
+        raise MeasureError(f"{path}: negative noise power from {', '.join(negative)}")
+    return vectors["frequency"], total, vectors["inoise_spectrum"], devices
+
+
+def instance(device):
+    """Top-level instance of an ngspice device name: n.xcore.x6.nsg13_hv_pmos is in xcore."""
+    return device.split(".")[1] if "." in device else device
+
+
+def noise_spectra(waves, folder):
+    """Input-referred densities of the OTA's chopped and direct parts and of everything outside the
+    OTA, from the two .noise runs of the noise testbench, both frozen in phase A.
+
+    noise_ota.raw holds VI and OUT and reads the OTA's output current, which its low-frequency Gm
+    refers to the input: the output chopper brings the current noise at every harmonic down to the
+    signal band, where the signal sees that Gm. noise_loop.raw is the closed loop at OUT, referred to
+    SENSE_P by the loop's own gain. Each device counts in one run only. Both runs must agree on the
+    OTA at the lowest frequency, and the first must match ota_noise, the total of noise.dat.
+    """
+    folder = Path(folder)
+    frequency, output, applied, devices = read_noise_raw(folder / "noise_ota.raw")
+    loop_frequency, loop_output, loop_applied, loop_devices = read_noise_raw(folder / "noise_loop.raw")
+    frozen = column(waves, "ota_noise")
+    if not (len(frequency) == len(loop_frequency) == len(frozen)
+            and np.allclose(frequency, loop_frequency, rtol=1e-9)
+            and np.allclose(frequency, column(waves, "frequency"), rtol=1e-6)):
+        raise MeasureError("the noise runs and noise.dat do not share one frequency sweep")
+    for run, found in (("noise_ota.raw", devices), ("noise_loop.raw", loop_devices)):
+        missing = sorted(set(OTA_PARTS) - {instance(name) for name in found})
+        if missing:
+            raise MeasureError(f"{run}: no noise from {', '.join(missing)}")
+
+    transconductance = output[0] / applied[0]
+    gain = loop_output / loop_applied
+    parts = {"chopped": np.zeros_like(frequency), "direct": np.zeros_like(frequency)}
+    for name, power in devices.items():
+        if instance(name) in OTA_PARTS:
+            parts[OTA_PARTS[instance(name)]] += power / transconductance
+    outside = sum(power for name, power in loop_devices.items() if instance(name) not in OTA_PARTS) / gain
+    inside = sum(power for name, power in loop_devices.items() if instance(name) in OTA_PARTS) / gain
+
+    if abs(inside[0] / (parts["chopped"][0] + parts["direct"][0]) - 1) > 0.02:
+        raise MeasureError("the open and the closed loop disagree on the OTA's noise at "
+                           f"{frequency[0]:g} Hz")
+    if np.any(np.abs(output / transconductance / frozen ** 2 - 1) > 1e-3):
+        raise MeasureError("noise_ota.raw does not match ota_noise in noise.dat")
+    return {"frequency": frequency, "ota_noise": frozen, "ota_chopped": np.sqrt(parts["chopped"]),
+            "ota_direct": np.sqrt(parts["direct"]), "filter_noise": np.sqrt(outside)}
+
+
+def chopped_noise(waves, chop_frequency, frequency, harmonics=99):
+    """Input noise density at `frequency` with chopping, an estimate from .noise frozen in phase A.
+
+    en_nv covers the whole circuit: the OTA with its divider and Kelvin lines (en_ota_nv) and
+    everything outside the OTA (en_filter_nv: the filter with its level shift, nn_bias, C_I's
+    switch and the level shifters). en_frozen_nv is the OTA's own density frozen in A, flicker
+    included.
+
+    Chopping modulates the OTA core's noise once. A square-wave chopper moves the density at every
+    odd harmonic k of f_CH to f with the weight (2/k pi)^2, from both sidebands:
+    S(f) = sum over odd k of (2/k pi)^2 (S(k f_CH - f) + S(k f_CH + f)). The weights up to k = 99
+    add up to 0.996 of a white density. The divider's noise passes both choppers and the filter's
+    comes after them, so those parts are read at f as they are.
+    """
+    freq = column(waves, "frequency")
+    names = ("ota_noise", "ota_chopped", "ota_direct", "filter_noise")
+    spectra = {name: column(waves, name) for name in names}
+    if np.any(freq <= 0) or any(np.any(density <= 0) for density in spectra.values()):
         raise MeasureError("the noise spectrum has a frequency or density that is not positive")
     highest = harmonics * chop_frequency + frequency
     if freq[0] > frequency or freq[-1] < highest:
         raise MeasureError(f"the noise sweep {freq[0]:g} to {freq[-1]:g} Hz does not reach {frequency:g} "
                            f"and {highest:g} Hz")
 
-    def power(f):
-        return np.exp(np.interp(np.log(f), np.log(freq), np.log(density ** 2)))
+    def power(name, f):
+        return np.exp(np.interp(np.log(f), np.log(freq), np.log(spectra[name] ** 2)))
 
     folded = 0.0
     for k in range(1, harmonics + 1, 2):
         weight = (2 / (k * math.pi)) ** 2
-        folded += weight * (power(k * chop_frequency - frequency) + power(k * chop_frequency + frequency))
-    return {"en_nv": math.sqrt(folded) * 1e9, "en_frozen_nv": math.sqrt(power(frequency)) * 1e9}
+        folded += weight * (power("ota_chopped", k * chop_frequency - frequency)
+                            + power("ota_chopped", k * chop_frequency + frequency))
+    ota = folded + power("ota_direct", frequency)
+    outside = power("filter_noise", frequency)
+    return {"en_nv": math.sqrt(ota + outside) * 1e9, "en_ota_nv": math.sqrt(ota) * 1e9,
+            "en_filter_nv": math.sqrt(outside) * 1e9,
+            "en_frozen_nv": math.sqrt(power("ota_noise", frequency)) * 1e9}
 
 
 # command line, as a bench's post script
@@ -375,7 +489,7 @@ def main(argv=None):
             "psrr": lambda: psrr(waves, 10e3, 60e-6, 2, 10e-3, level),
             "testmode": lambda: testmode(waves, [60e-6, 410e-6], 760e-6, level),
             "startup": lambda: startup(waves, level),
-            "noise": lambda: chopped_noise(waves, 1 / CHOP_PERIOD, 10e3),
+            "noise": lambda: chopped_noise(noise_spectra(waves, args.dir), 1 / CHOP_PERIOD, 10e3),
         }[args.bench]()
     except MeasureError as error:
         print(f"measure {args.bench}: no figure: {error}", file=sys.stderr)

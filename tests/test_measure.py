@@ -232,9 +232,15 @@ def test_command_line_prints_figures(tmp_path, capsys):
                             "overlap_skew_n_ns", "overlap_p_ns", "overlap_skew_p_ns"}
 
 
-def noise_waves(density):
+def noise_waves(density, direct=lambda f: np.full_like(f, 1e-15), outside=lambda f: np.full_like(f, 1e-15)):
     frequency = np.logspace(3, 8, 251)
-    return {"frequency": frequency, "ota_noise": density(frequency)}
+    return {"frequency": frequency, "ota_noise": np.hypot(density(frequency), direct(frequency)),
+            "ota_chopped": density(frequency), "ota_direct": direct(frequency), "filter_noise": outside(frequency)}
+
+
+def folded(density, frequency=10e3, chop=500e3):
+    return sum((2 / (k * math.pi)) ** 2 * (density(k * chop - frequency) ** 2 + density(k * chop + frequency) ** 2)
+               for k in range(1, 100, 2))
 
 
 def test_chopped_noise_of_a_white_floor_is_the_floor():
@@ -262,14 +268,150 @@ def test_chopped_noise_weighs_the_nearer_harmonics_more():
     assert figures["en_nv"] == pytest.approx(expected, rel=0.02)
 
 
-def test_chopped_noise_refuses_a_short_sweep(tmp_path):
+def chopped_part(f):
+    return 20e-9 * np.sqrt(1 + 1e6 / f)
+
+
+def direct_part(f):
+    return 9e-9 * np.sqrt(1 + 1e3 / f)
+
+
+def filter_part(f):
+    return 25e-9 * np.sqrt(1e4 / f) + 5e-9
+
+
+def test_chopped_noise_folds_only_the_ota_core():
+    figures = measure.chopped_noise(noise_waves(chopped_part, direct_part, filter_part), 500e3, 10e3)
+    ota = folded(chopped_part) + direct_part(10e3) ** 2
+    assert figures["en_ota_nv"] == pytest.approx(math.sqrt(ota) * 1e9, rel=2e-3)
+    assert figures["en_filter_nv"] == pytest.approx(30, rel=1e-3)
+    assert figures["en_nv"] == pytest.approx(math.sqrt(ota + 30e-9 ** 2) * 1e9, rel=2e-3)
+    assert figures["en_frozen_nv"] == pytest.approx(math.hypot(20 * math.sqrt(101), 9 * math.sqrt(1.1)), rel=1e-3)
+
+
+def test_chopped_noise_refuses_a_short_sweep():
     short = noise_waves(lambda f: np.full_like(f, 30e-9))
     keep = short["frequency"] < 1e7
     with pytest.raises(MeasureError, match="does not reach"):
         measure.chopped_noise({name: value[keep] for name, value in short.items()}, 500e3, 10e3)
     with pytest.raises(MeasureError, match="not positive"):
         measure.chopped_noise(noise_waves(lambda f: np.zeros_like(f)), 500e3, 10e3)
-    write(tmp_path / "noise.dat", {"time": short["frequency"], "ota_noise": short["ota_noise"]})
-    assert measure.main(["noise", "--dir", str(tmp_path)]) == 1
-    write(tmp_path / "noise.dat", noise_waves(lambda f: np.full_like(f, 30e-9)))
+    with pytest.raises(MeasureError, match="filter_noise was not written"):
+        measure.chopped_noise({name: value for name, value in short.items() if name != "filter_noise"}, 500e3, 10e3)
+
+
+NOISE_PLOT = "Noise Spectral Density Curves - (V^2 or A^2)/Hz"
+
+
+def write_raw(path, frequency, vectors, plot=NOISE_PLOT):
+    """An ngspice binary raw file of one real plot."""
+    names = ["frequency"] + list(vectors)
+    lines = [f"Plotname: {plot}", "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(frequency)}",
+             "Variables:"] + [f"\t{index}\t{name}\tvoltage^2-density" for index, name in enumerate(names)]
+    table = np.column_stack([frequency] + [vectors[name] for name in vectors])
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+
+
+def noise_run(frequency, devices, transfer):
+    """Vectors of one .noise run from each device's output power, split into generators as ngspice
+    writes them; transfer is the power gain from SENSE_P to the output."""
+    vectors = {}
+    for name, power in devices.items():
+        vectors[f"onoise_{name}"] = power
+        vectors[f"onoise_{name}_thermal noise"] = 0.75 * power
+        vectors[f"onoise_{name}_flicker"] = 0.25 * power
+    output = sum(devices.values())
+    return {"inoise_spectrum": output / transfer, **vectors, "onoise_spectrum": output}
+
+
+def write_noise_bench(folder, change=None):
+    """noise.dat and both raw files of a circuit whose parts have known input densities.
+
+    The OTA's Gm, 100 uS, falls above 10 MHz, and only its low-frequency value may refer the open loop.
+    change(run, devices) may alter either run's devices before they are written.
+    """
+    frequency = np.logspace(3, 8, 201)
+    chopped, direct, outside = chopped_part(frequency) ** 2, direct_part(frequency) ** 2, filter_part(frequency) ** 2
+    bias = np.full_like(frequency, 1e-20)
+    current, loop = 1e-4 ** 2, 100 / (1 + (frequency / 2e4) ** 2)
+    runs = {
+        "ota": ({"n.xcore.x6.nsg13_hv_pmos": 0.6 * chopped * current,
+                 "n.xcore.x9.nsg13_hv_pmos": 0.4 * chopped * current,
+                 "n.xgain.xr20.nr1": 0.8 * direct * current, "rsp": 0.1 * direct * current,
+                 "rsn": 0.1 * direct * current, "n.xbias.xmref.nsg13_hv_nmos": bias * current},
+                current / (1 + (frequency / 1e7) ** 2)),
+        "loop": ({"n.xcore.x6.nsg13_hv_pmos": chopped * loop, "n.xgain.xr20.nr1": 0.8 * direct * loop,
+                  "rsp": 0.1 * direct * loop, "rsn": 0.1 * direct * loop,
+                  "n.xfilter.xmpl.nsg13_hv_pmos": 0.7 * outside * loop,
+                  "n.xbias.xmref.nsg13_hv_nmos": 0.3 * outside * loop}, loop),
+    }
+    for run, (devices, transfer) in runs.items():
+        if change:
+            change(run, devices)
+        write_raw(folder / f"noise_{run}.raw", frequency, noise_run(frequency, devices, transfer))
+    write(folder / "noise.dat", {"frequency": frequency, "ota_noise": np.sqrt(chopped + direct + bias)})
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))}
+
+
+def test_noise_bench_refers_each_part_through_its_own_run(tmp_path, capsys):
+    write_noise_bench(tmp_path)
     assert measure.main(["noise", "--dir", str(tmp_path)]) == 0
+    printed = printed_figures(capsys)
+    ota = folded(chopped_part) + direct_part(10e3) ** 2
+    assert printed["en_ota_nv"] == pytest.approx(math.sqrt(ota) * 1e9, rel=2e-3)
+    assert printed["en_filter_nv"] == pytest.approx(30, rel=1e-3)
+    assert printed["en_nv"] == pytest.approx(math.sqrt(ota + 30e-9 ** 2) * 1e9, rel=2e-3)
+    assert set(printed) == {"en_nv", "en_ota_nv", "en_filter_nv", "en_frozen_nv"}
+
+
+def test_noise_bench_refuses_missing_and_garbled_runs(tmp_path):
+    def spectra():
+        return measure.noise_spectra(measure.read_waveforms(tmp_path / "noise.dat", "frequency"), tmp_path)
+
+    write_noise_bench(tmp_path)
+    (tmp_path / "noise_loop.raw").unlink()
+    with pytest.raises(MeasureError, match="no such noise file"):
+        spectra()
+    assert measure.main(["noise", "--dir", str(tmp_path)]) == 1
+
+    write_noise_bench(tmp_path)
+    raw = tmp_path / "noise_ota.raw"
+    raw.write_bytes(raw.read_bytes()[:-8])
+    with pytest.raises(MeasureError, match="unreadable"):
+        spectra()
+
+    write_noise_bench(tmp_path)
+    raw.write_bytes(raw.read_bytes().replace(b"(V^2 or A^2)/Hz", b"(V or A)/sqrt(Hz)"))
+    with pytest.raises(MeasureError, match="sqrnoise"):
+        spectra()
+
+    def negative(run, devices):
+        devices["n.xgain.xs10.nsg13_hv_nmos"] = np.full_like(devices["rsp"], -1e-30)
+    write_noise_bench(tmp_path, change=negative)
+    with pytest.raises(MeasureError, match="negative noise power from n.xgain.xs10"):
+        spectra()
+
+    write_noise_bench(tmp_path, change=lambda run, devices: devices.pop("rsn"))
+    with pytest.raises(MeasureError, match="no noise from rsn"):
+        spectra()
+
+    # a device named like a generator of another drops out of the totals
+    write_noise_bench(tmp_path, change=lambda run, devices: devices.update(rsp_line=devices["rsp"]))
+    with pytest.raises(MeasureError, match="does not add up"):
+        spectra()
+
+    def doubled(run, devices):
+        if run == "loop":
+            devices["n.xcore.x6.nsg13_hv_pmos"] = 2 * devices["n.xcore.x6.nsg13_hv_pmos"]
+    write_noise_bench(tmp_path, change=doubled)
+    with pytest.raises(MeasureError, match="disagree"):
+        spectra()
+
+    write_noise_bench(tmp_path)
+    write(tmp_path / "noise.dat", {"frequency": np.logspace(3, 8, 201), "ota_noise": np.full(201, 30e-9)})
+    with pytest.raises(MeasureError, match="does not match"):
+        spectra()
