@@ -53,7 +53,8 @@ blocks: setup extracted
 	for bench in bias level_shift core filter; do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # outside CI: each block's shortest testbench at the crossings of the ranges, the chop testbench at
-# ff, 100 C, 3.0 V with SENSE_N at -50 mV, and the gain row's mismatch samples at its worst point
+# ff, 100 C, 3.0 V with SENSE_N at -50 mV, the start at the bottom of the range at every crossing,
+# and the mismatch samples of the gain row's worst point and of the slow start at ss, 100 C, 3.0 V
 CROSSINGS := ss_hot_3v0,ff_hot_3v0,ff_cold_wcs,ff_cold_bcs,tt_bcs,tt_wcs
 
 crossings: setup rtl extracted
@@ -62,9 +63,14 @@ crossings: setup rtl extracted
 	    --samples 0 --out build/crossings/blocks > build/crossings/blocks.log 2>&1
 	-$(SIGNOFF) sim signoff/crossings.toml chop --corner ff_hot_3v0 --samples 0 --at vsn=-0.05 \
 	    --out build/crossings/low > build/crossings/low.log 2>&1
+	-$(SIGNOFF) sim signoff/crossings.toml startup --corner $(CROSSINGS) --samples 0 --at vsn=-0.05 --at vin=0.01 \
+	    --out build/crossings/start > build/crossings/start.log 2>&1
 	-$(SIGNOFF) sim signoff/crossings.toml gain --corner fast_hot --out build/crossings/gain \
 	    > build/crossings/gain.log 2>&1
-	cat build/crossings/blocks.log build/crossings/low.log build/crossings/gain.log
+	-$(SIGNOFF) sim signoff/crossings.toml chop --corner ss_hot_3v0 --out build/crossings/samples \
+	    > build/crossings/samples.log 2>&1
+	cat build/crossings/blocks.log build/crossings/low.log build/crossings/start.log build/crossings/gain.log \
+	    build/crossings/samples.log
 
 # the loop model against the transistors at typical, nominal and on the row's two samples
 MODEL_RUN := build/signoff/narrow_null.sim.model/spec/model

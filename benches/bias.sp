@@ -3,7 +3,7 @@ Vdd VDDA 0 {vdd}
 Iref VDDA IBIAS 5u
 Vcore IPCORE 0 {vdd-0.9}
 Vfilt IPFILT 0 {vdd-0.9}
-X1 VDDA 0 IBIAS IPCORE IPFILT nn_bias
+X1 VDDA 0 IBIAS IPCORE IPFILT 0 VDDA nn_bias
 
 .control
 set num_threads=1

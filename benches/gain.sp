@@ -5,9 +5,8 @@ narrow-null gain: input stepped through 10, 35, 60, 85 and 110 mV (half at gain 
 Vdda VDDA 0 {vdd}
 Vddl VDDL 0 {vddl}
 Iref VDDA IBIAS 5u
-* 80 us a level: at slow_cold each level's 2 us mean was within 0.05 mV of its end 46 to 55 us in
-Vsp sp_src sn_src pwl(0 {0.01 / (1 + g20)} 80u {0.01 / (1 + g20)} 80.1u {0.035 / (1 + g20)} 160u {0.035 / (1 + g20)}
-+ 160.1u {0.06 / (1 + g20)} 240u {0.06 / (1 + g20)} 240.1u {0.085 / (1 + g20)} 320u {0.085 / (1 + g20)} 320.1u {0.11 / (1 + g20)})
+Vsp sp_src sn_src pwl(0 {0.01 / (1 + g20)} 100u {0.01 / (1 + g20)} 100.1u {0.035 / (1 + g20)} 200u {0.035 / (1 + g20)}
++ 200.1u {0.06 / (1 + g20)} 300u {0.06 / (1 + g20)} 300.1u {0.085 / (1 + g20)} 400u {0.085 / (1 + g20)} 400.1u {0.11 / (1 + g20)})
 Vsn sn_src 0 {vsn}
 
 Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
@@ -19,7 +18,7 @@ Vgain gain_src 0 {g20 * vddl}
 .control
 set num_threads=1
 save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) v(GAIN)
-tran 100n 400u
+tran 100n 500u
 let vo = v(OUT) - v(SENSE_N)
 let vi = v(SENSE_P) - v(SENSE_N)
 let pha = v(xdut.pha)

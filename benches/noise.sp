@@ -37,7 +37,7 @@ xshift_hold VDDA VDDL 0 hold_n run hold nn_level_shift
 xshift_g10 VDDA VDDL 0 g10 tap10 tap10b nn_level_shift
 xshift_g20 VDDA VDDL 0 g20 tap20 tap20b nn_level_shift
 xcore VDDA 0 SENSE_P fb vo a ab b bb c cb ipcore nn_core
-xint vi 0 tap20b nn_integrator
+xint VDDA 0 vi tap20 tap20b nn_integrator
 xfilter VDDA 0 vi outf outf ipfilt off hold run nn_filter
 xgain OUT fb SENSE_P SENSE_N 0 tap10 tap20 hold nn_gain
 Cadc OUT 0 5p

@@ -19,7 +19,7 @@ SWITCH_ON = 0.5
 RATIO_RESIDUAL = 0.1e-6
 
 # level ends and windows of the gain, step and startup testbenches
-GAIN_ENDS = [80e-6, 160e-6, 240e-6, 320e-6, 400e-6]
+GAIN_ENDS = [100e-6, 200e-6, 300e-6, 400e-6, 500e-6]
 GAIN_HOLD = 25e-6
 STEP_EDGES = [100e-6, 200e-6]
 STEP_STOP = 300e-6

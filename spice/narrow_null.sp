@@ -14,7 +14,7 @@ xshift_g20 VDDA VDDL VSS G20 tap20 tap20b nn_level_shift
 
 xcore VDDA VSS SENSE_P fb vi a ab b bb c cb ipcore nn_core
 
-xint vi VSS tap20b nn_integrator
+xint VDDA VSS vi tap20 tap20b nn_integrator
 
 xfilter VDDA VSS vi OUT OUT ipfilt off hold run nn_filter
 xgain OUT fb SENSE_P SENSE_N VSS tap10 tap20 hold nn_gain
