@@ -49,6 +49,15 @@ low, so OUT starts near a rail and comes back in frozen A within about 30 us. No
 that start: the divider ratio is refused unless OUT and FB fit a lagging divider, and every settled
 value is refused while its 2 us means still move.
 
+The three runs that fell back had one thing in common with every other start: at the operating
+point the loop was closed through the filter while the pair gates hung on 1 TOhm, so each sample's
+offset decided where the operating point had to find a balance in a loop of very high gain. Since
+the VI hold, HOLD_N is low at the operating point like every other logic output, so VI sits on its
+start level, FB on SENSE_P, and the loop is cut at VI. Operating points of the chop testbench at
+the three failing seeds (tt sample 7, fast_hot samples 5 and 7, run as ``op`` on the sign-off's own
+deck and netlist) now converge by dynamic gmin, with OUT at 0.45 to 0.58 V, and the sign-off's
+note on transient fallbacks is gone.
+
 **Divider ratio taken while OUT still moved.** To save run time the chop testbench first released
 reset at 20 us and took its divider ratio over 15 to 20 us. OUT was still rising at 19 mV/us there,
 the divider lagged it, and the ratio read 10.0026 against 10.0000 when settled, so the offset at tt
@@ -106,15 +115,20 @@ time of one run with six to nine runs at once on eight cores).
      - 54.36 us
      - 54.36 us
 
-**Slow start at the bottom of the range.** On mismatch samples at fast_hot with SENSE_N at -50 mV
-and 10 mV in, the operating point puts OUT near 20 mV, below its 50 mV target, with VI under the
-OTA's window, where the output cascode is in triode and the loop gain is low. OUT leaves that state
-as from an unstable balance, growing exponentially, and came up only about 85 us after reset on two
-samples, then settled within another 60 us. With the gain testbench's first level held 100 us, four
-of the first six samples gave no figure, and held 150 us, two. That level is now held 200 us. We have
-not found the state's cause in the circuit. On silicon, noise would end it sooner than the
-simulator's rounding does, and the start-up row, at 50 mV in, does not see it, but a start at the
-bottom of the range has not been shown within 300 us on every sample.
+**Slow start at the bottom of the range.** At the bottom of the range (SENSE_N at -50 mV, 10 mV
+in) OUT's target is 50 mV above VSS, and the filter only works once VI is above its level shift
+(0.61 V at fast_hot to 0.73 V at slow_cold). From the supply ramp C_I is empty, so VI starts far
+below that window. Below it OUT sits at its floor, 9 to 19 mV above VSS, and what drives the loop is
+only the OTA's answer to OUT's distance from its target divided by the gain: Gm x (50 mV - floor) /
+10, about 0.3 to 0.4 uA into 80 pF, which needs about 150 us to lift VI through the dead zone. The
+start-up testbench at tt with ``--at vsn=-0.05 --at vin=0.01`` and a 450 us run settled 124 us after
+the ramp, against 57 us at 50 mV in, and mismatch samples at fast_hot took up to 145 us (that slow
+climb was first read as an unstable balance, and the gain testbench's first level was stretched
+to 200 us for it). The fix holds VI inside the window while reset or power-down is held: nn_filter
+drives VI to 1.44 times its level shift (OUT near 0.3 V), from eight unit sources into 24.2 kOhm
+of the same rppd, and nn_gain puts FB on SENSE_P and opens both taps, so the OTA sees no input and
+the start level does not carry its output current. The same run now reads 61 us, and the gain
+testbench's levels are back to 100 us each.
 
 The psrr figure moved because its two 10 kHz cycles now start at 60 us instead of 100 us. The
 start-up testbench can show a settling time up to about 120 us; a slower start gives no figure, so
@@ -235,6 +249,52 @@ The margin is about VDDL - V_TN, 0.36 V at ss, -40 C with VDDA 3.6 V.
 **Bias mirror in triode.** With the cascode four times narrower than the mirror device, the mirror
 device sat at 50 mV and the sinks moved by 1.2 to 1.7 % over their range. A cascode six times
 wider than a long 2u/8u mirror device sets 0.4 V there and 0.2 to 0.4 % regulation.
+
+Modes: power-down, hold and gain 20
+-----------------------------------
+
+**Mode lines named like their ports.** The first top level named the VDDA side of each new level
+shifter after its VDDL port (pd for PD, g10 for G10). SPICE names are not case-sensitive, so each
+of those shifters had its input and output on one node: PD read 0.39 V and VI was never released.
+The VDDA-side nets are now off and on, run and hold, tap10, tap20 and tap20b.
+
+**Output device's gate pulled high in power-down.** The first power-down pulled G2 up to VDDA, so
+that XMNO itself would hold OUT at VSS. G2 is also the drain of the pair device XMPP, whose gate Y
+sits at VSS in power-down, so XMPP conducted backwards into the tail (its well is the tail itself),
+XMPN carried that current into D1, and the first-stage mirror sank it again from G2: 191 uA from
+VDDA in power-down at tt. G2 and OUT are now pulled down by NMOS switches, and the same run read
+27 nA. A patch that puts the pull-up back is the planted fault of power-down
+(``tests/faults/nn_filter_output_gate_high.patch``); it read 147 uA at slow_cold.
+
+**Start level against the testbenches.** OUT's start level was first near 0.13 V, close to the
+bottom of the range. The testbenches at 50 mV in then started 370 mV from their final value, and the
+chop testbench's frozen window before 40 us was still moving. Near 0.5 V, the wake at the bottom of
+the range left the start-up testbench's last 100 us moving by 0.17 mV, so it gave no figure. Near
+0.3 V (1.44 times the level shift) both settle in time.
+
+**Hold counted after every reset.** The first hold counter in nn_clock was cleared while the reset
+synchroniser was low, so VI stayed held 12 us after every reset as well as after power-down, and the
+start at the bottom of the range read 71 us at tt. Only power-down clears the counter now; reset
+holds VI while it is asserted.
+
+**Released half of C_I below VSS.** The half of C_I that gain 20 lets go was first switched on its
+VSS side. While VI was held that plate sat at VSS, and when VI then fell to the bottom of the range
+the floating plate followed it below VSS. At fast_hot its switch's junction and channel bled charge
+back, so the gain testbench's first level at gain 20 with SENSE_N at -50 mV was still 5.8 mV high
+and falling 0.1 mV/us 78 us after the start. The half is now switched on VI's side by a transmission
+gate (under 650 Ohm over VI 0.6 to 1.95 V at slow_cold), so the released half keeps VI's voltage at
+the change, and the same level is within 0.1 mV of its end 65 us after the start (gain20 reads
+0.135 % there).
+
+**psrr window after the hold.** With the ripple from 30 us and the Fourier window from 40 us, the
+psrr testbench read 39 dB at fast_hot at the top of the range and 59.9 dB at its mid-range point.
+From the start level OUT slews up at about 35 mV/us, because the OTA sources only the 3 uA of its
+PMOS sources, and at 40 us it was still 2.6 mV from its final value. The decaying error leaks into
+the 10 kHz term. The ripple now starts at 80 us and the window runs from 90 to 290 us.
+
+**Gain levels of 80 us.** At slow_cold each level of the gain testbench was within 0.05 mV of its end
+46 to 55 us after the step, but at fast_hot 59 us, so 80 us levels left the 2 us means moving
+0.18 mV over the last 25 us and the run gave no figure. The levels are 100 us again.
 
 Loop model
 ----------

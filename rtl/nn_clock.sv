@@ -120,7 +120,9 @@ module nn_clock (
         in_reset <= !running;
         tick <= running ? tick + 4'd1 : 4'd0;
         phase <= following;
-        if (phase == GAP)
+        // The gain register also loads while the amplifier is not running, when no tap is on, so
+        // an unknown value from the first gap in reset does not last through a frozen phase.
+        if (phase == GAP || !running)
             gain_20 <= gain_wanted;
     end
 
