@@ -2,9 +2,10 @@
 // pair in each phase and holds it over the gaps, and the OTA's current, its raw offset chopped by
 // PHC and its residual offset and output conductance left over, integrates on C_I. The Sallen-Key
 // (a biquad, with the feedthrough of R1 and C1) and the level shift drive OUT, and the divider
-// closes the loop. Every phase
-// change also injects charge: into C_I at each PHC change, and into OUT through the divider at
-// each edge of the input chopper, which makes the spikes that dominate the ripple at OUT.
+// closes the loop through the tap that G10 or G20 selects. Every phase change also injects charge:
+// into C_I at each PHC change, and into OUT through the divider at each edge of the input chopper,
+// which makes the spikes that dominate the ripple at OUT. While HOLD_N is low, FB sits on SENSE_P
+// and VI is pulled to its start level, and power-down turns the OTA off and puts OUT on VSS.
 `timescale 1ns / 1ps
 
 module nn_model #(
@@ -14,13 +15,17 @@ module nn_model #(
     parameter real VOS_RAW = 0.0,       // pair and mirror offset, chopped, V at the input
     parameter real VOS_RES = 0.0,       // offset that chopping leaves at VI0, V at the input
     parameter real C_I = 80e-12,        // integrator, F
+    parameter real C_I_20 = 40e-12,     // the same with its half let go, at gain 20
     parameter real F0 = 80e3,           // Sallen-Key corner, Hz
     parameter real Q = 0.7,
     parameter real T_FT = 0.0,          // Sallen-Key feedthrough s T_FT / (1 + s / (2 pi F_FT)),
     parameter real F_FT = 10e6,         // through R1 and C1 into OUT's impedance
     parameter real VSHIFT = 0.67,       // VI - OUT at DC, V
     parameter real RATIO = 10.0,        // divider, OUT over FB, both from SENSE_N
+    parameter real RATIO_20 = 20.0,     // the same at gain 20
     parameter real TAU_DIV = 12e-9,     // divider lag, s
+    parameter real V_START = 0.965,     // VI's start level while HOLD_N is low, V
+    parameter real R_HOLD = 26e3,       // and its source resistance, Ohm
     parameter real Q_VI_AB = 0.0,       // charge into C_I when PHC falls (A to B), C
     parameter real Q_VI_BA = 0.0,       // and when it rises
     parameter real Q_OUT_A_ON = 0.0,    // charge into OUT at each input-chopper edge, C
@@ -44,6 +49,10 @@ module nn_model #(
     input  logic pha,
     input  logic phb,
     input  logic phc,
+    input  logic pd,
+    input  logic hold_n,
+    input  logic g10,
+    input  logic g20,
     output real  out,
     output real  vi
 );
@@ -73,6 +82,10 @@ module nn_model #(
     real spike_dx = 0.0;
     real spike_x_next, spike_dx_next;
     real chop = 1.0;
+    real capacitance;
+    real let_go;                // VI when the half of C_I was let go
+    bit  held, down, tapped, gain_20;
+    bit  last_20 = 1'b0;
     real lag = 0.0;
     real ft_decay = 0.0;
 
@@ -125,6 +138,19 @@ module nn_model #(
     end
 
     always #(STEP) begin
+        held = (hold_n !== 1'b1);
+        down = (pd === 1'b1);
+        gain_20 = (g20 === 1'b1);
+        tapped = (g10 === 1'b1) || gain_20;
+
+        // half of C_I: let go at gain 20 with its charge, shared with VI again when it returns
+        if (gain_20 && !last_20)
+            let_go = vi;
+        if (!gain_20 && last_20)
+            vi = vi - (1.0 - C_I_20 / C_I) * (vi - let_go);
+        last_20 = gain_20;
+        capacitance = gain_20 ? C_I_20 : C_I;
+
         // input chopper: A straight, B crossed, both open in the gaps
         if (pha === 1'b1)
             pair = sense_p - feedback;
@@ -143,15 +169,17 @@ module nn_model #(
         if (charge_off != 0.0)
             arriving_off <= #(DELAY_Q_OFF * 1e9) charge_off;
         if (phc !== last_c)
-            vi = vi + ((phc === 1'b1) ? Q_VI_BA : Q_VI_AB) / C_I;
+            vi = vi + ((phc === 1'b1) ? Q_VI_BA : Q_VI_AB) / capacitance;
         last_a = pha;
         last_b = phb;
         last_c = phc;
 
-        // output chopper and C_I
+        // output chopper, VI's hold and C_I
         chop = (phc === 1'b1) ? 1.0 : -1.0;
-        current = GM * (chop * (pair + VOS_RAW) + VOS_RES) - (vi - VI0) / ROUT;
-        vi = vi + current * DT / C_I;
+        current = down ? 0.0 : GM * (chop * (pair + VOS_RAW) + VOS_RES) - (vi - VI0) / ROUT;
+        if (held)
+            current = current + ((down ? 0.0 : V_START) - vi) / R_HOLD;
+        vi = vi + current * DT / capacitance;
 
         // Sallen-Key: H(s) = 1 / D(s) + s T_FT / (1 + s / (2 pi F_FT)), D(s) = 1 + s / (Q W0) + s^2 / W0^2
         filter_dx = filter_dx + DT * W0 * W0 * (vi - filter_x - filter_dx / (Q * W0));
@@ -170,10 +198,13 @@ module nn_model #(
         spike_x = spike_x_next;
         spike_dx = spike_dx_next;
 
-        out = filter_x + feedthrough - VSHIFT + Z_B0 * spike_x + Z_B1 * spike_dx;
+        out = down ? 0.0 : filter_x + feedthrough - VSHIFT + Z_B0 * spike_x + Z_B1 * spike_dx;
 
-        // divider and its lag
-        feedback = feedback + (sense_n + (out - sense_n) / RATIO - feedback) * lag;
+        // divider and its lag; with neither tap nor hold on, FB floats
+        if (held)
+            feedback = sense_p;
+        else if (tapped)
+            feedback = feedback + (sense_n + (out - sense_n) / (gain_20 ? RATIO_20 : RATIO) - feedback) * lag;
     end
 
 endmodule

@@ -16,16 +16,17 @@ BENCHES = {
     "nn_reset_tb": ["rtl/nn_clock.sv", "benches/logic/nn_reset_tb.sv"],
 }
 PRINTED = {
-    "nn_logic_tb": {"vos_raw", "frozen_a", "frozen_b", "checks", "failures"},
+    "nn_logic_tb": {"vos_raw", "frozen_a", "frozen_b", "settle_gain_20_us", "settle_gain_10_us", "checks", "failures"},
     "nn_reset_tb": {"checks", "failures", "unknown_outputs"},
 }
 COUNTS = {"checks", "failures", "unknown_outputs"}
+TIMES = {"settle_gain_20_us", "settle_gain_10_us"}
 
 # The two frozen outputs sit 20 mV apart at VI, so the OTA's output conductance moves their
 # half-difference by about 2e-5 of VOS_RAW at the model's defaults.
 RAW_TOLERANCE = 1e-3
 
-ITEM = re.compile(r"\s*([a-z_]+) = (\S+)\s*")
+ITEM = re.compile(r"\s*([a-z][a-z0-9_]*) = (\S+)\s*")
 
 
 class LogicError(Exception):
@@ -47,7 +48,8 @@ def parse(bench, text):
                 value = float(word)
             except ValueError:
                 raise LogicError(f"{bench}: can't read the line {line.strip()!r}") from None
-            if not math.isfinite(value) or (name in COUNTS and (value < 0 or value != int(value))):
+            if (not math.isfinite(value) or (name in COUNTS and (value < 0 or value != int(value)))
+                    or (name in TIMES and value < 0)):
                 raise LogicError(f"{bench}: {name} = {word} is not a valid value")
             if name in values:
                 raise LogicError(f"{bench}: {name} is printed twice")
@@ -64,7 +66,7 @@ def parse(bench, text):
 
 
 def figures(logic, reset):
-    """The two figures of the logic row, from what each bench printed."""
+    """The figures of the logic rows, and OUT's settling after a GAIN change, from what each bench printed."""
     vos_raw = logic["vos_raw"]
     if vos_raw == 0:
         raise LogicError("nn_logic_tb: the model has no raw offset, so the frozen phases can't be told apart")
@@ -73,7 +75,8 @@ def figures(logic, reset):
     print(f"logic: raw offset {offset * 1e6:.3f} uV from the frozen outputs, VOS_RAW {vos_raw * 1e6:.3f} uV"
           f"{' (mismatch)' if mismatch else ''}", file=sys.stderr)
     return {"failures": logic["failures"] + reset["failures"] + int(mismatch),
-            "unknown_outputs": reset["unknown_outputs"]}
+            "unknown_outputs": reset["unknown_outputs"],
+            "gain_settle_us": max(logic["settle_gain_20_us"], logic["settle_gain_10_us"])}
 
 
 def run(bench, folder):

@@ -251,7 +251,7 @@ def core_parameters(waves, start=10e-6, step_at=20e-6, stop=30e-6, settled=0.4):
     return parameters
 
 
-def run_model(parameters, folder, reset=40e-6, window=(90e-6, 110e-6), sample=1e-9, step=1e-9):
+def run_model(parameters, folder, reset=2e-6, frozen=40e-6, window=(90e-6, 110e-6), sample=1e-9, step=1e-9):
     """Runs nn_model with nn_clock in Icarus as the chop testbench runs; OUT - SENSE_N over window."""
     folder = Path(folder).resolve()
     image = folder / "nn_model_tb.vvp"
@@ -259,7 +259,8 @@ def run_model(parameters, folder, reset=40e-6, window=(90e-6, 110e-6), sample=1e
     for name, value in parameters.items():
         overrides.append(f"-Pnn_model_tb.{name.upper()}={value:.9e}")
     compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(image), *overrides,
-                                  f"-Pnn_model_tb.RESET_NS={reset * 1e9:.1f}", f"-Pnn_model_tb.START_NS={window[0] * 1e9:.1f}",
+                                  f"-Pnn_model_tb.RESET_NS={reset * 1e9:.1f}", f"-Pnn_model_tb.FROZEN_NS={frozen * 1e9:.1f}",
+                                  f"-Pnn_model_tb.START_NS={window[0] * 1e9:.1f}",
                                   f"-Pnn_model_tb.STOP_NS={window[1] * 1e9:.1f}", f"-Pnn_model_tb.SAMPLE_NS={sample * 1e9:.4f}",
                                   f"-Pnn_model_tb.STEP={step * 1e9:.4f}",
                                   str(ROOT / "rtl/nn_clock.sv"), str(ROOT / "model/nn_model.sv"), str(ROOT / "benches/model/nn_model_tb.sv")],
@@ -299,6 +300,8 @@ def run(folder, header, netlist, vddl):
     lag = figure(spice(folder, "gain.sp"), "lag_ns", "gain.sp")
     filtered = spice(folder, "filter.sp", {"vi_start": level + 0.67})
     shift = figure(filtered, "vshift_v", "filter.sp")
+    start_level = figure(filtered, "v_start_v", "filter.sp")
+    hold_resistance = figure(filtered, "r_hold_ohm", "filter.sp")
     ac = measure.read_waveforms(folder / "filter_ac.dat", "frequency")
     sallen_key = fit_filter(ac["frequency"], ac["real_part"] + 1j * ac["imag_part"])
     charge = measure.read_waveforms(folder / "filter_q.dat")
@@ -307,15 +310,19 @@ def run(folder, header, netlist, vddl):
     response = (np.interp(grid, charge["time"], charge["dout"]) - base) / TEST_CHARGE
     impedance = fit_impedance(grid - 1.001e-6, response)
 
-    c_i = figure(spice(folder, "ci.sp", {"vi_start": level + shift}), "c_i_pf", "ci.sp") * 1e-12
+    integrator = spice(folder, "ci.sp", {"vi_start": level + shift})
+    c_i = figure(integrator, "c_i_pf", "ci.sp") * 1e-12
+    c_i_20 = figure(integrator, "c_i_20_pf", "ci.sp") * 1e-12
     opened = spice(folder, "core.sp", {"vi_start": level + shift})
     ratio = figure(opened, "ratio", "core.sp")
+    ratio_20 = figure(opened, "ratio_20", "core.sp")
     core = core_parameters(measure.read_waveforms(folder / "core.dat"))
 
     # every figure of the core is a parameter of nn_model under the same name
     parameters = {
-        **core, "vi0": level + shift, "c_i": c_i, "f0": sallen_key["f0"], "q": sallen_key["q"],
-        "t_ft": sallen_key["t_ft"], "f_ft": sallen_key["f_ft"], "vshift": shift, "ratio": ratio, "tau_div": lag * 1e-9,
+        **core, "vi0": level + shift, "c_i": c_i, "c_i_20": c_i_20, "f0": sallen_key["f0"], "q": sallen_key["q"],
+        "t_ft": sallen_key["t_ft"], "f_ft": sallen_key["f_ft"], "vshift": shift, "ratio": ratio, "ratio_20": ratio_20,
+        "tau_div": lag * 1e-9, "v_start": start_level, "r_hold": hold_resistance,
         **{name: value for name, value in impedance.items() if name.startswith("z_")},
     }
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
@@ -332,6 +339,7 @@ def run(folder, header, netlist, vddl):
     figures["vos_raw_uv"] = core["vos_raw"] * 1e6
     figures["vos_res_uv"] = core["vos_res"] * 1e6
     figures["c_i_pf"] = c_i * 1e12
+    figures["c_i_20_pf"] = c_i_20 * 1e12
     figures["f0_khz"] = sallen_key["f0"] / 1e3
     figures["q"] = sallen_key["q"]
     figures["t_ft_ns"] = sallen_key["t_ft"] * 1e9
@@ -339,6 +347,9 @@ def run(folder, header, netlist, vddl):
     figures["filter_fit"] = sallen_key["fit_error"]
     figures["vshift_v"] = shift
     figures["ratio"] = ratio
+    figures["ratio_20"] = ratio_20
+    figures["v_start_v"] = start_level
+    figures["r_hold_kohm"] = hold_resistance * 1e-3
     for name in ("delay_q", "rise_q", "tau_q"):
         for edge in ("on", "off"):
             figures[f"{name}_{edge}_ns"] = core[f"{name}_{edge}"] * 1e9

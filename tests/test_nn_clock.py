@@ -16,4 +16,8 @@ def test_nn_clock_benches(tmp_path):
         if log.is_file():
             print(log.read_text()[-3000:])
     assert run.returncode == 0
-    assert run.stdout == "failures = 0\nunknown_outputs = 0\n"
+    lines = run.stdout.splitlines()
+    assert lines[:2] == ["failures = 0", "unknown_outputs = 0"]
+    name, value = lines[2].split(" = ")
+    assert name == "gain_settle_us" and 0 < float(value) <= 300
+    assert len(lines) == 3

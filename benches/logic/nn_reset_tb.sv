@@ -1,9 +1,11 @@
-// Reset test of nn_clock in every TEST mode
+// Reset test of nn_clock in every TEST mode, at both gains and in power-down
 `timescale 1ns / 1ps
 
-// one copy of nn_clock held in one TEST mode, with its own monitors and counts
+// one copy of nn_clock held in one mode, with its own monitors and counts
 module nn_reset_watch #(
-    parameter logic [1:0] MODE = 2'b00
+    parameter logic [1:0] MODE = 2'b00,
+    parameter bit         GAIN = 1'b0,
+    parameter bit         EN = 1'b1
 ) (
     input logic clk,
     input logic rst_n
@@ -11,21 +13,23 @@ module nn_reset_watch #(
 
     localparam real TICK = 125.0;
 
-    logic pha, phb, phc;
+    logic pha, phb, phc, pd, hold_n, g10, g20;
 
     int checks = 0;
     int failures = 0;
     int unknowns = 0;
     int a_rises = 0, b_rises = 0;
 
-    nn_clock dut (.CLK(clk), .RST_N(rst_n), .TEST(MODE), .PHA(pha), .PHB(phb), .PHC(phc));
+    nn_clock dut (.CLK(clk), .RST_N(rst_n), .TEST(MODE), .EN(EN), .GAIN(GAIN), .PHA(pha), .PHB(phb), .PHC(phc),
+                  .PD(pd), .HOLD_N(hold_n), .G10(g10), .G20(g20));
 
     task automatic check(input bit condition, input string what);
         checks++;
         if (!condition) begin
             failures++;
             if (failures <= 10)
-                $display("FAIL at %0.1f ns, TEST=%b: %s (A=%b B=%b C=%b)", $realtime, MODE, what, pha, phb, phc);
+                $display("FAIL at %0.1f ns, TEST=%b GAIN=%b EN=%b: %s (A=%b B=%b C=%b PD=%b HOLD_N=%b G10=%b G20=%b)",
+                         $realtime, MODE, GAIN, EN, what, pha, phb, phc, pd, hold_n, g10, g20);
         end
     endtask
 
@@ -54,6 +58,7 @@ module nn_reset_watch #(
     always @(clk) begin
         if (pha === 1'b1) check(phc === 1'b1, "PHC low in phase A");
         if (phb === 1'b1) check(phc === 1'b0, "PHC high in phase B");
+        check(!(g10 === 1'b1 && g20 === 1'b1), "G10 and G20 both on");
     end
 
     // unknown outputs once reset is released
@@ -61,17 +66,25 @@ module nn_reset_watch #(
         return (value !== 1'b0 && value !== 1'b1) ? 1 : 0;
     endfunction
 
-    always @(clk or pha or phb or phc)
-        if (rst_n === 1'b1) unknowns += unknown(pha) + unknown(phb) + unknown(phc);
+    always @(clk or pha or phb or phc or pd or hold_n or g10 or g20)
+        if (rst_n === 1'b1)
+            unknowns += unknown(pha) + unknown(phb) + unknown(phc) + unknown(pd) + unknown(hold_n) + unknown(g10)
+                      + unknown(g20);
 
-    // in reset: B falls at once, A is on after a gap
+    function automatic bit powered_down();
+        return pha === 1'b1 && phb === 1'b0 && phc === 1'b1 && pd === 1'b1 && hold_n === 1'b0 && g10 === 1'b0
+               && g20 === 1'b0;
+    endfunction
+
+    // in reset: B, the taps and the hold switch's HOLD_N fall at once, A is on after a gap
     always @(negedge rst_n) begin
         #0.5 check(phb === 1'b0, "B did not fall at once on reset");
+        check(hold_n === 1'b0 && g10 === 1'b0 && g20 === 1'b0, "VI not held at once on reset");
         repeat (3) @(posedge clk);
         #1 check(pha === 1'b1 && phb === 1'b0, "A not on during reset");
     end
 
-    // after the release: the mode's own phases
+    // after the release: the mode's own phases and tap, or power-down throughout
     always @(posedge rst_n) begin
         int a_before, b_before;
         repeat (24) @(posedge clk);
@@ -79,10 +92,16 @@ module nn_reset_watch #(
         b_before = b_rises;
         repeat (32) begin
             @(posedge clk) #1;
-            if (MODE == 2'b01) check(pha === 1'b1 && phb === 1'b0, "not frozen in A after reset");
-            if (MODE == 2'b10) check(pha === 1'b0 && phb === 1'b1, "not frozen in B after reset");
+            if (!EN) begin
+                check(powered_down(), "not powered down after reset with EN low");
+            end else begin
+                check(pd === 1'b0 && hold_n === 1'b1, "VI still held after reset");
+                check(GAIN ? (g20 === 1'b1 && g10 === 1'b0) : (g10 === 1'b1 && g20 === 1'b0), "wrong tap after reset");
+                if (MODE == 2'b01) check(pha === 1'b1 && phb === 1'b0, "not frozen in A after reset");
+                if (MODE == 2'b10) check(pha === 1'b0 && phb === 1'b1, "not frozen in B after reset");
+            end
         end
-        if (MODE == 2'b00 || MODE == 2'b11)
+        if (EN && (MODE == 2'b00 || MODE == 2'b11))
             check(a_rises - a_before == 2 && b_rises - b_before == 2, "not chopping after reset");
     end
 
@@ -96,10 +115,19 @@ module nn_reset_tb;
     logic clk = 1'b0;
     logic rst_n;
 
-    nn_reset_watch #(.MODE(2'b00)) chopping (.clk(clk), .rst_n(rst_n));
-    nn_reset_watch #(.MODE(2'b01)) frozen_a (.clk(clk), .rst_n(rst_n));
-    nn_reset_watch #(.MODE(2'b10)) frozen_b (.clk(clk), .rst_n(rst_n));
-    nn_reset_watch #(.MODE(2'b11)) chopping_11 (.clk(clk), .rst_n(rst_n));
+    int   checks = 0, failures = 0, unknowns = 0;
+    event done;
+
+    // every TEST mode at both gains with EN high, and the same with EN low
+    for (genvar index = 0; index < 16; index++) begin : watch
+        nn_reset_watch #(.MODE(index % 4), .GAIN(index / 4 % 2), .EN(index < 8)) watcher (.clk(clk), .rst_n(rst_n));
+
+        always @(done) begin
+            checks += watcher.checks;
+            failures += watcher.failures;
+            unknowns += watcher.unknowns;
+        end
+    end
 
     always #(TICK / 2) clk = ~clk;
 
@@ -109,12 +137,10 @@ module nn_reset_tb;
     end
 
     task automatic wait_tick(input int number);
-        do @(posedge clk); while (chopping.dut.tick != number[3:0]);
+        do @(posedge clk); while (watch[0].watcher.dut.tick != number[3:0]);
     endtask
 
     initial begin
-        int checks, failures, unknowns;
-
         // power-up in reset, from unknown state
         rst_n = 1'b0;
         repeat (8) @(posedge clk);
@@ -134,10 +160,8 @@ module nn_reset_tb;
                 repeat (64) @(posedge clk);
             end
 
-        checks = chopping.checks + frozen_a.checks + frozen_b.checks + chopping_11.checks;
-        failures = chopping.failures + frozen_a.failures + frozen_b.failures + chopping_11.failures;
-        unknowns = chopping.unknowns + frozen_a.unknowns + frozen_b.unknowns + chopping_11.unknowns;
-        $display("nn_reset_tb: checks = %0d, failures = %0d, unknown_outputs = %0d", checks, failures, unknowns);
+        -> done;
+        #1 $display("nn_reset_tb: checks = %0d, failures = %0d, unknown_outputs = %0d", checks, failures, unknowns);
         $finish;
     end
 

@@ -1,4 +1,4 @@
-narrow-null model: nn_filter in place, frozen in phase A, its input from the testbench; shift, VI to OUT, charge into OUT
+narrow-null model: nn_filter in place, frozen in phase A, its input from the testbench; shift, VI to OUT, charge into OUT, VI's hold
 .include header.spice
 .include cells.spice
 .include kit_cells.spice
@@ -18,11 +18,19 @@ VI vi_in 0 dc {vi_start} ac 1
 Vpha pha_l 0 {vddl}
 Vphb phb_l 0 0
 Vphc phc_l 0 {vddl}
+Vpd pd_l 0 0
+Vhold hold_n_l 0 {vddl}
+Vg10 g10_l 0 {vddl}
+Vg20 g20_l 0 0
 xbuf_a pha pha_l VDDL 0 sg13g2_buf_2
 xbuf_b phb phb_l VDDL 0 sg13g2_buf_2
 xbuf_c phc phc_l VDDL 0 sg13g2_buf_2
+xbuf_pd pd pd_l VDDL 0 sg13g2_buf_2
+xbuf_hold hold_n hold_n_l VDDL 0 sg13g2_buf_2
+xbuf_g10 g10 g10_l VDDL 0 sg13g2_buf_2
+xbuf_g20 g20 g20_l VDDL 0 sg13g2_buf_2
 
-xdut VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT pha phb phc vi_in narrow_null_filter
+xdut VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT pha phb phc pd hold_n g10 g20 vi_in narrow_null_filter
 Cadc OUT 0 5p
 
 * 10 fC into OUT at 1 us, a 2 ns triangle
@@ -48,5 +56,15 @@ wrdata filter_ac.dat real_part imag_part
 tran 0.1n 1.6u 0 0.2n
 let dout = v(OUT)
 wrdata filter_q.dat dout
+
+* VI's hold: its current at two levels of VI gives the start level and the resistance
+alter Vhold dc=0
+dc VI 0.5 1.1 0.6
+let current = -i(VI)
+let level = v(vi_in)
+let r_hold = (level[1] - level[0]) / (current[1] - current[0])
+let v_start = level[1] - current[1] * r_hold
+echo "r_hold_ohm = $&r_hold"
+echo "v_start_v = $&v_start"
 .endc
 .end

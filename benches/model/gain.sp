@@ -1,10 +1,12 @@
-narrow-null model: nn_gain, lag of FB behind OUT with FB's wiring load
+narrow-null model: nn_gain, lag of FB behind OUT with FB's wiring load, tap for gain 10
 .include header.spice
 .include cells.spice
 
 VOUT OUT 0 dc 0.5 ac 1
 VSN SENSE_N 0 0
-XG OUT FB SENSE_N 0 nn_gain
+VSP SENSE_P 0 0.05
+VG10 G10 0 {vdd}
+XG OUT FB SENSE_P SENSE_N 0 G10 0 0 nn_gain
 CFB FB 0 20f
 
 .options reltol=1e-4
