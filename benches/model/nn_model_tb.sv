@@ -72,13 +72,14 @@ module nn_model_tb;
         .g10(g10), .g20(g20), .out(out), .vi(vi)
     );
 
-    // as the testbenches' clock source: first rising edge at 20.5 ns
+    // as the testbenches' clock source, whose 5 ns edges cross the logic's 0.55 V threshold at
+    // 22.29 ns and 85.21 ns into each period at VDDL 1.2 V
     initial begin
-        #20.5;
+        #22.29;
         forever begin
             clk = 1'b1;
-            #62.5 clk = 1'b0;
-            #62.5;
+            #62.92 clk = 1'b0;
+            #62.08;
         end
     end
 
