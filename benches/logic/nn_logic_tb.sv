@@ -226,6 +226,18 @@ module nn_logic_tb;
         end
     endtask
 
+    // EN falls: the tap leaves FB a tick before the hold switch closes
+    task automatic expect_sleep;
+        int tap_left = -1, hold_closed = -1;
+        @(posedge clk) #10 en = 1'b0;
+        for (int count = 0; count < 8; count++) begin
+            @(posedge clk) #1;
+            if (tap_left < 0 && g10 === 1'b0 && g20 === 1'b0) tap_left = count;
+            if (hold_closed < 0 && hold_n === 1'b0) hold_closed = count;
+        end
+        check(tap_left >= 0 && hold_closed == tap_left + 1, "the hold switch did not close a tick after the tap left FB");
+    endtask
+
     // EN rises: PD falls, VI is held for 96 ticks, the hold opens a tick before the tap joins
     task automatic expect_wake(input real signal);
         int pd_fell = -1, hold_opened = -1, tap_joined = -1;
@@ -317,8 +329,7 @@ module nn_logic_tb;
         $display("nn_logic_tb: settle_gain_20_us = %.3f, settle_gain_10_us = %.3f", settle_20 * 1e-3, settle_10 * 1e-3);
 
         // power-down in every mode at both gains, then the wake at both gains
-        en = 1'b0;
-        repeat (4) @(posedge clk);
+        expect_sleep();
         for (int mode = 0; mode < 4; mode++)
             for (int high = 0; high < 2; high++) begin
                 #10 test = mode[1:0];
@@ -329,9 +340,9 @@ module nn_logic_tb;
         test = 2'b00;
         sense_p = 0.03;
         expect_wake(0.03);
-        en = 1'b0;
+        expect_sleep();
         gain = 1'b0;
-        repeat (8) @(posedge clk);
+        repeat (4) @(posedge clk);
         expect_power_down();
         sense_p = 0.08;
         expect_wake(0.08);
