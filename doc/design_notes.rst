@@ -127,7 +127,7 @@ climb was first read as an unstable balance, and the gain testbench's first leve
 to 200 us for it). The fix holds VI inside the window while reset or power-down is held: nn_filter
 drives VI to 1.44 times its level shift (OUT near 0.3 V), from eight unit sources into 24.2 kOhm
 of the same rppd, and nn_gain puts FB on SENSE_P and opens both taps, so the OTA sees no input and
-the start level does not carry its output current. The same run now reads 61 us, and the gain
+the start level does not carry its output current. The same run now reads 58.9 us, and the gain
 testbench's levels are back to 100 us each.
 
 The psrr figure moved because its two 10 kHz cycles now start at 60 us instead of 100 us. The
