@@ -1,4 +1,4 @@
-narrow-null powerdown: chopping from 2 us, EN low from 16 us; VDDA current and OUT over the last 5 us of power-down
+narrow-null powerdown: chopping from 2 us, EN low from 16 us; VDDA current, OUT, the sense pins' currents and IBIAS over the last 5 us of power-down
 .include include/nn_bench.sp
 .param vsn=0 vin=0.05 g20=0
 
@@ -18,14 +18,17 @@ Vgain gain_src 0 {g20 * vddl}
 
 .control
 set num_threads=1
-save v(OUT) v(xdut.pha) v(xdut.pd) i(Vdda)
+save v(OUT) v(xdut.pha) v(xdut.pd) i(Vdda) i(Vsp) i(Vsn) v(IBIAS)
 tran 100n 40u
 let out = v(OUT)
 let pha = v(xdut.pha)
 let pd = v(xdut.pd)
 let idd = -i(Vdda)
+let isp = -i(Vsp)
+let isn = -i(Vsn)
+let ibias = v(IBIAS)
 set wr_singlescale
 set wr_vecnames
-wrdata powerdown.dat out pha pd idd
+wrdata powerdown.dat out pha pd idd isp isn ibias
 .endc
 .end

@@ -331,13 +331,18 @@ def startup(waves, level, power_down=POWER_DOWN, wake=WAKE, stop=STARTUP_STOP):
 
 
 def powerdown(waves, level, start=PD_START, stop=PD_STOP, window=PD_WINDOW):
-    """VDDA current (magnitude of its mean) and OUT's largest distance from VSS at the end of power-down."""
+    """At the end of power-down: VDDA current (magnitude of its mean), OUT's largest distance from VSS,
+    the currents that flow out of SENSE_P and SENSE_N into the amplifier, and the IBIAS pin's voltage."""
     time = column(waves, "time")
     require_chopping(time, column(waves, "pha"), start - 10e-6, start, level)
     require_powered_down(time, column(waves, "pd"), start + 1e-6, stop, level)
-    current = window_mean(time, column(waves, "idd"), stop - window, stop)
+
+    def mean(name):
+        return window_mean(time, column(waves, name), stop - window, stop)
+
     inside = (time >= stop - window) & (time <= stop)
-    return {"idd_ua": abs(current) * 1e6, "out_mv": float(np.max(np.abs(column(waves, "out")[inside]))) * 1e3}
+    return {"idd_ua": abs(mean("idd")) * 1e6, "out_mv": float(np.max(np.abs(column(waves, "out")[inside]))) * 1e3,
+            "sense_p_na": mean("isp") * 1e9, "sense_n_ua": mean("isn") * 1e6, "ibias_mv": mean("ibias") * 1e3}
 
 
 # noise testbench: the OTA's top-level instances, and how chopping treats each

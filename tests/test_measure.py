@@ -278,13 +278,17 @@ def powerdown_waves(current, out_low):
     time = np.arange(0, 40e-6 + STEP, 10e-9)
     down = time > 16.2e-6
     return {"time": time, "out": np.where(down, out_low, 0.5), "pha": np.where(down, 1.2, square(time)),
-            "pd": np.where(down, 1.2, 0.0), "idd": np.where(down, current, 118e-6)}
+            "pd": np.where(down, 1.2, 0.0), "idd": np.where(down, current, 118e-6),
+            "isp": np.where(down, 2e-12, 0.0), "isn": np.where(down, -0.98e-6, 10e-6), "ibias": np.where(down, 4e-3, 1.3)}
 
 
 def test_powerdown_current_and_output():
     figures = measure.powerdown(powerdown_waves(25e-9, 0.4e-3), 0.6)
     assert figures["idd_ua"] == pytest.approx(0.025, rel=1e-6)
     assert figures["out_mv"] == pytest.approx(0.4, rel=1e-6)
+    assert figures["sense_p_na"] == pytest.approx(0.002, rel=1e-6)
+    assert figures["sense_n_ua"] == pytest.approx(-0.98, rel=1e-6)
+    assert figures["ibias_mv"] == pytest.approx(4.0, rel=1e-6)
     # OUT below VSS counts by its distance, and a current that reads negative by its size
     figures = measure.powerdown(powerdown_waves(-3e-9, -0.7e-3), 0.6)
     assert figures["idd_ua"] == pytest.approx(0.003, rel=1e-6)
