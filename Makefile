@@ -15,11 +15,17 @@ build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-rtl: build/rtl/nn_clock.vvp
+rtl: build/rtl/nn_clock.vvp build/rtl/nn_clock_cosim.so
 
 build/rtl/nn_clock.vvp: rtl/nn_clock.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the shared library that d_cosim loads in the transient testbenches
+build/rtl/nn_clock_cosim.so: rtl/nn_clock.sv benches/include/nn_clock_cosim.v
+	mkdir -p build/rtl
+	cd build/rtl && ngspice vlnggen ../../benches/include/nn_clock_cosim.v ../../rtl/nn_clock.sv > vlnggen.log 2>&1
+	test -f $@ || { cat build/rtl/vlnggen.log; exit 1; }
 
 gds: build/gds/nn_core.gds
 

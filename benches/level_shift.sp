@@ -13,6 +13,12 @@ X1 VDDA VDDL 0 IN Q QB nn_level_shift
 CQ Q 0 200f
 CQB QB 0 200f
 
+* the mode lines' shifter on the same input, on its own supply so that idd_ua stays the phase shifter's
+Vdd3 VDDA3 0 {vdd}
+X3 VDDA3 VDDL 0 IN Q3 QB3 nn_level_shift_static
+CQ3 Q3 0 200f
+CQB3 QB3 0 200f
+
 * static trip point, separate supply so the transient current stays clean
 Vdd2 VDDA2 0 {vdd}
 Vtrip IN2 0 0
@@ -22,7 +28,7 @@ CQB2 QB2 0 200f
 
 .control
 set num_threads=1
-save v(in) v(q) v(qb) v(in2) i(vdd) v(q2) v(vdda) v(vddl)
+save v(in) v(q) v(qb) v(in2) i(vdd) v(q2) v(vdda) v(vddl) v(q3) v(qb3)
 
 * trip point of the input NMOS against the latch
 dc Vtrip 0 1.5 1m
@@ -75,20 +81,29 @@ echo "cross_rise_v = $&cross_rise_v"
 echo "cross_fall_v = $&cross_fall_v"
 echo "cross_v = $&cross_v"
 
-* rail check at the end of every half period
+* rail check at the end of every half period, for both shifters
 let ok = 1
+let static_ok = 1
 let k = 0
 while k < 6
   let tend = 1.1u + k*1u - 20n
   set tend = "$&tend"
   meas tran qend find v(q) at=$tend
   meas tran qbend find v(qb) at=$tend
+  meas tran q3end find v(q3) at=$tend
+  meas tran qb3end find v(qb3) at=$tend
   if k % 2 = 0
     if qend < 0.9*vtop
       let ok = 0
     end
     if qbend > 0.1*vtop
       let ok = 0
+    end
+    if q3end < 0.9*vtop
+      let static_ok = 0
+    end
+    if qb3end > 0.1*vtop
+      let static_ok = 0
     end
   else
     if qend > 0.1*vtop
@@ -97,10 +112,23 @@ while k < 6
     if qbend < 0.9*vtop
       let ok = 0
     end
+    if q3end > 0.1*vtop
+      let static_ok = 0
+    end
+    if qb3end < 0.9*vtop
+      let static_ok = 0
+    end
   end
   let k = k + 1
 end
 echo "ok = $&ok"
+echo "static_ok = $&static_ok"
+
+* the mode lines' shifter: its slower, rising output sets its delay
+let tstatic = -1
+meas tran tstatic trig v(in) val=$vinhalf rise=2 targ v(q3) val=$vhalf rise=2
+let tpd_static_ns = 1e9*tstatic
+echo "tpd_static_ns = $&tpd_static_ns"
 
 * idle current late in the high half period
 meas tran istat avg i(vdd) from=2.6u to=3.0u

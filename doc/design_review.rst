@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design by readers who had only the specification, the plan and the
 locked limits. They worked concrete cases by hand and ran no simulation. A second reading of the
-plan and the specification, also without simulation, added three cases. The last four rows come
-from a reading of the first cut's netlists, testbenches and waveforms after a clean CI run. Each
-row gives the failing case, how bad it was, what changed and what now shows it.
+plan and the specification, also without simulation, added three cases. Four rows come from a
+reading of the first cut's netlists, testbenches and waveforms after a clean CI run, and the last
+four from the same reading of the drawn core, the model and the logic, with the start-up testbench
+and the psrr testbench run again at the ends of the range. Each row gives the failing case, how bad
+it was, what changed and what now shows it.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +135,34 @@ row gives the failing case, how bad it was, what changed and what now shows it.
      - The testbench reads the OTA's own input-referred density with VI held and folds it at the odd
        harmonics of f_CH. The pair's gm doubled and the mirror's came down to gm/ID about 6.
      - Row ``noise`` (stretch), with the frozen 10 kHz density printed beside it.
+   * - A dead zone below the filter's input window: at SENSE_N = -50 mV and 10 mV in, from the
+       supply ramp with C_I empty, OUT sat at its floor for about 100 us while the OTA lifted VI
+       with about 0.3 uA, and settled 116 to 133 us after reset (57 us at 50 mV in). At ss, 100 C,
+       3.0 V, 2 of 10 samples started late enough that the chop testbench gave no figure.
+     - misses a limit's intent
+     - While reset or power-down is held, VI is held at 1.44 times the level shift and FB sits on
+       SENSE_P with neither tap on, so the loop starts inside the window. The gain testbench's
+       first level is back to 100 us.
+     - Project rows ``startup_low`` and ``wake`` (3 samples at every corner, 10 mV in, SENSE_N at
+       -50 mV); ``make crossings`` (the start at the bottom of the range at every crossing, and
+       the chop testbench on 10 samples at ss, 100 C, 3.0 V), recorded in the README.
+   * - The datasheet gave fast_hot as 3.0 V where the limits run it at 3.6 V, and the Sallen-Key's Q
+       as 0.75 where the filter is sized for 0.7.
+     - documentation
+     - ``tools/datasheet_table.py`` prints the corners from the limits file beside the table, and
+       the datasheet takes Q from the filter's sizing.
+     - The corners table in ``doc/electrical.rst`` and its test (``tests/test_datasheet.py``).
+   * - The noise estimate held OUT with an ideal source, so none of the filter's noise reached it,
+       though the loop gain at 10 kHz is only about 2; it also held VI at the tt level shift at
+       every corner.
+     - stretch
+     - The noise testbench runs a closed-loop ``.noise`` frozen in A at each corner's own VI beside
+       the OTA's own, takes each device's part from one of the two, folds the OTA's part by the
+       chopper and adds the filter's and the bias's parts unfolded.
+     - Row ``noise`` (stretch), with ``en_ota_nv``, ``en_filter_nv`` and ``en_frozen_nv`` printed
+       beside the total.
+   * - Supply rejection is worst at the top of the range (110 mV in, SENSE_N +50 mV), where no row
+       looked: 60.7, 63.9 and 66.5 dB at fast_hot, tt and slow_cold against the 60 dB limit.
+     - margin
+     - See the design notes (nn_filter) for the cause and the fix.
+     - Project row ``psrr_top`` at every corner.

@@ -7,10 +7,10 @@ xbias VDDA VSS IBIAS ipcore ipfilt off on nn_bias
 xshift_a VDDA VDDL VSS PHA a ab nn_level_shift
 xshift_b VDDA VDDL VSS PHB b bb nn_level_shift
 xshift_c VDDA VDDL VSS PHC c cb nn_level_shift
-xshift_pd VDDA VDDL VSS PD off on nn_level_shift
-xshift_hold VDDA VDDL VSS HOLD_N run hold nn_level_shift
-xshift_g10 VDDA VDDL VSS G10 tap10 tap10b nn_level_shift
-xshift_g20 VDDA VDDL VSS G20 tap20 tap20b nn_level_shift
+xshift_pd VDDA VDDL VSS PD off on nn_level_shift_static
+xshift_hold VDDA VDDL VSS HOLD_N run hold nn_level_shift_static
+xshift_g10 VDDA VDDL VSS G10 tap10 tap10b nn_level_shift_static
+xshift_g20 VDDA VDDL VSS G20 tap20 tap20b nn_level_shift_static
 
 xcore VDDA VSS SENSE_P fb vi a ab b bb c cb ipcore nn_core
 

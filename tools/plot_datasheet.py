@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots of a sign-off run: gain error, offset, step and start-up."""
+"""Datasheet plots of a sign-off run: gain error, offset, step, and start-up with power-down and wake."""
 import argparse
 import re
 import sys
@@ -13,8 +13,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from narrow_null import measure  # noqa: E402
-from narrow_null.measure import (CHOP_PERIOD, GAIN, GAIN_ENDS, GAIN_HOLD, STARTUP_STOP, STEP_EDGES,  # noqa: E402
-                                  STEP_STOP, MeasureError, read_waveforms, step_settling)
+from narrow_null.measure import (GAIN, GAIN_ENDS, GAIN_HIGH, GAIN_HOLD, POWER_DOWN, STARTUP_STOP, STEP_EDGES,  # noqa: E402
+                                  STEP_STOP, WAKE, MeasureError, read_waveforms, step_settling)
 
 from datasheet_table import CONFIG, DatasheetError, expected_points, folder_name, load_spec, read_values  # noqa: E402
 
@@ -47,9 +47,18 @@ def waveforms(run, bench, where):
 
 # figures
 
-def level_errors(waves, ends=GAIN_ENDS, hold=GAIN_HOLD):
-    """Input (V) and error of OUT - SENSE_N against GAIN x input (%) at each settled level."""
-    return [(applied, (output / (GAIN * applied) - 1) * 100) for output, applied in measure.gain_levels(waves, ends, hold)]
+def level_errors(waves, ends=GAIN_ENDS, hold=GAIN_HOLD, gain=GAIN):
+    """Input (V) and error of OUT - SENSE_N against gain x input (%) at each settled level."""
+    return [(applied, (output / (gain * applied) - 1) * 100) for output, applied in measure.gain_levels(waves, ends, hold)]
+
+
+def settings(where):
+    """'fast_hot g20=1 vsn=-0.05' as ('fast_hot', {'g20': 1.0, 'vsn': -0.05})."""
+    corner, *words = where.split()
+    try:
+        return corner, {name: float(value) for name, _, value in (word.partition("=") for word in words)}
+    except ValueError:
+        raise DatasheetError(f"{where!r} is not a corner with settings") from None
 
 
 def spice_number(word):
@@ -76,39 +85,42 @@ def pwl_times(deck, name):
 # plots
 
 def plot_gain(run, corners, rows):
-    row = spec_row(rows, "gain")
-    values = {record["where"]: record["value"] for record in read_values(Path(run) / "values.csv")
-              if record["row"] == "gain"}
-    missing = [where for where in expected_points(row, corners) if where not in values]
-    if missing:
-        raise DatasheetError(f"values.csv has no gain row at {', '.join(missing)}")
-    curves = []
-    for where in expected_points(row, corners):
-        corner, _, setting = where.partition(" vsn=")
-        if not setting:
-            raise DatasheetError(f"the gain row at {where} does not set SENSE_N alone")
-        sense_n = float(setting)
-        curves.append((corner, sense_n, level_errors(waveforms(run, "gain", where)), values[where]))
+    values = read_values(Path(run) / "values.csv")
+    panels = []
+    for name, gain in (("gain", GAIN), ("gain20", GAIN_HIGH)):
+        row = spec_row(rows, name)
+        found = {record["where"]: record["value"] for record in values if record["row"] == name}
+        missing = [where for where in expected_points(row, corners) if where not in found]
+        if missing:
+            raise DatasheetError(f"values.csv has no {name} row at {', '.join(missing)}")
+        curves = []
+        for where in expected_points(row, corners):
+            corner, setting = settings(where)
+            if "vsn" not in setting:
+                raise DatasheetError(f"the {name} row at {where} does not set SENSE_N")
+            curves.append((corner, setting["vsn"], level_errors(waveforms(run, "gain", where), gain=gain), found[where]))
+        panels.append((name, gain, row, curves))
 
-    figure, axes = plt.subplots(figsize=SIZE)
-    for corner, sense_n, levels, incremental in curves:
-        inputs, errors = zip(*levels)
-        low = sense_n < 0
-        axes.plot(np.array(inputs) * 1e3, errors, color=colour(corner), linestyle="-" if low else "--",
-                  marker="o" if low else "s", markersize=4, linewidth=1,
-                  label=f"{corner}, SENSE_N {sense_n * 1e3:+.0f} mV, row {incremental:.3f} %")
-    axes.axhline(0, color="grey", linewidth=0.5)
-    axes.set_xticks([level * 1e3 for level, _ in curves[0][2]])
-    axes.xaxis.set_major_formatter("{x:.0f}")
-    axes.set_xlabel("SENSE_P - SENSE_N (mV)")
-    axes.set_ylabel("gain error (%)")
-    axes.set_title("Error of OUT - SENSE_N against 10 x (SENSE_P - SENSE_N)", fontsize=10)
-    axes.legend(fontsize=7, loc="upper right")
-    axes.grid(True, linewidth=0.3)
-    figure.text(0.01, 0.015, f"Each level is the mean of the last {GAIN_HOLD * 1e6:g} us before it ends. The gain row "
-                "(gain_error_pct) judges\nthe incremental gain between consecutive levels, against its limit of "
-                f"{bound(row, 'max'):g} %.", fontsize=7)
-    figure.tight_layout(rect=(0, 0.08, 1, 1))
+    figure, axes_pair = plt.subplots(1, 2, figsize=(SIZE[0] * 1.6, SIZE[1] * 1.15), sharey=True)
+    for axes, (name, gain, row, curves) in zip(axes_pair, panels):
+        for corner, sense_n, levels, incremental in curves:
+            inputs, errors = zip(*levels)
+            low = sense_n < 0
+            axes.plot(np.array(inputs) * 1e3, errors, color=colour(corner), linestyle="-" if low else "--",
+                      marker="o" if low else "s", markersize=4, linewidth=1,
+                      label=f"{corner}, SENSE_N {sense_n * 1e3:+.0f} mV, row {incremental:.3f} %")
+        axes.axhline(0, color="grey", linewidth=0.5)
+        axes.set_xticks([level * 1e3 for level, _ in curves[0][2]])
+        axes.xaxis.set_major_formatter("{x:.1f}")
+        axes.set_xlabel("SENSE_P - SENSE_N (mV)")
+        axes.set_title(f"GAIN {'high' if gain == GAIN_HIGH else 'low'}: error against {gain:g} x the input", fontsize=10)
+        axes.legend(fontsize=6.5, loc="upper right")
+        axes.grid(True, linewidth=0.3)
+    axes_pair[0].set_ylabel("gain error of OUT - SENSE_N (%)")
+    figure.text(0.01, 0.015, f"Each level is the mean of the last {GAIN_HOLD * 1e6:g} us before it ends. The rows gain and "
+                "gain20 (gain_error_pct) judge the incremental gain between consecutive levels, against "
+                f"{bound(panels[0][2], 'max'):g} %.", fontsize=7)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     return figure
 
 
@@ -197,36 +209,40 @@ def plot_step(run, corners, rows):
 
 
 def plot_startup(run, corners, rows):
+    half_vddl = {corner["name"]: corner.get("params", {}).get("vddl", 1.2) / 2 for corner in corners}
     curves = []
-    for where in expected_points(spec_row(rows, "startup"), corners):
-        waves = waveforms(run, "startup", where)
-        time, out = measure.column(waves, "time"), measure.column(waves, "vo")
-        final = measure.settled_value(time, out, STARTUP_STOP)
-        settle = measure.settle_time(time, out, 0.0, STARTUP_STOP, final, 0.01 * abs(final), CHOP_PERIOD)
-        deck = Path(run) / "startup" / folder_name(where) / "run.sp"
-        ramp, reset = pwl_times(deck, "Vdda")[-1], pwl_times(deck, "Vrst")[-1]
-        curves.append((where, time, out, final, settle, ramp, reset))
+    for name in ("startup", "startup_low"):
+        row = spec_row(rows, name)
+        # the nominal run of each corner at 50 mV in, and the first mismatch sample at the bottom of the range
+        points = [where for where in expected_points(row, corners) if " sample " not in where or where.endswith(" sample 1")]
+        for where in points:
+            waves = waveforms(run, "startup", where)
+            figures = measure.startup(waves, half_vddl[where.split()[0]])
+            deck = Path(run) / "startup" / folder_name(where) / "run.sp"
+            ramp, reset = pwl_times(deck, "Vdda")[-1], pwl_times(deck, "Vrst")[-1]
+            curves.append((name, where, measure.column(waves, "time"), measure.column(waves, "vo"), figures, ramp, reset))
     if len({(ramp, reset) for *_, ramp, reset in curves}) != 1:
         raise DatasheetError("the startup decks ramp the supplies or release reset at different times")
     ramp, reset = curves[0][-2:]
 
-    figure, axes = plt.subplots(figsize=SIZE)
-    axes.axvspan(0, ramp * 1e6, color="grey", alpha=0.2, linewidth=0, label=f"supplies ramp, 0 to {ramp * 1e6:g} us")
-    axes.axvline(reset * 1e6, color="grey", linestyle="--", linewidth=0.8,
-                 label=f"RST_N released, {reset * 1e6:.0f} us")
-    for where, time, out, final, settle, _, _ in curves:
-        axes.plot(time * 1e6, out * 1e3, color=colour(where), linewidth=0.9,
-                  label=f"{where}, within 1 % at {settle * 1e6:.1f} us")
-        axes.axhspan((final * 0.99) * 1e3, (final * 1.01) * 1e3, color=colour(where), alpha=0.12, linewidth=0)
-        axes.plot(settle * 1e6, np.interp(settle, time, out) * 1e3, "o", color=colour(where), markersize=4)
-    # The run goes on to 220 us, well after the slowest corner has settled, so the plot stops sooner.
-    latest = max(settle for _, _, _, _, settle, _, _ in curves)
-    axes.set_xlim(0, min(STARTUP_STOP, np.ceil(1.6 * latest / 20e-6) * 20e-6) * 1e6)
-    axes.set_xlabel("time from the supply ramp (us)")
-    axes.set_ylabel("OUT - SENSE_N (mV)")
-    axes.set_title("Start-up at 50 mV in, with the 1 % band of each final value", fontsize=10)
-    axes.legend(fontsize=7, loc="lower right")
-    axes.grid(True, linewidth=0.3)
+    figure, axes_pair = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.6), sharex=True)
+    for axes, name in zip(axes_pair, ("startup", "startup_low")):
+        axes.axvspan(0, ramp * 1e6, color="grey", alpha=0.2, linewidth=0, label=f"supplies ramp to {ramp * 1e6:g} us")
+        axes.axvline(reset * 1e6, color="grey", linestyle="--", linewidth=0.8, label=f"RST_N released, {reset * 1e6:.0f} us")
+        axes.axvspan(POWER_DOWN * 1e6, WAKE * 1e6, color="tab:purple", alpha=0.12, linewidth=0, label="EN low")
+        for row_name, where, time, out, figures, _, _ in curves:
+            if row_name != name:
+                continue
+            axes.plot(time * 1e6, out * 1e3, color=colour(where.split()[0]), linewidth=0.9,
+                      label=f"{where}: start {figures['settle_us']:.1f} us, wake {figures['wake_us']:.1f} us")
+        axes.set_ylabel("OUT - SENSE_N (mV)")
+        axes.legend(fontsize=6.5, loc="upper right")
+        axes.grid(True, linewidth=0.3)
+        axes.tick_params(labelsize=8)
+    axes_pair[0].set_title("Start-up from the supply ramp, power-down and wake; 50 mV in", fontsize=10)
+    axes_pair[1].set_title("the same at 10 mV in with SENSE_N at -50 mV (mismatch sample 1)", fontsize=10)
+    axes_pair[1].set_xlabel("time from the supply ramp (us)")
+    axes_pair[1].set_xlim(0, STARTUP_STOP * 1e6)
     figure.tight_layout()
     return figure
 

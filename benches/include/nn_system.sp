@@ -1,6 +1,8 @@
 * narrow_null with its clock logic and kit buffers, as every transient testbench drives it
 
-.model nn_clock_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nn_clock.vvp"]
+* nn_clock's RTL, compiled by Verilator (make rtl), which runs a transient about a fifth faster than
+* Icarus does
+.model nn_clock_logic d_cosim simulation="$ROOT/build/rtl/nn_clock_cosim.so"
 * One threshold: between two, the bridge gives X, and Verilog counts 0 to X to 1 as two rising edges.
 .model nn_logic_in adc_bridge(in_low=0.55 in_high=0.55 rise_delay=1e-10 fall_delay=1e-10)
 .model nn_logic_out dac_bridge(out_low=0 out_high={vddl} out_undef=0.5 t_rise=0.2n t_fall=0.2n)
