@@ -1,23 +1,19 @@
 nn_filter block testbench
 
 * filter in its own loop
+* IPB comes from nn_bias, whose sink has a finite output resistance that the supply rejection
+* must see. The bias has its own quiet supply, and a resistor stands in for the core's diode.
 VDDA VDDA 0 dc {vdd} ac 0
+VDDR VDDR 0 dc {vdd}
 VI VI 0 dc 0.95 ac 1
 VSN SENSE_N 0 dc 0
-IPB IPB 0 5u
+IREF VDDR IBIAS 5u
+XBIAS VDDR 0 IBIAS IPCORE IPB 0 VDDR nn_bias
+RCORE VDDR IPCORE 200k
 ILOAD OUT 0 0
-X1 VDDA 0 VI OUT OUT IPB nn_filter
+X1 VDDA 0 VI OUT OUT IPB 0 0 VDDA nn_filter
 CADC OUT 0 5p
-XD1 OUT D1 0 rhigh w=14.5u l=54u
-XD2 D1 D2 0 rhigh w=14.5u l=54u
-XD3 D2 D3 0 rhigh w=14.5u l=54u
-XD4 D3 D4 0 rhigh w=14.5u l=54u
-XD5 D4 D5 0 rhigh w=14.5u l=54u
-XD6 D5 D6 0 rhigh w=14.5u l=54u
-XD7 D6 D7 0 rhigh w=14.5u l=54u
-XD8 D7 D8 0 rhigh w=14.5u l=54u
-XD9 D8 FB 0 rhigh w=14.5u l=54u
-XD10 FB SENSE_N 0 rhigh w=14.5u l=54u
+XGAIN OUT FB SENSE_N SENSE_N 0 VDDA 0 0 nn_gain
 
 * copy with the amplifier loop broken at OUTS
 * The inductor closes the loop at DC and the 1 F cap drives OUTS with VINJ at AC, so the loop
@@ -29,21 +25,12 @@ VDDB VDDB 0 dc {vdd}
 VIB VIB 0 dc 0.95
 VSNB SENSE_NB 0 dc 0
 IPBB IPBB 0 5u
-X2 VDDB 0 VIB OUTB OUTSB IPBB nn_filter
+X2 VDDB 0 VIB OUTB OUTSB IPBB 0 0 VDDB nn_filter
 LBREAK OUTB OUTSB 1G
 CBREAK OUTSB INJ 1
 VINJ INJ 0 dc 0 ac 1
 CADCB OUTB 0 5p
-XE1 OUTB E1 0 rhigh w=14.5u l=54u
-XE2 E1 E2 0 rhigh w=14.5u l=54u
-XE3 E2 E3 0 rhigh w=14.5u l=54u
-XE4 E3 E4 0 rhigh w=14.5u l=54u
-XE5 E4 E5 0 rhigh w=14.5u l=54u
-XE6 E5 E6 0 rhigh w=14.5u l=54u
-XE7 E6 E7 0 rhigh w=14.5u l=54u
-XE8 E7 E8 0 rhigh w=14.5u l=54u
-XE9 E8 FBB 0 rhigh w=14.5u l=54u
-XE10 FBB SENSE_NB 0 rhigh w=14.5u l=54u
+XGAINB OUTB FBB SENSE_NB SENSE_NB 0 VDDB 0 0 nn_gain
 
 .control
 set num_threads=1
@@ -122,11 +109,15 @@ let amp_pm_deg = 180 + unity_phase - 360 * floor((unity_phase + 180) / 360)
 echo "amp_gbw_mhz = $&amp_gbw_mhz"
 echo "amp_pm_deg = $&amp_pm_deg"
 
-* supply rejection at 10 kHz, VI held
+* supply rejection at 10 kHz, VI held, mid-range and at the top with the divider's most current
 alter @vi[acmag] = 0
 alter @vdda[acmag] = 1
 ac lin 1 10k 10k
 let psr_db = -db(v(out))
 echo "psr_db = $&psr_db"
+alter vi dc = $vi_high
+ac lin 1 10k 10k
+let psr_top_db = -db(v(out))
+echo "psr_top_db = $&psr_top_db"
 .endc
 .end

@@ -6,12 +6,31 @@
 * lower device and RB alone sets the 0.3 V across the mirror devices.
 XMPB N1 VBP VDDA VDDA sg13_hv_pmos w=12u l=1u ng=2 as=3.06p ad=3.06p ps=19u pd=19u
 + $ unit source, gm/ID 10 at 5 uA
-XMPBC VBP IPB N1 N1 sg13_hv_pmos w=12u l=1u ng=2 as=3.06p ad=3.06p ps=19u pd=19u
+XMPBC VBP VBC N1 N1 sg13_hv_pmos w=12u l=1u ng=2 as=3.06p ad=3.06p ps=19u pd=19u
 + $ same density as XMPB
-XRB VBP IPB VSS rppd w=1u l=115.31u b=1
+XRB VBP VBC VSS rppd w=1u l=115.31u b=1
 + $ 60k, 0.3 V drain room for the unit source
 CWVBP VBP VSS 5f $ wire load estimate
 CWIPB IPB VSS 5f $ wire load estimate
+
+* IPB pin held above VSS
+* The sink in nn_bias has only about 185 MOhm of output resistance, so with its drain 1.2 V
+* under VDDA it would pass 5.5 nA/V of supply ripple to every source here, and the level shift
+* would put 0.7 mV/V of it on OUT. XNIP holds the drain near 1.2 V above VSS instead.
+* XSIP bypasses XNIP while HOLD_N is low, so that power-down still takes VBP to VDDA and the bias
+* starts during the hold. XMPW keeps VNC up in case XMPS and XNIP ever lose their current.
+XNIP VBC VNC IPB VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
++ $ gm/ID 15, V_DS 0.55 V at slow_cold
+XSIP VBC HOLD_N IPB VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
++ $ carries 5 uA only while held
+XMPS VNC VBP VDDA VDDA sg13_hv_pmos w=12u l=1u ng=2 as=3.06p ad=3.06p ps=19u pd=19u
++ $ unit source
+XMPW VNC HOLD VDDA VDDA sg13_hv_pmos w=1u l=100u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
++ $ start current, under 1 uA
+XNS1 VNC VNC NS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
++ $ two V_GS put IPB near 1.2 V
+XNS2 NS NS VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
++ $ matches XNS1
 
 * first stage
 XMPT TAIL VBP VDDA VDDA sg13_hv_pmos w=24u l=1u ng=4 as=5.1p ad=5.1p ps=31.7u pd=31.7u
@@ -40,7 +59,7 @@ XCC CZ OUT cap_cmim w=29.4u l=29.4u $ 1.3 pF, GBW near 6.5 MHz
 * level shift
 XMPL N2 VBP VDDA VDDA sg13_hv_pmos w=24u l=1u ng=4 as=5.1p ad=5.1p ps=31.7u pd=31.7u
 + $ 10 uA, two unit sources
-XMPLC FBK IPB N2 N2 sg13_hv_pmos w=24u l=1u ng=4 as=5.1p ad=5.1p ps=31.7u pd=31.7u
+XMPLC FBK VBC N2 N2 sg13_hv_pmos w=24u l=1u ng=4 as=5.1p ad=5.1p ps=31.7u pd=31.7u
 + $ cascode for supply rejection
 XRLS FBK OUTS VSS rppd w=1u l=130u b=1 $ 67.5k, 0.61 V at fast_hot keeps VI above 0.65 V
 CWFBK FBK VSS 5f $ wire load estimate

@@ -12,6 +12,7 @@ IPB = 5e-6
 I_PAIR = 5e-6
 I_OUT = 50e-6
 I_SHIFT = 10e-6
+I_START = 0.7e-6
 V_SHIFT = 0.67
 VDDA_MIN = 3.0
 VI_MAX = 1.93
@@ -77,6 +78,20 @@ def main():
     device("MPT", "pmos", 2 * w_unit, 1.0, 2 * I_PAIR)
     device("MPL", "pmos", 2 * w_unit, 1.0, I_SHIFT)
     device("MPO", "pmos", 10 * w_unit, 1.0, I_OUT)
+
+    print("\nIPB pin held above VSS: NMOS cascode on two NMOS diodes, fed by a unit source")
+    # XNS1 and XNIP both have their sources near 1 V, so their body effects largely cancel
+    w_hold, w_stack = 10.0, 2.0
+    i_stack = IPB + I_START
+    device("NIP", "nmos", w_hold, 1.0, IPB)
+    device("NS1", "nmos", w_stack, 2.0, i_stack)
+    for corner in CORNERS:
+        vgs_stack = at_density("nmos", corner, 2.0, i_stack / w_stack)[0]
+        vgs_hold = at_density("nmos", corner, 1.0, IPB / w_hold)[0]
+        pin = 2 * vgs_stack - vgs_hold
+        vsg_unit = at_density("pmos", corner, 1.0, IPB / w_unit)[0]
+        vbc = VDDA_MIN - vsg_unit - 0.3
+        print(f"  {corner:9s} IPB pin {pin:.3f} V  VBC at 3.0 V {vbc:.3f} V  V_DS of NIP {vbc - pin:.3f} V")
 
     print("\ninput pair, PMOS in moderate inversion, L = 1 um")
     w_pair = 20.0
