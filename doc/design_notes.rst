@@ -71,10 +71,21 @@ runs of the sign-off the fitted ratio over 30 to 40 us and over 40 to 50 us agre
 **Run time.** A whole-circuit transient costs about 0.45 to 0.85 s of CPU per simulated
 microsecond, set by the 8 MHz clock's breakpoints rather than by the step limit. On a 40 us chop
 run at tt, ``tran 10n`` with a 10 ns maximum step took 20.1 s and ``tran 100n`` with none took
-18.5 s with the same figures; 5 ns clock edges saved 2 s more, and a sine clock (6 s) stopped the
-chopping, so neither was kept. The savings therefore come from shorter runs, which the settled-value
-checks allow. The table gives each changed testbench at tt, before and after, on the schematic (wall
-time of one run with six to nine runs at once on eight cores).
+18.5 s with the same figures; a sine clock (6 s) stopped the chopping and was not kept. The
+clock's own edges were the larger part: an analog pulse puts a breakpoint at each corner of its
+edges, 64 in every chop period, and ngspice restarts with small steps at each. The clock is now a
+digital oscillator node straight into the logic, in place of the source impedance and real edges
+that the architecture's testbench section names. Its edges fall where the former pulse (5 ns
+edges, 50 Ohm) crossed the logic's 0.55 V threshold, 22.30 and 85.22 ns into each period. The
+logic's input bridge has no load, so the pulse's edge and source impedance set nothing but those
+crossings, and the chopper phases come out of the kit buffers with the same edges as before. On the
+110 us chop testbench at tt (``signoff sim signoff/narrow_null.toml chop --corner tt --samples
+0``, two decks at VDDA 3.0 and 3.6 V, with the two clocks' commands side by side), the pulse took
+275 s of CPU and read 6.09 uV and 0.01206 % at 3.0 V; the digital clock took 193 s and read
+6.15 uV and 0.01218 %. The other savings come from shorter runs, which the
+settled-value checks allow. The table gives each changed testbench at tt, before and after, on
+the schematic (wall time of one run with six to nine runs at once on eight cores), with the pulse
+clock.
 
 .. list-table::
    :header-rows: 1
@@ -130,9 +141,8 @@ of the same rppd, and nn_gain puts FB on SENSE_P and opens both taps, so the OTA
 the start level does not carry its output current. The same run now reads 58.9 us, and the gain
 testbench's levels are back to 100 us each.
 
-The psrr figure moved because its two 10 kHz cycles now start at 60 us instead of 100 us. The
-start-up testbench can show a settling time up to about 120 us; a slower start gives no figure, so
-its row fails rather than passes.
+The start-up testbench enters power-down 90 us after the supply ramp, so it can show a start of up
+to about 90 us. A slower start gives no figure, and its row fails rather than passes.
 
 nn_core
 -------
@@ -209,6 +219,29 @@ headroom at slow_cold. With VI at 1.93 V (OUT at 1.2 V) the tail keeps 0.21 V ag
 the plan's budget, and OUT still follows VI within 0.82 mV there (filter testbench at slow_cold),
 because the tail is one device at 10 uA.
 
+
+**Supply rejection at the top of the range.** With 110 mV in and SENSE_N at +50 mV the psrr
+testbench read 60.7 dB at fast_hot, 63.9 dB at tt and 66.5 dB at slow_cold, against 72.7 dB at tt
+at the row's mid-range point. The filter's bias comes from a sink in nn_bias whose drain, the IPB
+pin, sat about 1.2 V under VDDA. That sink has about 185 MOhm of output resistance, so 1 V of ripple
+moved its current by 5.5 nA, every unit source of the filter followed, and the level shift's
+67.5 kOhm put about 0.7 mV/V of it on OUT. At 10 kHz the loop gain is only about 2, so the loop
+takes little of it off. XNIP, an NMOS cascode in nn_filter, now holds IPB near 1.2 V above VSS, with
+its gate set by two diodes from a unit source of the filter's own bias. The same point at fast_hot
+reads 79.2 dB (``signoff sim signoff/narrow_null.toml psrr --corner fast_hot --samples 0``), and
+the project row ``psrr_top`` holds it at every corner.
+
+**Filter noise left out of the estimate.** The noise testbench first held OUT with an ideal
+source, so the filter's noise never reached the figure, although the loop gain at 10 kHz is only
+about 2. With a closed-loop ``.noise`` frozen in A beside the OTA's own, the parts outside the OTA
+read 26.4 nV/rtHz at 10 kHz at tt, as much as the chopped OTA (26.9 nV/rtHz), and the estimate rose
+from 28.6 to 37.7 nV/rtHz against the stretch limit of 40. Most of it is flicker noise of two
+sources that no chopper reaches: XMPB, the unit source that every source of the filter copies
+(18.4 nV/rtHz at the input), and XMPL, the level shift's source (13.0 nV/rtHz), with about 7 nV/rtHz
+from each of nn_bias's reference and filter sinks (``noise_loop.raw`` of ``signoff sim
+signoff/narrow_null.toml noise --corner tt --samples 0``, each device referred by the loop's gain).
+Longer unit sources would lower it but cost headroom at VDDA 3.0 V, and the row is met at every
+corner, so the sizes stay.
 
 **Phase margin read at the amplifier's break.** The first margin read 424 degrees. With the loop
 broken at OUTS and C1 left in place, C1 closes a positive loop around the open amplifier (up to

@@ -49,13 +49,13 @@ it was, what changed and what now shows it.
      - misses a limit
      - Frozen A from reset, then B, then A, windows of 350 us; the final value is a 50 us mean, and
        no figure is printed while the 2 us means still move by 0.1 mV over 100 us. The start-up
-       testbench now ends 220 us after the supply ramp, so a start slower than about 120 us gives
+       testbench enters power-down 90 us after the supply ramp, so a start slower than that gives
        no figure and fails the row.
      - Rows ``testmode_a``, ``testmode_b``, ``startup``; the measurement's own tests. No planted
        slowed-loop fault runs in CI: a loop slowed enough to miss 300 us settles outside the
        testbench's 350 us window, where the row fails for want of a figure rather than on a
-       measured one, and the test-mode rows would rerun 9 runs of 760 us. The planted C_I fault
-       (C_I at half its size) moves the loop's speed and is caught by ``loop_stability``.
+       measured one. The planted C_I fault (C_I at half its size) moves the loop's speed and is
+       caught by ``loop_stability``.
    * - Filter amplifier tail headroom left out V_SG (slow_cold, VDDA 3.0 V, V_I 1.7 V leaves 0.45 V
        for a cascoded tail).
      - margin
@@ -164,5 +164,7 @@ it was, what changed and what now shows it.
    * - Supply rejection is worst at the top of the range (110 mV in, SENSE_N +50 mV), where no row
        looked: 60.7, 63.9 and 66.5 dB at fast_hot, tt and slow_cold against the 60 dB limit.
      - margin
-     - See the design notes (nn_filter) for the cause and the fix.
+     - The filter's bias sink in nn_bias sat 1.2 V under VDDA with about 185 MOhm of output
+       resistance, so ripple moved every unit source of the filter and the level shift put it on
+       OUT. An NMOS cascode in nn_filter now holds the sink's drain near 1.2 V above VSS.
      - Project row ``psrr_top`` at every corner.

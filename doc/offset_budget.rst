@@ -14,7 +14,8 @@ sample at every corner, and its stretch row 20 uV. We budget each term for the w
      - How it is estimated
      - Budget
    * - Input chopper charge into unequal source impedances (SENSE_P near 0 Ohm, FB at 2.9 to
-       6.5 kOhm over the corners)
+       6.5 kOhm over the corners at gain 10 and about half that at gain 20, the tap switch
+       included)
      - 2 f_CH (q dR + dq R) with minimum switches
      - 6 uV
    * - OTA output conductance, at the ends of the VI window (0.65 to 1.93 V)
@@ -86,3 +87,16 @@ overlaps by 0.07 ns, which adds far less than the NMOS pair's term.
 
 The skew of at most 0.61 ns makes one half of the chop period longer than the other by that much. A raw
 offset of 6 mV (the plan's design value, 4 sigma) then leaves 6 mV x 0.61 ns / 2 us, about 1.8 uV.
+
+Gain taps
+---------
+
+The divider's tap is chosen on the FB side, by XS10 at gain 10 or XS20 at gain 20 (8/0.45 um, about
+200 Ohm each at typical). The tap switches carry no DC current, so their resistance stays out of the
+ratio. They carry only the input chopper's charge pulses at FB, and there their resistance adds to
+FB's source impedance: the divider gives 4.6 kOhm at gain 10 and 2.4 kOhm at gain 20 at typical, and
+the switch adds 0.2 kOhm to each. The charge term grows by that fraction at gain 10 (4 %, well
+inside its 6 uV) and is about half as large at gain 20, where the source impedance is half. The tap
+switches change state only when GAIN changes or the hold ends, so their own channel charge gives one
+step at FB that the loop settles, and no offset. The ``offset20`` row holds the result at 25 mV in
+on 3 samples at every corner.
