@@ -42,6 +42,10 @@ xfilter VDDA 0 vi OUT outs ipfilt off hold run nn_filter
 xgain OUT fb SENSE_P SENSE_N 0 tap10 tap20 hold nn_gain
 Cadc OUT 0 5p
 
+* At gain 20 the half of C_I that is let go has no DC path but its switch's leakage, which a cold
+* operating point does not find. rshunt puts 1 TOhm on every node, as the transient testbenches do.
+.options rshunt=1e12
+
 * Each loop is closed at DC through 1 GH and driven at AC through 1 F. The loop not being
 * measured is closed by its 1 Ohm resistor and its 1 F is taken out (1 aF); the one measured has
 * its resistor opened to 1 TOhm.

@@ -1,12 +1,12 @@
-narrow-null step: 50 to 60 mV (half at gain 20) at 100 us and back at 200 us, chopping; settling of the chop-period mean to 1 %
+narrow-null step: 50 to 60 mV (half at gain 20) at 120 us and back at 220 us, chopping; settling of the chop-period mean to 1 %
 .include include/nn_bench.sp
 .param vsn=0 g20=0
 
 Vdda VDDA 0 {vdd}
 Vddl VDDL 0 {vddl}
 Iref VDDA IBIAS 5u
-Vsp sp_src sn_src pwl(0 {0.05 / (1 + g20)} 100u {0.05 / (1 + g20)} 100.1u {0.06 / (1 + g20)} 200u {0.06 / (1 + g20)}
-+ 200.1u {0.05 / (1 + g20)})
+Vsp sp_src sn_src pwl(0 {0.05 / (1 + g20)} 120u {0.05 / (1 + g20)} 120.1u {0.06 / (1 + g20)} 220u {0.06 / (1 + g20)}
++ 220.1u {0.05 / (1 + g20)})
 Vsn sn_src 0 {vsn}
 
 Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
@@ -18,7 +18,7 @@ Vgain gain_src 0 {g20 * vddl}
 .control
 set num_threads=1
 save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) v(GAIN)
-tran 100n 300u
+tran 100n 320u
 let vo = v(OUT) - v(SENSE_N)
 let vi = v(SENSE_P) - v(SENSE_N)
 let pha = v(xdut.pha)

@@ -6,7 +6,8 @@ amplifies the drop across a low-side shunt by 10 V/V, referred to the Kelvin pin
 drives a 1.2 V ADC with 5 pF of load. It holds its input offset within 60 uV without trim, runs
 from the 3.3 V supply that it shares with the serializer's logic, and takes its 500 kHz chop
 clock from an 8 MHz logic clock. Two test pins freeze the chopper in either phase, so the
-production tester can read the amplifier's raw offset.
+production tester can read the amplifier's raw offset. EN powers it down for the chip's IDDQ test
+and its low-power states, and GAIN selects 20 V/V for a shunt that carries half the current.
 
 Block diagram
 -------------
@@ -16,15 +17,18 @@ Block diagram
    SENSE_P ──┐
              ├─ input chopper (A, B) ─ PMOS pair ─ folded cascode, output chopper (C) ─► VI
    FB ───────┘                                                                      │
-     ▲                                                          C_I 80 pF (nn_integrator)
+     ▲                                          C_I 2 x 40 pF (nn_integrator), one half let go at gain 20
      │                                                                              │
-     │     nn_filter: unity-gain Sallen-Key (80 kHz, Q 0.75) around a Miller two-stage,
-     │     with a 0.67 V level shift in its feedback, so VI = OUT + 0.67 V
+     │     nn_filter: unity-gain Sallen-Key (80 kHz, Q 0.7) around a Miller two-stage,
+     │     with a 0.67 V level shift in its feedback, so VI = OUT + 0.67 V;
+     │     holds VI at its start level, and pulls OUT to VSS in power-down
      │                                                                              │
-     └── nn_gain: 45 kOhm / 5 kOhm rhigh divider to SENSE_N ◄───────────────────── OUT
+     └── nn_gain: twenty 2.55 kOhm rhigh units to SENSE_N, FB on the tap ◄──────── OUT
+         2 units up (gain 10) or 1 unit up (gain 20), or on SENSE_P while VI is held
 
-   CLK 8 MHz, RST_N, TEST[1:0] ─ nn_clock ─ PHA, PHB, PHC ─ nn_level_shift x3 ─ A/AB, B/BB, C/CB
-   IBIAS 5 uA ─ nn_bias ─ the core's and the filter's bias currents
+   CLK 8 MHz, RST_N, TEST[1:0], EN, GAIN ─ nn_clock ─ PHA, PHB, PHC ─ nn_level_shift x3 ─ A/AB, B/BB, C/CB
+                                                   └─ PD, HOLD_N, G10, G20 ─ nn_level_shift_static x4
+   IBIAS 5 uA ─ nn_bias ─ the core's and the filter's bias currents, off in power-down
 
 The integrator closes the loop with a very large DC gain, so the closed-loop gain is the divider's
 ratio, and the filter's own offset and level shift are divided by the OTA's gain. The input
@@ -53,14 +57,14 @@ Pins
      - 5 uA into the pin, pin at about 1.3 V
      - reference current
    * - SENSE_P
-     - 10 to 110 mV above SENSE_N
+     - 10 to 110 mV above SENSE_N; 5 to 55 mV with GAIN high
      - shunt, high side
    * - SENSE_N
      - -50 to +50 mV
      - Kelvin return; carries the divider's current, 15 to 35 uA at full scale
    * - OUT
-     - SENSE_N + 10 x (SENSE_P - SENSE_N), 0.05 to 1.16 V
-     - to the ADC, 5 pF
+     - SENSE_N + 10 x (SENSE_P - SENSE_N), or 20 x with GAIN high; 0.05 to 1.16 V
+     - to the ADC, 5 pF; at VSS in power-down
    * - CLK
      - 8 MHz, VDDL levels
      - chop clock source
@@ -70,6 +74,12 @@ Pins
    * - TEST[1:0]
      - VDDL levels
      - test mode, see below
+   * - EN
+     - VDDL levels
+     - high: on; low: power-down, which overrides TEST and GAIN
+   * - GAIN
+     - VDDL levels
+     - low: 10 V/V over 10 to 110 mV; high: 20 V/V over 5 to 55 mV
 
 Supply and bias
 ---------------
@@ -94,12 +104,16 @@ median where the row runs mismatch samples only).
 
 The transient rows run the whole circuit at each corner, with nn_clock's RTL in d_cosim driving
 the level shifters through kit buffers, nn_core simulated from its drawn and extracted layout and
-the other blocks from their schematics with junction areas and wire-load estimates. The corners
-are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, VDDL 1.08 V) and fast_hot (ff, 3.0 V, 100 C,
-VDDL 1.32 V). Offset and ripple are given over 10 fixed-seed mismatch samples at each corner and
-the test modes over 3. The noise row is an estimate: the OTA's own input-referred density from
-``.noise`` in frozen phase A, folded at the odd harmonics of the chop frequency, because ngspice
-has no periodic noise analysis.
+the other blocks from their schematics with junction areas and wire-load estimates. The corners are
+those of the limits file, which the generated corners table above lists with their process,
+supplies, temperature and passives. Offset and ripple are given over 10 fixed-seed mismatch samples
+at each corner; the test modes, the start and the wake at the bottom of the range and the offset at
+gain 20 over 3. The noise row is an estimate, because ngspice has no periodic noise analysis: the
+OTA's own input-referred density from ``.noise`` in frozen phase A, folded at the odd harmonics of
+the chop frequency, added in power to the density of everything outside the OTA (the filter, its
+level shift and the bias), from a closed-loop ``.noise`` frozen in A at each corner's own VI and
+referred to the input by the loop's gain. No chopper reaches that second part. The testbench prints
+the two parts beside the total (``noise.en_ota_nv``, ``noise.en_filter_nv``).
 
 Typical curves
 --------------

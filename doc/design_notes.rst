@@ -55,8 +55,14 @@ offset decided where the operating point had to find a balance in a loop of very
 the VI hold, HOLD_N is low at the operating point like every other logic output, so VI sits on its
 start level, FB on SENSE_P, and the loop is cut at VI. Operating points of the chop testbench at
 the three failing seeds (tt sample 7, fast_hot samples 5 and 7, run as ``op`` on the sign-off's own
-deck and netlist) now converge by dynamic gmin, with OUT at 0.45 to 0.58 V, and the sign-off's
-note on transient fallbacks is gone.
+deck and netlist) now converge by dynamic gmin, with OUT at 0.45 to 0.58 V, and no whole-circuit
+testbench of the sign-off falls back. The sign-off still notes a fallback in the level shifters'
+own testbench at slow_cold, in the DC sweep of the trip point that starts it: each latch there is
+bistable and gmin and source stepping find neither state. Nodesets on the latches' nodes mended it
+at VDDA 3.0 V or at 3.6 V but never at both (``signoff sim signoff/narrow_null.toml level_shift
+--samples 0``, with and without ``--at vdd=3.6``), so the testbench has none. The trip point read
+0.7205 V at slow_cold with and without them, and the other figures come from the transient's input
+edges, each of which sets every latch.
 
 **Divider ratio taken while OUT still moved.** To save run time the chop testbench first released
 reset at 20 us and took its divider ratio over 15 to 20 us. OUT was still rising at 19 mV/us there,
@@ -72,17 +78,20 @@ runs of the sign-off the fitted ratio over 30 to 40 us and over 40 to 50 us agre
 microsecond, set by the 8 MHz clock's breakpoints rather than by the step limit. On a 40 us chop
 run at tt, ``tran 10n`` with a 10 ns maximum step took 20.1 s and ``tran 100n`` with none took
 18.5 s with the same figures; a sine clock (6 s) stopped the chopping and was not kept. The
-clock's own edges were the larger part: an analog pulse puts a breakpoint at each corner of its
-edges, 64 in every chop period, and ngspice restarts with small steps at each. The clock is now a
-digital oscillator node straight into the logic, in place of the source impedance and real edges
-that the architecture's testbench section names. Its edges fall where the former pulse (5 ns
-edges, 50 Ohm) crossed the logic's 0.55 V threshold, 22.30 and 85.22 ns into each period. The
-logic's input bridge has no load, so the pulse's edge and source impedance set nothing but those
-crossings, and the chopper phases come out of the kit buffers with the same edges as before. On the
-110 us chop testbench at tt (``signoff sim signoff/narrow_null.toml chop --corner tt --samples
-0``, two decks at VDDA 3.0 and 3.6 V, with the two clocks' commands side by side), the pulse took
-275 s of CPU and read 6.09 uV and 0.01206 % at 3.0 V; the digital clock took 193 s and read
-6.15 uV and 0.01218 %. The other savings come from shorter runs, which the
+clock's own edges are the larger part: an analog pulse puts a breakpoint at each corner of its
+edges, 64 in every chop period, and ngspice restarts with small steps at each. An XSPICE digital
+oscillator straight into the logic, with its edges where the pulse crossed the logic's threshold,
+took 30 % less CPU time on the chop testbench at tt with its figures within 1 %, but in the whole
+sign-off 18 of the 95 transients stopped with "timestep too small" (at a phase line, a mode line
+or SENSE_P). d_cosim had reported "XSPICE time is behind vtime" in 13 of those and in all 77 that
+finished: the compiled RTL cannot step back, and with the oscillator XSPICE steps back behind a time
+to which the RTL has already run. The powerdown testbench at tt, slow_cold and fast_hot gave no such
+report with the pulse, so the pulse stays. The kit buffers on the four mode lines are
+left out instead (the bridge drives those level shifters itself): their devices are evaluated at
+every time point although the lines change only between modes, and the chop testbench at tt
+(``signoff sim signoff/narrow_null.toml chop --corner tt --samples 0``, two decks, with other runs
+beside it) took 272 s of CPU in place of 339 s and read 6.07 in place of 6.09 uV and 0.01202 in
+place of 0.01206 %. The other savings come from shorter runs, which the
 settled-value checks allow. The table gives each changed testbench at tt, before and after, on
 the schematic (wall time of one run with six to nine runs at once on eight cores), with the pulse
 clock.
@@ -323,11 +332,33 @@ the change, and the same level is within 0.1 mV of its end 65 us after the start
 psrr testbench read 39 dB at fast_hot at the top of the range and 59.9 dB at its mid-range point.
 From the start level OUT slews up at about 35 mV/us, because the OTA sources only the 3 uA of its
 PMOS sources, and at 40 us it was still 2.6 mV from its final value. The decaying error leaks into
-the 10 kHz term. The ripple now starts at 80 us and the window runs from 90 to 290 us.
+the 10 kHz term. The ripple now starts at 80 us and the window is one 10 kHz cycle, 90 to
+190 us. At fast_hot (``signoff sim signoff/narrow_null.toml psrr --corner fast_hot --samples 0``)
+the mid-range point read 79.6 dB against 79.5 dB over two cycles, and the top of the range 77.9 dB
+against 79.2 dB: the start's decaying error leaks a little more into one cycle, so the figure errs
+low.
 
 **Gain levels of 80 us.** At slow_cold each level of the gain testbench was within 0.05 mV of its end
 46 to 55 us after the step, but at fast_hot 59 us, so 80 us levels left the 2 us means moving
 0.18 mV over the last 25 us and the run gave no figure. The levels are 100 us again.
+
+**Released half of C_I at the stability testbench's operating point.** At gain 20 the stb testbench
+fell back to ngspice's transient operating point at tt and slow_cold and found no crossover. The
+half of C_I that gain 20 lets go has no DC path but its switch's leakage, which only fast_hot makes
+large enough. The testbench now puts 1 TOhm on every node, as the transient testbenches do, and
+reads 70.2, 65.9 and 73.7 deg at tt, slow_cold and fast_hot (``signoff sim
+signoff/narrow_null.toml stb --corner tt,slow_cold,fast_hot --samples 0 --at g20=1 --at
+vin=0.025``); the margins at gain 10 read as before (68.4, 63.7 and 72.2 deg).
+
+**Step and wake windows.** In the first whole sign-off with the modes, the step testbench at gain 20
+at fast_hot gave no figure. From the start level OUT settles with the loop's time constant of about
+8 us (crossover 18 kHz), so from 200 mV away it needs about 75 us to come within 0.05 mV, and the
+2 us means still moved 0.198 mV over the 40 us before the first step at 100 us. The steps now come
+at 120 and 220 us and the run ends at 320 us; the same point reads 39.8 us (``signoff sim
+signoff/narrow_null.toml step --corner fast_hot --samples 0 --at g20=1``). The start-up testbench
+gave no figure on mismatch samples 1 and 3 at fast_hot at the bottom of the range: after the wake
+at 105 us, OUT was still 0.27 mV from its final value at 170 us on sample 1, inside the last 100 us
+of the 270 us run. The run now ends at 300 us.
 
 Loop model
 ----------

@@ -21,13 +21,13 @@ RATIO_RESIDUAL = 0.1e-6
 # level ends and windows of the gain, step and startup testbenches
 GAIN_ENDS = [100e-6, 200e-6, 300e-6, 400e-6, 500e-6]
 GAIN_HOLD = 25e-6
-STEP_EDGES = [100e-6, 200e-6]
-STEP_STOP = 300e-6
+STEP_EDGES = [120e-6, 220e-6]
+STEP_STOP = 320e-6
 STEP_FINAL = 40e-6
 # start-up testbench: EN low from POWER_DOWN to WAKE
 POWER_DOWN = 90e-6
 WAKE = 105e-6
-STARTUP_STOP = 270e-6
+STARTUP_STOP = 300e-6
 # power-down testbench: EN low from PD_START; the figures over the last PD_WINDOW
 PD_START = 16e-6
 PD_STOP = 40e-6
@@ -503,7 +503,7 @@ def main(argv=None):
             "chop": lambda: chop(waves, (30e-6, 40e-6), (90e-6, 110e-6), level),
             "gain": lambda: gain(waves, GAIN_ENDS, GAIN_HOLD, level),
             "step": lambda: step(waves, STEP_EDGES, STEP_STOP),
-            "psrr": lambda: psrr(waves, 10e3, 90e-6, 2, 10e-3, level),
+            "psrr": lambda: psrr(waves, 10e3, 90e-6, 1, 10e-3, level),
             "testmode": lambda: testmode(waves, [60e-6, 410e-6], 760e-6, level),
             "startup": lambda: startup(waves, level),
             "powerdown": lambda: powerdown(waves, level),

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from narrow_null import measure
 from narrow_null.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,10 +46,11 @@ def test_level_not_settled_is_refused():
 
 
 def test_step_band_is_one_percent_of_the_step():
-    time = np.arange(0, 300e-6 + STEP / 2, STEP)
-    up = np.clip(time - 100e-6, 0, None)
-    down = np.clip(time - 200e-6, 0, None)
-    out = 0.5 + 0.1 * (1 - np.exp(-up / 5e-6)) - 0.1 * (1 - np.exp(-down / 5e-6)) * (time > 200e-6)
+    first, second = measure.STEP_EDGES
+    time = np.arange(0, measure.STEP_STOP + STEP / 2, STEP)
+    up = np.clip(time - first, 0, None)
+    down = np.clip(time - second, 0, None)
+    out = 0.5 + 0.1 * (1 - np.exp(-up / 5e-6)) - 0.1 * (1 - np.exp(-down / 5e-6)) * (time > second)
     start, steps = plot_datasheet.step_settling({"time": time, "vo": out})
     assert start == pytest.approx(0.5)
     for edge, _, final, band, settle in steps:

@@ -246,8 +246,9 @@ def test_testmode_raw_offset_of_known_frozen_outputs():
 
 
 def startup_waves(taus, final=0.1):
-    """Start from 0 at 20 us, power-down from 90 to 105 us (OUT at VSS, no chopping), wake at 105 us."""
-    time = np.arange(0, 270e-6 + STEP, 10e-9)
+    """Start from 0 at 20 us, power-down from 90 to 105 us (OUT at VSS, no chopping), wake at 105 us,
+    to the end of the start-up testbench."""
+    time = np.arange(0, measure.STARTUP_STOP + STEP, 10e-9)
     out = settling(time, [20e-6], [0.0, final], taus[:1])
     awake = time >= 105e-6
     out[awake] = final * (1 - np.exp(-(time[awake] - 105e-6) / taus[1]))

@@ -7,17 +7,11 @@
 Rsp sp_src SENSE_P 2
 Rsn sn_src SENSE_N 2
 
-* 8 MHz clock, a digital node straight into the logic
-* An analog pulse puts breakpoints at each of its edges, 64 every chop period; without them the chop
-* testbench at tt takes 30 % less CPU time and its figures move by 1 %. The edges fall where a pulse
-* with 5 ns edges through 50 Ohm crossed the logic's 0.55 V threshold, 22.3 ns and 85.2 ns into
-* each period, where the model's testbench puts them too.
-Vclk clk_rate 0 1
-aclk clk_rate CLK nn_clock_source
-.model nn_clock_source d_osc(cntl_array=[0 2] freq_array=[8e6 8e6] duty_cycle=0.50304 init_phase=114.71
-+ rise_delay=1e-10 fall_delay=1e-10)
-
-* control pins through their source impedance
+* 8 MHz clock and control pins through their source impedance
+* The clock's 5 ns edges cost a tenth fewer time points than 1 ns edges, and the logic sees the same
+* edges at its threshold.
+Vclk clk_src 0 pulse(0 {vddl} 20n 5n 5n 57.5n 125n)
+Rclk clk_src CLK 50
 Rrst rst_src RST_N 1k
 Rtest1 test1_src TEST1 1k
 Rtest0 test0_src TEST0 1k

@@ -19,21 +19,18 @@ Rsn sn_src SENSE_N 2
 Vout OUT sn_src {(10 + 10 * g20) * vin}
 Vvi vi 0 {vi_start}
 
-* phases as nn_clock makes them (tick 125 ns, PHC at mid-gap), through the kit buffers
+* phases as nn_clock makes them (tick 125 ns, PHC at mid-gap), through the kit buffers; the mode
+* lines straight, as in the chop testbench
 Vpha pha_l 0 pulse(0 {vddl} 125n 0.2n 0.2n 874.8n 2u)
 Vphb phb_l 0 pulse(0 {vddl} 1125n 0.2n 0.2n 874.8n 2u)
 Vphc phc_l 0 pulse(0 {vddl} 62.5n 0.2n 0.2n 999.8n 2u)
-Vpd pd_l 0 0
-Vhold hold_n_l 0 {vddl}
-Vg10 g10_l 0 {vddl * (1 - g20)}
-Vg20 g20_l 0 {vddl * g20}
+Vpd pd 0 0
+Vhold hold_n 0 {vddl}
+Vg10 g10 0 {vddl * (1 - g20)}
+Vg20 g20 0 {vddl * g20}
 xbuf_a pha pha_l VDDL 0 sg13g2_buf_2
 xbuf_b phb phb_l VDDL 0 sg13g2_buf_2
 xbuf_c phc phc_l VDDL 0 sg13g2_buf_2
-xbuf_pd pd pd_l VDDL 0 sg13g2_buf_2
-xbuf_hold hold_n hold_n_l VDDL 0 sg13g2_buf_2
-xbuf_g10 g10 g10_l VDDL 0 sg13g2_buf_2
-xbuf_g20 g20 g20_l VDDL 0 sg13g2_buf_2
 
 xdut VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT pha phb phc pd hold_n g10 g20 vi narrow_null_core
 

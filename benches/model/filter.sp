@@ -18,17 +18,13 @@ VI vi_in 0 dc {vi_start} ac 1
 Vpha pha_l 0 {vddl}
 Vphb phb_l 0 0
 Vphc phc_l 0 {vddl}
-Vpd pd_l 0 0
-Vhold hold_n_l 0 {vddl}
-Vg10 g10_l 0 {vddl}
-Vg20 g20_l 0 0
+Vpd pd 0 0
+Vhold hold_n 0 {vddl}
+Vg10 g10 0 {vddl}
+Vg20 g20 0 0
 xbuf_a pha pha_l VDDL 0 sg13g2_buf_2
 xbuf_b phb phb_l VDDL 0 sg13g2_buf_2
 xbuf_c phc phc_l VDDL 0 sg13g2_buf_2
-xbuf_pd pd pd_l VDDL 0 sg13g2_buf_2
-xbuf_hold hold_n hold_n_l VDDL 0 sg13g2_buf_2
-xbuf_g10 g10 g10_l VDDL 0 sg13g2_buf_2
-xbuf_g20 g20 g20_l VDDL 0 sg13g2_buf_2
 
 xdut VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT pha phb phc pd hold_n g10 g20 vi_in narrow_null_filter
 Cadc OUT 0 5p

@@ -72,7 +72,8 @@ module nn_model_tb;
         .g10(g10), .g20(g20), .out(out), .vi(vi)
     );
 
-    // as the testbenches' clock source, which rises 22.29 ns and falls 85.21 ns into each period
+    // as the testbenches' clock source, whose 5 ns edges cross the logic's 0.55 V threshold at
+    // 22.29 ns and 85.21 ns into each period at VDDL 1.2 V
     initial begin
         #22.29;
         forever begin

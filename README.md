@@ -11,7 +11,8 @@ make test    # Python and RTL tests, signoff on the drawn core and on the whole 
 
 Both commands install the Python packages they need (`requirements.txt`), build the clock logic,
 draw nn_core (`layout/nn_core.py` writes `build/gds/nn_core.gds`) and extract it. They need the tools
-of this design kit's machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, KLayout and its
+of this design kit's machine: ngspice 45 with XSPICE and d_cosim, Verilator (which compiles nn_clock
+for d_cosim), Icarus Verilog 13 (the logic testbenches), KLayout and its
 Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with
 OpenROAD and Yosys, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS`
 from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is on
@@ -32,15 +33,19 @@ datasheet is `doc/datasheet.rst`.
            ├─ TG input chopper (A, B) ─ PMOS pair ─► fold nodes ─ output chopper (C) ─ NMOS cascodes ─► VI
  FB ───────┘                                        (NMOS low-voltage cascode mirror)   PMOS sources
    ▲                                                                                    with chopper (C)
-   │                                         C_I 80 pF (nn_integrator, cap_cmim) on VI
+   │                            C_I 2 x 40 pF (nn_integrator, cap_cmim) on VI; the second half let go at gain 20
    │                                                   │
    │        nn_filter: unity-gain Sallen-Key (rppd, cap_cmim) around a PMOS-input Miller two-stage,
-   │        level shift in its feedback, so V(VI) = V(OUT) + 0.67 V (0.61 to 0.73 V over corners)
+   │        level shift in its feedback, so V(VI) = V(OUT) + 0.67 V (0.61 to 0.73 V over corners);
+   │        holds VI at its start level (RUN/HOLD), pulls OUT to VSS in power-down (OFF/ON)
    │                                                   │
-   └── nn_gain: ten rhigh units of 5 kOhm, 45k / 5k, returned to SENSE_N ◄──── OUT (5 pF, ADC)
+   └── nn_gain: twenty rhigh units of 2.55 kOhm to SENSE_N, ◄───────────────── OUT (5 pF, ADC)
+       FB switched to the tap 2 units up at gain 10 or 1 unit up at gain 20, or to SENSE_P while VI is held
 
- CLK 8 MHz, RST_N, TEST[1:0] ─ nn_clock (VDDL) ─ PHA, PHB, PHC ─ nn_level_shift x3 ─ A/AB, B/BB, C/CB
- IBIAS 5 uA ─ nn_bias (cascoded NMOS sinks) ─ one bias current each to nn_core and nn_filter
+ CLK 8 MHz, RST_N, TEST[1:0], EN, GAIN ─ nn_clock (VDDL) ─ PHA, PHB, PHC ─ nn_level_shift x3 ─ A/AB, B/BB, C/CB
+                                                       └─ PD, HOLD_N, G10, G20 ─ nn_level_shift_static x4
+                                                          ─ OFF/ON, RUN/HOLD, TAP10, TAP20/TAP20B
+ IBIAS 5 uA ─ nn_bias (cascoded NMOS sinks, off in power-down) ─ one bias current each to nn_core and nn_filter
 ```
 
 The OTA's output chopper sits inside its NMOS low-voltage cascode mirror, between the mirror devices
@@ -67,12 +72,27 @@ would reach the output unchopped (150 uV at the input for 1 mV of mismatch).
 | VDDL | 1.08 to 1.32 V | logic supply (nn_clock, level shifters' input side) |
 | VSS | 0 V | ground and substrate |
 | IBIAS | 5 uA into the pin, pin at about 1.3 V | reference current |
-| SENSE_P | 10 to 110 mV above SENSE_N | shunt, high side |
+| SENSE_P | 10 to 110 mV above SENSE_N (5 to 55 mV with GAIN high) | shunt, high side |
 | SENSE_N | -50 to +50 mV | Kelvin return, carries the divider current |
-| OUT | SENSE_N + 10 x (SENSE_P - SENSE_N) | to the ADC, 5 pF |
+| OUT | SENSE_N + 10 x (SENSE_P - SENSE_N), or 20 x with GAIN high | to the ADC, 5 pF |
 | CLK | 8 MHz, VDDL levels | chop clock source |
 | RST_N | VDDL levels | reset, active low: B falls at once, A rises after a gap |
 | TEST[1:0] | VDDL levels | 00 and 11 chopping, 01 frozen in phase A, 10 frozen in phase B |
+| EN | VDDL levels | high: on; low: power-down, which overrides TEST and GAIN |
+| GAIN | VDDL levels | low: 10 V/V over 10 to 110 mV; high: 20 V/V over 5 to 55 mV |
+
+EN, GAIN and TEST pass two-flop synchronisers in nn_clock and reach the analog side through level
+shifters: the phases through nn_level_shift, and PD, HOLD_N, G10 and G20 through
+nn_level_shift_static, a latch of four devices that draws no current once it has switched. EN low
+overrides TEST and GAIN: nn_bias turns its sinks off, so every bias current of the IP stops,
+nn_filter pulls its output device's gate and OUT to VSS, and the logic stops in phase A with B off,
+VI's hold on and both taps open. When EN rises the logic keeps VI held for 96 more ticks (12 us)
+while the biases come back, then starts as from reset. While reset or power-down is held, nn_filter
+drives VI to about 1.44 times its level shift (OUT near 0.3 V) and nn_gain puts FB on SENSE_P, so
+the loop starts inside the filter's input window at every input. GAIN high moves FB to the tap one
+unit above SENSE_N, which halves the divider's feedback factor, and lets go of half of C_I, so Gm /
+C_I doubles and the loop's crossover stays near 20 kHz. A change of GAIN waits in a gap of the
+phases, and the hold switch opens a tick before a tap joins FB.
 
 ## Layout
 
@@ -191,6 +211,9 @@ connection opened, because ngspice draws mismatch in netlist order.
 | a missing substrate-tie row in nn_core's layout | `tests/faults/nn_core_missing_tie.patch` | row `latchup` |
 | a phase change into A that skips the gap, in nn_clock | `tests/faults/nn_clock_no_gap.patch` | row `logic_bench` |
 | a chopper drawn with its sources swapped, in nn_core | `tests/faults/nn_core_swapped_chopper.patch` | LVS of `signoff/nn_core.toml` |
+| the filter's output-device gate pulled up to VDDA in power-down, in nn_filter | `tests/faults/nn_filter_output_gate_high.patch` | row `pd_current` (FAULT_PD) |
+| the gain-10 tap switch on the node one unit above its tap, in nn_gain | `tests/faults/nn_gain_tap10_wrong_node.patch` | row `function_typical` (FAULT_TAP) |
+| both tap switches on the gain-10 line, so both taps join FB, in nn_gain | `tests/faults/nn_gain_shared_tap_gate.patch` | not caught, a listed miss in `signoff/pending`: the gain comes out near 18 and OUT is still moving at the end of the chop testbench, which gives no figure, and the faults check counts only a row that turns from pass to fail |
 
 `signoff/pending`, which `make test` prints, holds the `tool:` row for the kit's LU.b and the row
 that says why the wide-line rules are not copied. Every row of the specification is built and met.
@@ -199,12 +222,12 @@ that says why the wide-line rules are not copied. Every row of the specification
 
 | Path | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block, and the top level `narrow_null` |
-| `rtl/nn_clock.sv` | chop clock, phases and test-mode decode |
+| `spice/` | one hand-written subcircuit a block (nn_bias, nn_core, nn_gain, nn_integrator, nn_filter, nn_level_shift for the phases, nn_level_shift_static for the mode lines), and the top level `narrow_null` |
+| `rtl/nn_clock.sv` | chop clock, phases, and the decode of TEST, EN and GAIN |
 | `model/nn_model.sv` | real-number model of the loop |
 | `layout/nn_core.py` | the drawn core (gdstk), written to `build/gds/nn_core.gds` by `make gds` |
 | `flow/` | the OpenROAD flow's configuration and constraints for nn_clock |
-| `benches/` | ngspice testbenches; `include/` holds what the whole-circuit transients share, `model/` the model's block testbenches and its Icarus testbench, `logic/` the logic testbenches |
+| `benches/` | ngspice testbenches; `include/` holds what the whole-circuit transients share (with `nn_clock_cosim.v`, nn_clock's wrapper for d_cosim), `model/` the model's block testbenches and its Icarus testbench, `logic/` the logic testbenches |
 | `narrow_null/measure.py` | figures from the testbenches' waveforms (a post script of each transient bench) |
 | `narrow_null/raw_offset.py` | the production tester's raw offset from the two frozen phases |
 | `narrow_null/model.py`, `logic.py`, `flow.py` | the command benches of the model, the logic testbenches and the flow |
