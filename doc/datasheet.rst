@@ -35,6 +35,10 @@ ratio, and the filter's own offset and level shift are divided by the OTA's gain
 chopper and the output chopper in the OTA's NMOS mirror move the pair's and the mirror's offset
 to 500 kHz, where C_I and the Sallen-Key take it off as a small ripple.
 
+The Sallen-Key is sized for Q 0.7. Its own testbench reads Q 0.709, 0.707 and 0.710 with its corner
+at 79.2, 66.4 and 95.9 kHz at tt, slow_cold and fast_hot (``signoff sim signoff/narrow_null.toml
+filter --corner tt,slow_cold,fast_hot --samples 0``, on the circuit of the table's run).
+
 Pins
 ----
 
@@ -85,7 +89,7 @@ Supply and bias
 ---------------
 
 VDDA may be anywhere from 3.0 to 3.6 V and VDDL from 1.08 to 1.32 V, independently of each
-other, at junction temperatures of -40 to 100 C. The IP draws about 118 uA from VDDA at 3.3 V
+other, at junction temperatures of -40 to 100 C. The IP draws about 124 uA from VDDA at 3.3 V
 and 27 C, the 5 uA of IBIAS included. IBIAS must be a 5 uA current into the pin from a source
 that can sit at about 1.3 V. The chop clock is CLK divided by 16, so CLK must be 8 MHz for the
 500 kHz that the loop and the filter are designed for. The divider's current (up to 35 uA) returns
@@ -95,15 +99,17 @@ Electrical characteristics
 --------------------------
 
 The table below is written by ``tools/datasheet_table.py`` (``make datasheet``) from the figures
-of the whole sign-off run, ``signoff run signoff/narrow_null.toml``, of the ``.ci/run`` on a fresh clone of commit a247f1f on
-2026-12-25, which ended SIGNOFF PASS. Min and max are
+of the whole sign-off run, ``signoff run signoff/narrow_null.toml``, of the ``.ci/run`` on a fresh
+clone of commit 0b32458 on 2026-12-25. It ended SIGNOFF OPEN, with every row met and one planted
+fault listed as a miss (see the end of this datasheet). Min and max are
 over every corner and mismatch sample that the row holds, and typical is the nominal tt value (the
 median where the row runs mismatch samples only).
 
 .. include:: electrical.rst
 
 The transient rows run the whole circuit at each corner, with nn_clock's RTL in d_cosim driving
-the level shifters through kit buffers, nn_core simulated from its drawn and extracted layout and
+the phases' level shifters through kit buffers and the mode lines' shifters straight from the
+logic's output bridge, nn_core simulated from its drawn and extracted layout and
 the other blocks from their schematics with junction areas and wire-load estimates. The corners are
 those of the limits file, which the generated corners table above lists with their process,
 supplies, temperature and passives. Offset and ripple are given over 10 fixed-seed mismatch samples
@@ -121,10 +127,11 @@ Typical curves
 The curves are drawn by ``tools/plot_datasheet.py`` (``make datasheet``) from the waveforms of the
 same run, except the spectrum, which ``tools/spectrum.py`` draws from the model.
 
-Gain error at each level of the input range, at each corner and both ends of the SENSE_N range.
-The row itself judges the incremental gain between neighbouring levels. The largest point,
-+0.11 % at 10 mV in at fast_hot with SENSE_N at -50 mV, is 11 uV at the input, at the bottom of the range where
-OUT is only 50 mV above ground.
+Gain error at each level of the input range, at each corner and both ends of the SENSE_N range,
+at GAIN low (left) and high (right). The rows themselves judge the incremental gain between
+neighbouring levels. The largest points, +0.12 % at 10 mV in at GAIN low and +0.28 % at 5 mV in at
+GAIN high, both at fast_hot with SENSE_N at -50 mV, are 12 and 14 uV at the input, at the bottom
+of the range where OUT is only 50 mV above ground.
 
 .. image:: datasheet_gain_error.png
 
@@ -141,7 +148,8 @@ Start-up from both supplies ramping, with reset released at 20 us.
 .. image:: datasheet_startup.png
 
 The output spectrum of a 20 ms record at 50 mV in. It comes from the loop model, not from the
-transistors, with the parameters of the nominal typical circuit (``make spectrum``). The chop tone
+transistors, with the parameters of the nominal typical circuit (``make spectrum``), and was drawn
+at commit a247f1f, before the modes; it has not been drawn again since. The chop tone
 at 500 kHz is 0.52 uV peak at OUT, and its harmonics at 1 and 1.5 MHz are 0.043 and 0.015 uV.
 The harmonics that rise again towards 5 MHz are those of the short spikes at each phase change.
 The model's residual offset is -1.8 uV at the input. The model holds no noise, so the plot shows no
@@ -152,6 +160,42 @@ noise floor.
 The drawn core (nn_core, 143.0 x 155.2 um).
 
 .. image:: nn_core_layout.png
+
+Modes
+-----
+
+EN and GAIN pass two-flop synchronisers in nn_clock, as TEST does, and reach the analog side
+through static level shifters. EN low overrides TEST and GAIN.
+
+**Power-down (EN low).** For the chip's IDDQ test and its low-power states.
+
+- nn_bias ties the reference line to VSS and the core's and the filter's bias lines to VDDA, so
+  every current of the amplifier stops. nn_filter pulls the gate of its output device and OUT to
+  VSS through NMOS switches. The logic stops in phase A with B off, asserts the hold line and
+  opens both taps, so FB sits on SENSE_P. No node is left floating.
+- The VDDA current in power-down is at most 32 nA over the corners (fast_hot; 18 nA at tt), with
+  the reference fed from a supply of its own (row ``pd_current``, limit 1 uA), and OUT stays within
+  0.63 mV of VSS (row ``pd_out``, limit 5 mV).
+- The 5 uA reference current, if it stays on, flows through nn_bias's switch XNPD into VSS; the
+  IBIAS pin then sits 3.1 to 4.1 mV above VSS (3.6 mV at tt).
+- SENSE_P carries only leakage, 0.08 nA at tt and up to 0.53 nA at fast_hot. SENSE_N carries the
+  divider's current: OUT sits at VSS and FB on SENSE_P, so SENSE_N sees the whole rhigh string
+  (51 kOhm at typical) against its own voltage: 0.97 uA at tt, 0.67 uA at slow_cold and 1.53 uA at
+  fast_hot, at SENSE_N = -50 and +50 mV (into the pin at +50 mV, out of it at -50 mV).
+- When EN rises the logic keeps VI held for 96 more ticks (12 us) while the biases come back, then
+  starts as from reset: B off at once, A after a gap. From EN rising, OUT is within 1 % of its
+  final value after at most 55.8 us (fast_hot; 51.2 us at tt) at 10 mV in with SENSE_N at -50 mV,
+  the slowest start (row ``wake``, limit 100 us).
+
+**Gain 20 (GAIN high).** For lasers with a lower bias current on the same shunt: 20 V/V over 5 to
+55 mV. nn_gain moves FB from the tap two rhigh units above SENSE_N to the tap one unit above it,
+so the ratio is a count of equal units. The tap switches carry only the pair's gate charge, so
+their resistance (about 200 Ohm) stays out of the ratio; their charge is in the offset budget.
+Halving the feedback factor would halve the loop's crossover, so nn_integrator lets go of half of
+C_I at the same time and Gm / C_I doubles. A change of GAIN waits in a gap of the phases, and the
+hold switch opens a tick before a tap joins FB. After a change of GAIN while chopping, OUT settles
+within 0.5 mV of its new value in 37.6 us in the logic testbench, where nn_clock's RTL drives
+the loop model (limit 300 us).
 
 Test modes and the raw offset
 -----------------------------
@@ -172,7 +216,7 @@ TEST passes a two-flop synchroniser, and every change of phase passes through a 
 (125 ns), so the input chopper never shorts SENSE_P to FB. In a frozen phase the amplifier works
 unchopped, and its output carries the raw offset of the pair and the mirror with the sign of the
 phase. After a mode change the output settles within 0.5 mV of its final value in at most
-300 us (18.3 us on the worst sample of the last run).
+300 us (22.5 us on the worst sample of the last run).
 
 The production tester derives the raw offset as follows:
 
@@ -199,28 +243,29 @@ the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5 % dera
      - Value
      - Limit
    * - worst setup slack, slow corner
-     - 4.644 ns
+     - 4.168 ns
      - at least 0
    * - worst setup slack, fast corner
-     - 4.858 ns
+     - 4.681 ns
      -
    * - worst hold slack, fast corner
-     - 0.108 ns
+     - 0.110 ns
      - at least 0
    * - worst hold slack, slow corner
-     - 0.334 ns
+     - 0.351 ns
      -
    * - detailed-route, antenna and DRC violations
      - 0
      - 0
    * - die
-     - 100.8 um square, 25 % utilisation
+     - 126.9 um square; core utilisation set to 25 %, 32 % after the flow (2564 um2 of cells)
      -
 
 The worst setup slack is that of the 5 ns bound on the asynchronous inputs (RST_N into the reset
 synchroniser). The flow's DRC runs the kit's deck without its global density rules, which the
-block breaks with or without the flow's metal fill (15 and 13 markers) and which apply to the
-whole chip after its fill. Every other rule of the deck reads 0.
+block breaks with or without the flow's metal fill (15 and 13 markers on the 100.8 um block before
+the modes; not counted again since) and which apply to the whole chip after its fill. Every other
+rule of the deck reads 0.
 
 The loop model
 --------------
@@ -231,23 +276,30 @@ output chopper, C_I, the Sallen-Key as a biquad with its feedthrough, the level 
 and the charge that each phase change injects into C_I and, through the divider, into OUT. Its
 parameters come from testbenches of the blocks in place, run at the same corner and on the same
 mismatch sample as the transistors. At typical, on mismatch samples 1 and 2, the model's ripple at
-OUT is 11.4 % and 17.6 % below that of the transistors (the row allows 25 %), and on the nominal
-circuit 21.8 % below (``make spectrum``). The loop model also runs inside the logic testbench,
-where nn_clock's RTL drives it through every mode change.
+OUT is 8.3 % and 10.2 % below that of the transistors (the row allows 25 %); on the nominal circuit
+it was 21.8 % below at commit a247f1f (``make spectrum``), before the modes. The model's biquad,
+fitted to the filter testbench in place, reads f0 79.4 kHz and Q 0.75 at typical on sample 1. The
+loop model also runs inside the logic testbench, where nn_clock's RTL drives it through every mode
+change.
 
 Not yet met, and what was left out
 ----------------------------------
 
-Every row of the specification is met in the last run. These items remain:
+Every row of the specification and every row of the modes is met in the last run. These items
+remain:
 
 - The kit's LU.b, as the sign-off's DRC runs it, passes an N+ region when any part of it lies
   within 20 um of a substrate tie. Our own check of every part stands in and reads 0 on nn_core,
   and the sign-off's gap stays open as a ``tool:`` row in ``signoff/pending``.
 - The flow's DRC leaves out the kit's global density rules, as said above.
-- The model's ripple is 11 to 22 % below the transistors' at typical. The deepest spike, at the end
-  of phase A, is about a quarter too shallow in the model.
-- On 3 of the 33 chop runs ngspice's operating point falls back to a transient start. No figure
-  depends on that start.
-- Some mismatch samples at fast_hot with SENSE_N at -50 mV and 10 mV in start near OUT = 20 mV and
-  come up only about 85 us after reset. The cause in the circuit has not been found.
+- One planted gain-tap slip, both tap switches on the gain-10 line, is not caught: it makes the
+  gain near 18, OUT is still moving at the end of the chop testbench, and the row gives no figure
+  rather than a failing one. It stays in ``signoff/pending`` as a listed miss; a second gain-tap
+  slip, the gain-10 switch on the wrong divider node, is caught by the same row.
+- The whole sign-off takes 76 minutes on eight cores (the ``.ci/run`` named above, 4570 s), three
+  times the 25 minutes aimed at; a two-core machine would run past CI's 120 minutes.
+- The model's ripple is 8 to 10 % below the transistors' at typical. The deepest spike, at the
+  end of phase A, is about a quarter too shallow in the model.
+- The level shifters' own testbench starts its DC sweep from ngspice's transient fallback at
+  slow_cold, where its latches are bistable; no figure depends on that start.
 - The noise figure is an estimate, as said above.

@@ -111,7 +111,7 @@ clock.
      - see the results in the README
    * - gain
      - 520 us, 429 s
-     - 500 us, 425 s (600 us since)
+     - 500 us, 425 s
      - 0.0267 / 0.0179 %
      - 0.0269 / 0.0183 %
    * - step
@@ -134,6 +134,25 @@ clock.
      - 220 us, 182 s
      - 54.36 us
      - 54.36 us
+
+The modes have since lengthened three of them, for reasons given under the modes below: step to
+320 us, startup (which now also powers down and wakes) to 300 us, and psrr, shortened to one 10 kHz
+cycle, to 190 us.
+
+**Sign-off time with the modes.** The modes brought 36 more whole-circuit transients (gain20 6,
+offset20 9, settling20 3, psrr_top 3, startup_low and wake 9, pd_current and pd_out 6) and 10 more
+in the faults' reruns, and a time point costs more: the chop testbench at tt took 35718 time points
+where the circuit before the modes (cc52132) took 38869, but 272 s of CPU for its two decks against
+186 s, each measured with eight or more other runs beside it. The static shifters, the hold and
+power-down switches, the tap switches and C_I's transmission gate are evaluated at every Newton
+iteration. With eight runs at once on eight cores each run also
+takes about twice its time alone. The ``.ci/run`` of 0b32458 therefore took 4570 s on eight cores,
+4208 s of them for the whole circuit's rows, against 1131 s for the whole ``.ci/run`` of cc52132
+before the modes. That misses the 25 minutes that the architecture asks, and a two-core machine
+would take roughly four times as long, over CI's 120 minutes. The largest parts are the gain
+testbench (12 runs of 500 us, each about 14 minutes with seven other runs beside it), the chop
+testbench (43 runs of 110 us, about 2.6 minutes each) and the start-up testbench (12 runs of
+300 us).
 
 **Slow start at the bottom of the range.** At the bottom of the range (SENSE_N at -50 mV, 10 mV
 in) OUT's target is 50 mV above VSS, and the filter only works once VI is above its level shift

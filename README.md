@@ -87,9 +87,10 @@ nn_level_shift_static, a latch of four devices that draws no current once it has
 overrides TEST and GAIN: nn_bias turns its sinks off, so every bias current of the IP stops,
 nn_filter pulls its output device's gate and OUT to VSS, and the logic stops in phase A with B off,
 VI's hold on and both taps open. When EN rises the logic keeps VI held for 96 more ticks (12 us)
-while the biases come back, then starts as from reset. While reset or power-down is held, nn_filter
-drives VI to about 1.44 times its level shift (OUT near 0.3 V) and nn_gain puts FB on SENSE_P, so
-the loop starts inside the filter's input window at every input. GAIN high moves FB to the tap one
+while the biases come back, then starts as from reset. While VI is held (during reset, and for
+those 96 ticks after power-down), nn_filter drives VI to about 1.44 times its level shift (OUT near
+0.3 V) and nn_gain puts FB on SENSE_P, so the loop starts inside the filter's input window at every
+input. GAIN high moves FB to the tap one
 unit above SENSE_N, which halves the divider's feedback factor, and lets go of half of C_I, so Gm /
 C_I doubles and the loop's crossover stays near 20 kHz. A change of GAIN waits in a gap of the
 phases, and the hold switch opens a tick before a tap joins FB.
@@ -117,49 +118,65 @@ region when any part of it lies within 20 um of a substrate tie, so our check te
 
 ## Results
 
-All figures below come from the `signoff run signoff/narrow_null.toml` of one `.ci/run` on a fresh clone of commit a247f1f on 2026-12-25 (8 cores, an empty HOME).
-The values equal those of a `make test` run in the working tree of the same sources. It ended
-SIGNOFF PASS, and `signoff run signoff/nn_core.toml` in the same run did too. nn_core is simulated
-from its drawn layout, extracted with capacitance (fingers merged); the other blocks are simulated
-from their schematics with junction areas, and the clock logic runs in d_cosim. signoff therefore
-marks the rows "met on the schematic". Mismatch samples (10 for offset and ripple, 3 for the test
-modes, 2 for the model, fixed seeds) are drawn at every corner that a row names.
+All figures below come from the `signoff run signoff/narrow_null.toml` of one `.ci/run` on a fresh
+clone of commit 0b32458 on 2026-12-25 (8 cores, an empty HOME). It ended SIGNOFF OPEN, with every row met and only the listed fault miss of `signoff/pending` open, and
+`signoff run signoff/nn_core.toml` in the same run ended SIGNOFF PASS. nn_core is simulated from its
+drawn layout, extracted with capacitance (fingers merged); the other blocks are simulated from their
+schematics with junction areas, and the clock logic runs in d_cosim. signoff therefore marks the rows
+"met on the schematic". Mismatch samples (10 for offset and ripple, 3 for the test modes, the start
+and wake at the bottom of the range and the offset at gain 20, 2 for the model, fixed seeds) are
+drawn at every corner that a row names.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| function_typical: output error, 50 mV in, chopping | at most 1 % | 0.011 % | | | met |
-| function: the same at every corner | at most 1 % | 0.011 % | 0.010 % | 0.014 % | met |
-| offset, worst of 10 mismatch samples | at most 60 uV | 8.1 uV | 7.0 uV | 9.3 uV | met |
-| ripple at OUT, worst of 10 samples | at most 1.5 mV pp | 0.027 mV pp | 0.019 mV pp | 0.040 mV pp | met |
-| gain error over 10 to 110 mV, SENSE_N at -50 / +50 mV | at most 1 % | 0.019 / 0.015 % | 0.016 / 0.014 % | 0.063 / 0.020 % | met |
-| settling of a 10 mV step to 1 % | at most 100 us | 32.4 us | 23.9 us | 36.2 us | met |
-| PSRR, 20 mV pp at 10 kHz on VDDA | at least 60 dB | 72.7 dB | 69.8 dB | 73.2 dB | met |
-| test mode, frozen A / frozen B, worst of 3 samples | at most 300 us | 15.8 / 15.7 us | 14.3 / 14.4 us | 18.3 / 18.3 us | met |
-| supply current from VDDA, 3.3 V, 27 C | at most 260 uA | 118.1 uA | | | met |
+| function_typical: output error, 50 mV in, chopping | at most 1 % | 0.012 % | | | met |
+| function: the same at every corner | at most 1 % | 0.012 % | 0.011 % | 0.013 % | met |
+| offset, worst of 10 mismatch samples | at most 60 uV | 12.6 uV | 11.4 uV | 13.6 uV | met |
+| ripple at OUT, worst of 10 samples | at most 1.5 mV pp | 0.037 mV pp | 0.025 mV pp | 0.058 mV pp | met |
+| gain error over 10 to 110 mV, SENSE_N at -50 / +50 mV | at most 1 % | 0.018 / 0.014 % | 0.015 / 0.013 % | 0.066 / 0.020 % | met |
+| settling of a 10 mV step to 1 % | at most 100 us | 32.3 us | 23.8 us | 36.1 us | met |
+| PSRR, 20 mV pp at 10 kHz on VDDA, 50 mV in | at least 60 dB | 75.3 dB | 71.6 dB | 79.6 dB | met |
+| test mode, frozen A / frozen B, worst of 3 samples | at most 300 us | 16.9 / 17.0 us | 22.5 / 22.5 us | 21.2 / 21.2 us | met |
+| supply current from VDDA, 3.3 V, 27 C | at most 260 uA | 123.8 uA | | | met |
 | loop phase margin, frozen A | at least 45 deg | 68.4 deg | 63.7 deg | 72.2 deg | met |
-| filter amplifier phase margin | at least 45 deg | 54.4 deg | 55.3 deg | 53.2 deg | met |
-| start-up from the supply ramp to 1 % | at most 300 us | 57.0 us | 56.6 us | 55.6 us | met |
-| input noise, chopped estimate from `.noise` frozen in A (stretch) | at most 40 nV/rtHz | 28.6 | 24.3 | 33.1 | stretch, met |
-| offset, worst sample (stretch) | at most 20 uV | 8.1 uV | 7.0 uV | 9.3 uV | stretch, met |
-| model_ripple: model's ripple against the transistors, samples 1 and 2 | at most 25 % | 11.4 / 17.6 % | | | met |
+| filter amplifier phase margin | at least 45 deg | 55.0 deg | 56.0 deg | 53.7 deg | met |
+| start-up from the supply ramp to 1 %, 50 mV in | at most 300 us | 46.8 us | 41.4 us | 50.2 us | met |
+| input noise at 10 kHz, estimate (stretch) | at most 40 nV/rtHz | 37.7 | 36.1 | 39.4 | stretch, met |
+| offset, worst sample (stretch) | at most 20 uV | 12.6 uV | 11.4 uV | 13.6 uV | stretch, met |
+| model_ripple: model's ripple against the transistors, samples 1 and 2 | at most 25 % | 8.3 / 10.2 % | | | met |
 | logic_bench: failed checks around the model | 0 | 0 | | | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | met |
-| flow_setup, flow_hold: worst slack, slow and fast, 5 % derate | at least 0 ns | 4.644 / 0.108 ns | | | met |
+| flow_setup, flow_hold: worst slack, slow and fast, 5 % derate | at least 0 ns | 4.168 / 0.110 ns | | | met |
 | flow_violations: routing, DRC and antenna | 0 | 0 | | | met |
-| level_shift_cross: shifter at ss, -40 C, VDDL 1.08 V, VDDA 3.6 V | reaches both rails | | 1 (yes) | | met (project row) |
-| function_cross: output error at the same point | at most 1 % | | 0.014 % | | met (project row) |
+| level_shift_cross: phase shifter at ss, -40 C, VDDL 1.08 V, VDDA 3.6 V | reaches both rails | | 1 (yes) | | met (project row) |
+| level_shift_static: mode-line shifter | reaches both rails | 1 | 1 | 1 | met (project row) |
+| level_shift_static_cross: the same at ss, -40 C, VDDL 1.08 V, VDDA 3.6 V | reaches both rails | | 1 (yes) | | met (project row) |
+| function_cross: output error at the same point | at most 1 % | | 0.015 % | | met (project row) |
 | latchup: N+ outside wells over 20 um from a tie, nn_core | 0 | 0 | | | met (project row) |
+| pd_current: VDDA current in power-down, reference fed apart, SENSE_N at -50 and +50 mV | at most 1 uA | 0.018 uA | 0.013 uA | 0.032 uA | met (project row) |
+| pd_out: OUT above VSS in power-down | at most 5 mV | 0.38 mV | 0.26 mV | 0.63 mV | met (project row) |
+| wake: EN rising to OUT within 1 %, 10 mV in, SENSE_N -50 mV, worst of 3 | at most 100 us | 51.2 us | 39.2 us | 55.8 us | met (project row) |
+| startup_low: supply ramp to OUT within 1 %, 10 mV in, SENSE_N -50 mV, worst of 3 | at most 300 us | 59.0 us | 47.0 us | 63.9 us | met (project row) |
+| gain20: gain error over 5 to 55 mV at GAIN high, SENSE_N at -50 / +50 mV | at most 1 % | 0.038 / 0.030 % | 0.031 / 0.026 % | 0.138 / 0.045 % | met (project row) |
+| offset20: offset at gain 20, 25 mV in, worst of 3 | at most 60 uV | 3.0 uV | 3.4 uV | 2.9 uV | met (project row) |
+| settling20: 5 mV step from 25 mV at gain 20, to 1 % | at most 100 us | 36.0 us | 29.6 us | 39.8 us | met (project row) |
+| loop_stability20: loop phase margin at gain 20, frozen A | at least 45 deg | 70.2 deg | 65.9 deg | 73.7 deg | met (project row) |
+| psrr_top: PSRR at 110 mV in, SENSE_N +50 mV | at least 60 dB | 75.2 dB | 71.5 dB | 77.9 dB | met (project row) |
 
-The test-mode rows see a step of 1.3 to 10.4 mV at OUT at each mode change on their samples
-(`testmode.step_b_mv`, `step_a_mv`). The noise row is an estimate: the OTA's own input-referred
-density in frozen A, folded at the odd harmonics of the 500 kHz chop frequency. Its frozen density
-at 10 kHz, flicker included, is 28.9, 24.9 and 33.1 nV/rtHz (`noise.en_frozen_nv`). The chop
-testbench also prints how long the output chopper's two switches both conduct (about 1.5 ns,
-`chop.overlap_n_ns`), which `doc/offset_budget.rst` turns into offset.
+The test-mode rows see a step of 8.5 to 17.9 mV at OUT at each mode change on their samples
+(`testmode.step_b_mv`, `step_a_mv`), raw offsets of -424 to -897 uV. The noise row is an estimate:
+the OTA's own input-referred density in frozen A, folded at the odd harmonics of the 500 kHz chop
+frequency, added in power to the density of everything outside the OTA (the filter, its level shift
+and the bias, which no chopper reaches) from a closed-loop `.noise` frozen in A at each corner's own
+VI. The two parts read 26.9 and 26.4 nV/rtHz at tt, 23.1 and 27.7 at slow_cold and 30.8 and
+24.5 at fast_hot (`noise.en_ota_nv`, `noise.en_filter_nv`); the OTA's frozen density at 10 kHz,
+flicker included, is 28.8, 24.7 and 33.0 nV/rtHz (`noise.en_frozen_nv`). After a change of GAIN
+while chopping, OUT settles within 0.5 mV of its new value in 37.6 us in the logic testbench
+(`logic.gain_settle_us`). The chop testbench also prints how long the output chopper's two switches
+both conduct (about 1.5 ns, `chop.overlap_n_ns`), which `doc/offset_budget.rst` turns into offset.
 
 `signoff run signoff/nn_core.toml` in the same CI run passed DRC, LVS and the core_gain row on Magic's
-extraction: A_OTA is 115.5, 116.9 and 111.8 dB at tt, slow_cold and fast_hot (limit 100 dB), against
-115.5, 116.9 and 111.3 dB on the schematic.
+extraction: A_OTA is 115.5, 116.9 and 111.8 dB at tt, slow_cold and fast_hot (limit 100 dB).
 
 ### Crossings
 
@@ -180,9 +197,11 @@ figures closest to a limit or a budget:
 The same run held the gain row's worst point, fast_hot with SENSE_N at -50 mV, on 10 mismatch
 samples: the gain error was 0.035 to 0.435 % (limit 1 %), against 0.063 % on the nominal circuit.
 
-`make test` runs both sign-offs after the Python and RTL tests. The `.ci/run` above took 1346 s on
-8 cores, 1198 s of them for the whole circuit's rows; on 2 cores it will take roughly four times as
-long.
+`make test` runs both sign-offs after the Python and RTL tests. The `.ci/run` above took 4570 s on
+8 cores ("CI wall time: 4570 s"): 4208 s for the whole circuit's rows and 220 s for its planted
+faults. That is three times the 25 minutes aimed at, and on 2 cores it would take roughly four times
+as long, over CI's 120 minutes; `doc/design_notes.rst` ("Sign-off time with the modes") says where
+the time goes.
 
 ## Clock logic, loop model and planted faults
 
@@ -190,13 +209,17 @@ nn_clock (`rtl/nn_clock.sv`) has two command testbenches in Icarus (`narrow_null
 logic testbench drives the loop model with the RTL, checks that chopping gives 10 x the input within
 the model's residual offset from 10 to 110 mV with SENSE_N at -50, 0 and +50 mV, that frozen A and B
 give the model's raw offset through the production tester's formula (`narrow_null/raw_offset.py`),
-and that every mode change passes a gap with the phases never overlapping. The reset testbench
-asserts reset at each of the 16 ticks in every mode and counts unknown outputs. `narrow_null/flow.py`
+and that every mode change passes a gap with the phases never overlapping. It checks the modes
+around the model too: 20 x the input at GAIN high, a change of GAIN at every tick in every mode,
+each passing a gap with the hold closed and OUT settling within 0.5 mV in at most 300 us (37.6 us in
+the run above), and power-down, where the phases hold A, OUT sits at VSS, and the wake keeps VI
+held for 96 ticks before a tap joins FB. The reset testbench asserts reset at each of the 16 ticks
+in every TEST mode, at both gains and in power-down, and counts unknown outputs. `narrow_null/flow.py`
 takes nn_clock through the stock OpenROAD flow on sg13g2_stdcell (inputs in `flow/`) at the kit's
 slow and fast corners with a 5 % derate, and reads slack and violations from the flow's own reports.
 Its DRC runs the kit's deck without the global density rules, which are rules for the whole chip
-after its fill (this 100.8 um block shows 15 density markers without fill and 13 with the flow's
-metal fill).
+after its fill (the 100.8 um block before the modes showed 15 density markers without fill and 13
+with the flow's metal fill; they have not been counted again on the 126.9 um block of the modes).
 
 The loop model (`model/nn_model.sv`) takes its parameters from testbenches of the blocks in place
 (`benches/model/`, run by `narrow_null/model.py` as the command bench `model`), at the same corner
@@ -211,12 +234,13 @@ connection opened, because ngspice draws mismatch in netlist order.
 | a missing substrate-tie row in nn_core's layout | `tests/faults/nn_core_missing_tie.patch` | row `latchup` |
 | a phase change into A that skips the gap, in nn_clock | `tests/faults/nn_clock_no_gap.patch` | row `logic_bench` |
 | a chopper drawn with its sources swapped, in nn_core | `tests/faults/nn_core_swapped_chopper.patch` | LVS of `signoff/nn_core.toml` |
-| the filter's output-device gate pulled up to VDDA in power-down, in nn_filter | `tests/faults/nn_filter_output_gate_high.patch` | row `pd_current` (FAULT_PD) |
-| the gain-10 tap switch on the node one unit above its tap, in nn_gain | `tests/faults/nn_gain_tap10_wrong_node.patch` | row `function_typical` (FAULT_TAP) |
+| the filter's output-device gate pulled up to VDDA in power-down, in nn_filter | `tests/faults/nn_filter_output_gate_high.patch` | row `pd_current` (191 uA at tt, 147 to 233 uA over the corners) |
+| the gain-10 tap switch on the node one unit above its tap, in nn_gain | `tests/faults/nn_gain_tap10_wrong_node.patch` | row `function_typical` (33.3 % at tt) |
 | both tap switches on the gain-10 line, so both taps join FB, in nn_gain | `tests/faults/nn_gain_shared_tap_gate.patch` | not caught, a listed miss in `signoff/pending`: the gain comes out near 18 and OUT is still moving at the end of the chop testbench, which gives no figure, and the faults check counts only a row that turns from pass to fail |
 
-`signoff/pending`, which `make test` prints, holds the `tool:` row for the kit's LU.b and the row
-that says why the wide-line rules are not copied. Every row of the specification is built and met.
+`signoff/pending`, which `make test` prints, holds the `tool:` row for the kit's LU.b, the row
+that says why the wide-line rules are not copied, and the gain-tap slip that the faults check counts
+as a miss. Every row of the specification and of the modes is built and met.
 
 ## Files
 
