@@ -163,8 +163,8 @@ only the OTA's answer to OUT's distance from its target divided by the gain: Gm 
 start-up testbench at tt with ``--at vsn=-0.05 --at vin=0.01`` and a 450 us run settled 124 us after
 the ramp, against 57 us at 50 mV in, and mismatch samples at fast_hot took up to 145 us (that slow
 climb was first read as an unstable balance, and the gain testbench's first level was stretched
-to 200 us for it). The fix holds VI inside the window while reset or power-down is held: nn_filter
-drives VI to 1.44 times its level shift (OUT near 0.3 V), from eight unit sources into 24.2 kOhm
+to 200 us for it). The fix holds VI inside the window while reset is held and for 96 ticks after
+power-down (in power-down itself the filter's sources are off): nn_filter drives VI to 1.44 times its level shift (OUT near 0.3 V), from eight unit sources into 24.2 kOhm
 of the same rppd, and nn_gain puts FB on SENSE_P and opens both taps, so the OTA sees no input and
 the start level does not carry its output current. The same run now reads 58.9 us, and the gain
 testbench's levels are back to 100 us each.
@@ -378,6 +378,15 @@ signoff/narrow_null.toml step --corner fast_hot --samples 0 --at g20=1``). The s
 gave no figure on mismatch samples 1 and 3 at fast_hot at the bottom of the range: after the wake
 at 105 us, OUT was still 0.27 mV from its final value at 170 us on sample 1, inside the last 100 us
 of the 270 us run. The run now ends at 300 us.
+
+**Offset at gain 20 at the slow crossing.** ``make crossings`` at ss, 100 C, 3.0 V gave no
+``offset20`` figure on mismatch sample 3 of 3. The chop testbench holds frozen A until 40 us, and at
+gain 20 the raw offset of that sample (about 0.9 mV at the input) left OUT 18.7 mV from its target
+when chopping began. The loop there has its slowest crossover (14.1 kHz at gain 20), so the 2 us
+means still moved 0.100 mV over the last 20 us of the 110 us run. Samples 1 and 2 read 1.0 and
+1.5 uV. Not mended yet: the chop testbench's window at gain 20 is to be lengthened to what this
+start needs, which costs each of the sign-off's nine offset20 runs the same time; the case is listed
+in ``signoff/pending``.
 
 Loop model
 ----------

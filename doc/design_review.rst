@@ -140,9 +140,9 @@ it was, what changed and what now shows it.
        with about 0.3 uA, and settled 116 to 133 us after reset (57 us at 50 mV in). At ss, 100 C,
        3.0 V, 2 of 10 samples started late enough that the chop testbench gave no figure.
      - misses a limit's intent
-     - While reset or power-down is held, VI is held at 1.44 times the level shift and FB sits on
-       SENSE_P with neither tap on, so the loop starts inside the window. The gain testbench's
-       first level is back to 100 us.
+     - While reset is held, and for 96 ticks after power-down, VI is held at 1.44 times the level
+       shift and FB sits on SENSE_P with neither tap on, so the loop starts inside the window. The
+       gain testbench's first level is back to 100 us.
      - Project rows ``startup_low`` and ``wake`` (3 samples at every corner, 10 mV in, SENSE_N at
        -50 mV); ``make crossings`` (the start at the bottom of the range at every crossing, and
        the chop testbench on 10 samples at ss, 100 C, 3.0 V), recorded in the README.

@@ -99,4 +99,5 @@ the switch adds 0.2 kOhm to each. The charge term grows by that fraction at gain
 inside its 6 uV) and is about half as large at gain 20, where the source impedance is half. The tap
 switches change state only when GAIN changes or the hold ends, so their own channel charge gives one
 step at FB that the loop settles, and no offset. The ``offset20`` row holds the result at 25 mV in
-on 3 samples at every corner.
+on 3 samples at every corner: 3.0, 3.4 and 2.9 uV on the worst sample at tt, slow_cold and fast_hot
+in the ``.ci/run`` of 0b32458.

@@ -181,21 +181,33 @@ extraction: A_OTA is 115.5, 116.9 and 111.8 dB at tt, slow_cold and fast_hot (li
 ### Crossings
 
 `make crossings` ran each block's shortest testbench once at the crossings of the ranges that the
-three corners leave out, with the circuit and testbenches of commit 8b50d36 (nominal devices,
-nn_core extracted). Every row that these testbenches reach was met, and no block needed mending. The
-figures closest to a limit or a budget:
+three corners leave out, with the circuit and testbenches of commit 0b32458 (nominal devices, nn_core
+extracted), on 2026-12-25 after the CI run above, and took 46 minutes on 8 cores. It also ran the chop
+testbench at ff, 100 C, 3.0 V with SENSE_N at -50 mV, the start at the bottom of the range (10 mV
+in, SENSE_N at -50 mV) at every crossing, the gain testbench at fast_hot on 10 mismatch samples, and
+the chop testbench on 10 mismatch samples at ss, 100 C, 3.0 V. Every row that these testbenches
+reach was met but one: at ss, 100 C, 3.0 V the offset at gain 20 gave no figure on mismatch sample 3
+of 3, which `signoff/pending` lists (see below). The figures closest to a limit or a budget:
 
 | Crossing | Closest figures |
 |---|---|
-| ss, 100 C, 3.0 V, wcs | filter GBW 4.53 MHz (budget 5 MHz), filter tail 0.34 V, A_OTA in the VI window 94.0 dB, chopper overlap 2.19 ns, offset 6.3 uV |
-| ff, 100 C, 3.0 V, bcs | fold margin 625 mV, chopper skew 0.85 ns, offset 5.5 uV; with SENSE_N at -50 mV, offset 5.0 uV and output error 0.010 % |
-| ff, -40 C, VDDA 3.6 V, wcs | offset 8.8 uV, output error 0.017 %, loop phase margin 63.1 deg |
-| ff, -40 C, VDDA 3.6 V, bcs | ripple 0.018 mV pp, filter amplifier phase margin 48.9 deg (limit 45), loop crossover 25.2 kHz |
-| tt, bcs | offset 4.5 uV, filter amplifier phase margin 51.9 deg |
-| tt, wcs | offset 6.9 uV, loop phase margin 66.5 deg |
+| ss, 100 C, 3.0 V, wcs | filter GBW 4.43 MHz (budget 5 MHz), filter tail 0.34 V, A_OTA in the VI window 94.0 dB, chopper overlap 2.19 ns, offset 6.3 uV (8.2 uV at VDDA 3.6 V); start at the bottom of the range 73.5 us, wake 65.8 us |
+| ff, 100 C, 3.0 V, bcs | fold margin 625 mV, chopper skew 0.85 ns, offset 5.2 uV; with SENSE_N at -50 mV, offset 4.8 uV and output error 0.009 %; start at the bottom 63.2 us |
+| ff, -40 C, VDDA 3.6 V, wcs | offset 9.3 uV, output error 0.018 %, loop phase margin 63.1 deg (65.4 deg at gain 20) |
+| ff, -40 C, VDDA 3.6 V, bcs | ripple 0.013 mV pp, filter amplifier phase margin 50.1 deg (limit 45), loop crossover 25.2 kHz (23.2 kHz at gain 20) |
+| tt, bcs | offset 4.8 uV, filter amplifier phase margin 52.6 deg |
+| tt, wcs | offset 7.4 uV, loop phase margin 66.5 deg; start at the bottom 61.5 us |
 
-The same run held the gain row's worst point, fast_hot with SENSE_N at -50 mV, on 10 mismatch
-samples: the gain error was 0.035 to 0.435 % (limit 1 %), against 0.063 % on the nominal circuit.
+The start at the bottom of the range took 43.8 to 73.5 us from the supply ramp at the six
+crossings, and the wake 36.6 to 65.8 us, so the dead zone below the filter's window shows at none
+of them. The gain row's worst point, fast_hot with SENSE_N at -50 mV, read 0.029 to 0.287 % on 10
+mismatch samples (limit 1 %), against 0.066 % on the nominal circuit. At ss, 100 C, 3.0 V, where 2 of
+10 samples once started too late for the chop testbench, all 10 samples gave figures: offset 0.23 to
+12.3 uV, output error 0.025 to 0.219 %, ripple up to 0.051 mV pp. At gain 20 there, samples 1 and 2
+read 1.0 and 1.5 uV, but on sample 3 the frozen phase left OUT 18.7 mV from its target when chopping
+began at 40 us, the loop has its slowest crossover there (14.1 kHz at gain 20), and the 2 us means
+still moved 0.100 mV over the last 20 us of the 110 us run, so the testbench gave no figure. The
+chop testbench's window at gain 20 is to be lengthened to what this start needs.
 
 `make test` runs both sign-offs after the Python and RTL tests. The `.ci/run` above took 4570 s on
 8 cores ("CI wall time: 4570 s"): 4208 s for the whole circuit's rows and 220 s for its planted
