@@ -165,7 +165,9 @@ Modes
 -----
 
 EN and GAIN pass two-flop synchronisers in nn_clock, as TEST does, and reach the analog side
-through static level shifters. EN low overrides TEST and GAIN.
+through static level shifters. EN low overrides TEST and GAIN. The figures of this section come
+from the sign-off run named under the electrical characteristics (testbenches powerdown, startup
+and logic).
 
 **Power-down (EN low).** For the chip's IDDQ test and its low-power states.
 
