@@ -9,17 +9,21 @@ Vsp sp_src 0 {vsn + vin}
 Vsn sn_src 0 {vsn}
 
 * frozen in phase A until 40 us, and the divider ratio taken over its last 10 us
+* Gain 20 doubles the step at OUT when chopping starts, so its run is 20 us longer.
+xclk_reset clk_src clk_chop nn_clock_burst from=0 to=5u
+xclk_chop clk_chop 0 nn_clock_burst from=38u to=130u
 Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
 Vtest1 test1_src 0 0
 Vtest0 test0_src 0 pwl(0 {vddl} 40u {vddl} 40.001u 0)
 Ven en_src 0 {vddl}
 Vgain gain_src 0 {g20 * vddl}
+.tran 100n {110u + 20u * g20}
 
 .control
 set num_threads=1
 save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.xamp.fb) i(Vdda) v(xdut.pha) v(GAIN)
 save v(xdut.xamp.c) v(xdut.xamp.cb) v(xdut.xamp.xcore.f1) v(xdut.xamp.xcore.p1)
-tran 100n 110u
+run
 let vo = v(OUT) - v(SENSE_N)
 let vi = v(SENSE_P) - v(SENSE_N)
 let vfb = v(xdut.xamp.fb) - v(SENSE_N)

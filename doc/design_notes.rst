@@ -25,8 +25,9 @@ FB gave 46 uV of apparent offset at tt. Holding reset for 30 us and taking the r
 
 **Settling windows too short for the 0.1 mV rule.** The loop settles with a time constant of about
 9 to 12 us, so a 250 mV step still moves by more than 0.1 mV over 25 us after 75 us. The gain
-testbench holds each level for 100 us (500 us in all), and the step testbench waits until 100 us
-before its first step.
+testbench first held each level for 100 us of chopping (500 us in all), and the step testbench
+waited until 100 us before its first step. Both now settle the start, and the gain testbench each
+level, frozen in A with the clock stopped (see "Frozen phases with the clock stopped" below).
 
 **Simulator tolerance.** With reltol 1e-4 a 200 us chop run took 5 minutes. At reltol 1e-3 it took
 half as long, and at tt the offset moved from 11.2 to 10.55 uV and the output error from 0.0210 to
@@ -153,6 +154,44 @@ would take roughly four times as long, over CI's 120 minutes. The largest parts 
 testbench (12 runs of 500 us, each about 14 minutes with seven other runs beside it), the chop
 testbench (43 runs of 110 us, about 2.6 minutes each) and the start-up testbench (12 runs of
 300 us).
+
+**Frozen phases with the clock stopped.** A chopping microsecond of the whole circuit costs about
+400 time points at tt. About 190 of them come from the clock's edges, where ngspice restarts with
+small steps at every corner of the pulse, and the rest from the four phase changes of each period.
+A frozen microsecond with the clock running still pays for the edges. The clock reaches nothing but
+the logic, through the bridge, so the testbenches stop it while the phases are frozen and the logic
+holds: ngspice then sets no breakpoints, and the analog circuit sees exactly the same phases. The
+test-mode testbench at slow_cold on its three samples read the same settling times (13.96 to
+22.46 us), steps and raw offsets with the clock stopped between mode changes as with it running
+(``signoff sim ... testmode --corner slow_cold``, two decks), in 27 s a run in place of about 190 s.
+Each testbench now stops the clock wherever it can:
+
+- testmode: the clock runs through reset and for 6 us around each mode change. The windows are
+  150 us, since the 2 us means of every sample at slow_cold stayed within 0.1 mV over 100 us after
+  130 us.
+- chop: the frozen start runs with the clock stopped from 5 to 38 us.
+- gain: each level settles for 100 us frozen in A, then chops for 45 us and is read over the last
+  25 us, which must show chopping. In the first sign-off run with these levels the 2 us means held
+  still 25 to 34 us after chopping began, at every corner and both gains. At fast_hot the figures
+  read 0.0625 and 0.0183 % at gain 10 and 0.128 and 0.040 % at gain 20, against 0.066, 0.020, 0.138
+  and 0.045 % with 500 us of chopping.
+- step and psrr: the start from reset settles frozen, and chopping starts at 50 and 80 us. The
+  psrr testbench first started chopping at 50 us, and at the top of the range the step from frozen A
+  to chopping (0.1 mV) was still decaying in the Fourier window, which moved the figure by 0.3 dB
+  when the window moved by 4 us. The ripple now starts 30 us after chopping does.
+- powerdown and startup: the clock stops once reset or power-down holds the logic.
+
+The start-up testbench now ends at 230 us and takes its final value over its last 50 us, with the
+same 50 us as its settled check (the step testbench uses 40 us). Read that way, the 12 start-up
+runs of a 300 us sign-off gave the same settling and wake times within 0.1 us and final values
+within 9 uV.
+
+The transients also integrate trapezoidally in place of gear, which takes a sixth fewer time points.
+On the chop testbench at the three corners, nominal and on three samples at each gain, the offsets
+moved by 0.04 to 0.66 uV and the ripple by under 0.002 mV, and every run finished. In the first
+whole sign-off with it, the start-up testbench at tt stopped at 11.8 us, during reset, with
+"timestep too small" at SENSE_P; that testbench alone, which also ramps the supplies, stays on gear
+and reads 46.72 and 38.64 us there as before.
 
 **Slow start at the bottom of the range.** At the bottom of the range (SENSE_N at -50 mV, 10 mV
 in) OUT's target is 50 mV above VSS, and the filter only works once VI is above its level shift
@@ -384,9 +423,11 @@ of the 270 us run. The run now ends at 300 us.
 gain 20 the raw offset of that sample (about 0.9 mV at the input) left OUT 18.7 mV from its target
 when chopping began. The loop there has its slowest crossover (14.1 kHz at gain 20), so the 2 us
 means still moved 0.100 mV over the last 20 us of the 110 us run. Samples 1 and 2 read 1.0 and
-1.5 uV. Not mended yet: the chop testbench's window at gain 20 is to be lengthened to what this
-start needs, which costs each of the sign-off's nine offset20 runs the same time; the case is listed
-in ``signoff/pending``.
+1.5 uV. The chop testbench now runs 20 us longer at gain 20 (130 us, window 110 to 130 us), and
+the measurement takes its window from the GAIN pin and refuses a run that ends early. Run again at
+that crossing (``signoff sim signoff/crossings.toml chop --corner ss_hot_3v0``, after the testbench
+changes of "Frozen phases with the clock stopped"), the three samples read 1.09, 2.70 and 1.61 uV,
+and the ten samples at gain 10 read 0.24 to 12.5 uV.
 
 Loop model
 ----------

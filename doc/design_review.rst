@@ -47,13 +47,14 @@ it was, what changed and what now shows it.
    * - Test-mode and start-up benches measured against the window's own last sample, entered A only
        from chopping and allowed 300 us in all for a 300 us row.
      - misses a limit
-     - Frozen A from reset, then B, then A, windows of 350 us; the final value is a 50 us mean, and
-       no figure is printed while the 2 us means still move by 0.1 mV over 100 us. The start-up
-       testbench enters power-down 90 us after the supply ramp, so a start slower than that gives
-       no figure and fails the row.
+     - Frozen A from reset, then B, then A; the final value is a 50 us mean, and no figure is
+       printed while the 2 us means still move by 0.1 mV over 100 us. The windows were first
+       350 us long and are now 150 us: a loop too slow to settle in them gives no figure, so its
+       row fails instead of passing. The start-up testbench enters power-down 90 us after the
+       supply ramp, so a start slower than that gives no figure and fails the row.
      - Rows ``testmode_a``, ``testmode_b``, ``startup``; the measurement's own tests. No planted
        slowed-loop fault runs in CI: a loop slowed enough to miss 300 us settles outside the
-       testbench's 350 us window, where the row fails for want of a figure rather than on a
+       testbench's 150 us window, where the row fails for want of a figure rather than on a
        measured one. The planted C_I fault (C_I at half its size) moves the loop's speed and is
        caught by ``loop_stability``.
    * - Filter amplifier tail headroom left out V_SG (slow_cold, VDDA 3.0 V, V_I 1.7 V leaves 0.45 V
@@ -73,8 +74,11 @@ it was, what changed and what now shows it.
      - Row ``noise`` (stretch, an estimate from ``.noise`` in frozen A).
    * - CI time on two cores and the extracted core's runs were not counted.
      - margin
-     - Shorter testbenches, with each cut recorded against the old figures at tt (design notes).
-     - The CI wall time on eight cores recorded in the README; the extracted core is in that run.
+     - Shorter testbenches, with each cut recorded against the old figures (design notes). Frozen
+       phases run with the bench clock stopped, which the analog side cannot see, so the gain and
+       step testbenches settle frozen and chop only where they read.
+     - The CI wall and CPU time printed by ``.ci/run`` and recorded in the README; the extracted
+       core is in that run.
    * - An asynchronous reset in phase B switched B to A with no gap.
      - minor
      - B falls at once, A rises after a whole gap tick.

@@ -18,16 +18,24 @@ SWITCH_ON = 0.5
 # most that the divider's fit may leave unexplained at FB, rms
 RATIO_RESIDUAL = 0.1e-6
 
-# level ends and windows of the gain, step and startup testbenches
-GAIN_ENDS = [100e-6, 200e-6, 300e-6, 400e-6, 500e-6]
+# chop testbench: the divider ratio frozen in A, then the last CHOP_WINDOW of the run at each gain
+CHOP_RATIO = (30e-6, 40e-6)
+CHOP_STOP = {GAIN: 110e-6, GAIN_HIGH: 130e-6}
+CHOP_WINDOW = 20e-6
+# level ends and windows of the gain, step, test-mode and startup testbenches
+GAIN_ENDS = [145e-6, 290e-6, 435e-6, 580e-6, 725e-6]
 GAIN_HOLD = 25e-6
-STEP_EDGES = [120e-6, 220e-6]
-STEP_STOP = 320e-6
+STEP_EDGES = [110e-6, 210e-6]
+STEP_STOP = 310e-6
 STEP_FINAL = 40e-6
+PSRR_START = 120e-6
+TEST_CHANGES = [60e-6, 210e-6]
+TEST_STOP = 360e-6
 # start-up testbench: EN low from POWER_DOWN to WAKE
 POWER_DOWN = 90e-6
 WAKE = 105e-6
-STARTUP_STOP = 300e-6
+STARTUP_STOP = 230e-6
+STARTUP_FINAL = 50e-6
 # power-down testbench: EN low from PD_START; the figures over the last PD_WINDOW
 PD_START = 16e-6
 PD_STOP = 40e-6
@@ -210,6 +218,12 @@ def divider_ratio(time, out, feedback, start, stop, points=1001):
     return 1 / weights[0]
 
 
+def chop_windows(waves, level):
+    """The divider-ratio window and the measurement window of the chop testbench at the gain set."""
+    stop = CHOP_STOP[nominal_gain(waves, level)]
+    return CHOP_RATIO, (stop - CHOP_WINDOW, stop)
+
+
 def chop(waves, ratio_window, window, level):
     """Output error, offset with the run's own divider ratio, ripple and supply current, chopping."""
     time = column(waves, "time")
@@ -243,9 +257,12 @@ def chop(waves, ratio_window, window, level):
     return figures
 
 
-def gain_levels(waves, ends, hold):
-    """Settled OUT - SENSE_N and the input of each level, the level's last `hold` seconds before its end."""
+def gain_levels(waves, ends, hold, level):
+    """Settled OUT - SENSE_N and the input of each level, the level's last `hold` seconds before its end,
+    which must be chopping."""
     time, out, sense = column(waves, "time"), column(waves, "vo"), column(waves, "vi")
+    for end in ends:
+        require_chopping(time, column(waves, "pha"), end - hold, end, level)
     return [(settled_value(time, out, end, final=hold, check=hold), window_mean(time, sense, end - hold, end))
             for end in ends]
 
@@ -253,7 +270,7 @@ def gain_levels(waves, ends, hold):
 def gain(waves, steps, hold, level):
     """Worst error of the incremental gains between consecutive input levels."""
     gain_set = nominal_gain(waves, level)
-    levels = gain_levels(waves, steps, hold)
+    levels = gain_levels(waves, steps, hold, level)
     errors = [abs((high[0] - low[0]) / (high[1] - low[1]) / gain_set - 1) * 100 for low, high in zip(levels, levels[1:])]
     return {"gain_error_pct": max(errors)}
 
@@ -273,16 +290,18 @@ def step_settling(waves, edges=STEP_EDGES, stop=STEP_STOP, final=STEP_FINAL):
     return initial, steps
 
 
-def step(waves, edges, stop):
-    """Worst settling, up and down, of the chop-period mean to 1% of the step."""
+def step(waves, edges, stop, level):
+    """Worst settling, up and down, of the chop-period mean to 1% of the step, chopping throughout."""
+    require_chopping(column(waves, "time"), column(waves, "pha"), edges[0] - STEP_FINAL, stop, level)
     _, steps = step_settling(waves, edges, stop)
     return {"settle_us": max(settle for *_, settle in steps) * 1e6}
 
 
 def psrr(waves, frequency, start, cycles, ripple, level):
-    """Input-referred rejection of a supply ripple of the given amplitude."""
+    """Input-referred rejection of a supply ripple of the given amplitude, chopping."""
     time, out = column(waves, "time"), column(waves, "vo")
     gain_set = nominal_gain(waves, level)
+    require_chopping(time, column(waves, "pha"), start, start + cycles / frequency, level)
     supply = fourier_amplitude(time, column(waves, "vdda"), frequency, start, cycles)
     if abs(supply / ripple - 1) > 0.2:
         raise MeasureError(f"supply ripple {supply * 1e3:.2f} mV, {ripple * 1e3:.2f} mV expected")
@@ -322,7 +341,7 @@ def startup(waves, level, power_down=POWER_DOWN, wake=WAKE, stop=STARTUP_STOP):
     require_chopping(time, column(waves, "pha"), stop - 100e-6, stop, level)
     require_chopping(time, column(waves, "pha"), power_down - 30e-6, power_down, level)
     require_powered_down(time, column(waves, "pd"), power_down + 1e-6, wake, level)
-    final = settled_value(time, out, stop)
+    final = settled_value(time, out, stop, final=STARTUP_FINAL, check=STARTUP_FINAL)
     band = 0.01 * abs(final)
     return {
         "settle_us": settle_time(time, out, 0.0, power_down, final, band, CHOP_PERIOD) * 1e6,
@@ -500,11 +519,11 @@ def main(argv=None):
         waves = read_waveforms(Path(args.dir) / f"{args.bench}.dat", scale)
         level = args.vddl / 2
         figures = {
-            "chop": lambda: chop(waves, (30e-6, 40e-6), (90e-6, 110e-6), level),
+            "chop": lambda: chop(waves, *chop_windows(waves, level), level),
             "gain": lambda: gain(waves, GAIN_ENDS, GAIN_HOLD, level),
-            "step": lambda: step(waves, STEP_EDGES, STEP_STOP),
-            "psrr": lambda: psrr(waves, 10e3, 90e-6, 1, 10e-3, level),
-            "testmode": lambda: testmode(waves, [60e-6, 410e-6], 760e-6, level),
+            "step": lambda: step(waves, STEP_EDGES, STEP_STOP, level),
+            "psrr": lambda: psrr(waves, 10e3, PSRR_START, 1, 10e-3, level),
+            "testmode": lambda: testmode(waves, TEST_CHANGES, TEST_STOP, level),
             "startup": lambda: startup(waves, level),
             "powerdown": lambda: powerdown(waves, level),
             "noise": lambda: chopped_noise(noise_spectra(waves, args.dir), 1 / CHOP_PERIOD, 10e3),

@@ -330,7 +330,8 @@ def run(folder, header, netlist, vddl):
 
     transistor_deck(folder)
     spice(folder, "chop.sp")
-    transistor = measure.chop(measure.read_waveforms(folder / "chop.dat"), (30e-6, 40e-6), (90e-6, 110e-6), vddl / 2)["ripple_mvpp"] * 1e-3
+    waves = measure.read_waveforms(folder / "chop.dat")
+    transistor = measure.chop(waves, *measure.chop_windows(waves, vddl / 2), vddl / 2)["ripple_mvpp"] * 1e-3
 
     figures["ripple_error_pct"] = abs(model / transistor - 1) * 100
     figures["model_ripple_mvpp"] = model * 1e3

@@ -28,21 +28,22 @@ def gain_waves(errors, drift=0.0):
     index = np.searchsorted(plot_datasheet.GAIN_ENDS, time, side="left").clip(max=len(LEVELS) - 1)
     sense = np.array(LEVELS)[index]
     out = 10 * sense * (1 + np.array(errors)[index] / 100) + 20e-6 * np.sin(2 * np.pi * time / 2e-6)
-    return {"time": time, "vo": out + drift * np.clip(time - (stop - 20e-6), 0, None), "vi": sense}
+    chopping = np.where((time % 2e-6) < 1e-6, 1.2, 0.0)
+    return {"time": time, "vo": out + drift * np.clip(time - (stop - 20e-6), 0, None), "vi": sense, "pha": chopping}
 
 
 # figures
 
 def test_level_errors_known():
     errors = [0.2, -0.1, 0.05, 0.0, 0.3]
-    levels = plot_datasheet.level_errors(gain_waves(errors))
+    levels = plot_datasheet.level_errors(gain_waves(errors), 0.6)
     assert [level for level, _ in levels] == pytest.approx(LEVELS, rel=1e-6)
     assert [error for _, error in levels] == pytest.approx(errors, abs=1e-3)
 
 
 def test_level_not_settled_is_refused():
     with pytest.raises(MeasureError, match="not settled"):
-        plot_datasheet.level_errors(gain_waves([0.0] * 5, drift=20.0))
+        plot_datasheet.level_errors(gain_waves([0.0] * 5, drift=20.0), 0.6)
 
 
 def test_step_band_is_one_percent_of_the_step():

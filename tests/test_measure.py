@@ -69,6 +69,20 @@ def test_chop_at_gain_20():
         measure.chop(chop_waves(12e-6, ratio=20.1, signal=0.025), (8e-6, 9e-6), (160e-6, 200e-6), 0.6)
 
 
+def test_chop_windows_follow_the_gain_pin():
+    waves = chop_waves(0.0, stop=140e-6)
+    assert np.allclose(measure.chop_windows(waves, 0.6), ((30e-6, 40e-6), (90e-6, 110e-6)), rtol=1e-9)
+    waves["gain_pin"][:] = 1.2
+    assert np.allclose(measure.chop_windows(waves, 0.6), ((30e-6, 40e-6), (110e-6, 130e-6)), rtol=1e-9)
+
+
+def test_chop_at_gain_20_refuses_a_run_cut_short(tmp_path):
+    write(tmp_path / "chop.dat", chop_waves(12e-6, ratio=20.1, signal=0.025, stop=120e-6, gain_pin=1.2))
+    assert measure.main(["chop", "--dir", str(tmp_path)]) == 1
+    write(tmp_path / "chop.dat", chop_waves(12e-6, ratio=20.1, signal=0.025, stop=130e-6, gain_pin=1.2))
+    assert measure.main(["chop", "--dir", str(tmp_path)]) == 0
+
+
 def test_nominal_gain_from_the_pin():
     time = np.arange(0, 10e-6, 1e-7)
     assert measure.nominal_gain({"time": time, "gain_pin": np.full_like(time, 0.01)}, 0.6) == 10
@@ -164,7 +178,7 @@ def gain_waves(errors, gain=10, pin=0.0):
         # the output follows the input a microsecond later, as a loop would
         sense[time >= edges[number]] = level
         out[time >= edges[number] + 1e-6] = output
-    return {"time": time, "vo": out, "vi": sense, "gain_pin": np.full_like(time, pin)}, edges[1:]
+    return {"time": time, "vo": out, "vi": sense, "pha": square(time), "gain_pin": np.full_like(time, pin)}, edges[1:]
 
 
 def test_gain_picks_the_worst_increment_in_either_order():
@@ -182,6 +196,13 @@ def test_gain_at_gain_20():
     assert measure.gain(waves, ends, 25e-6, 0.6)["gain_error_pct"] == pytest.approx(100.4, rel=1e-3)
 
 
+def test_gain_refuses_a_level_read_frozen():
+    waves, ends = gain_waves([0.0, 0.0, 0.0, 0.0])
+    waves["pha"] = np.where((waves["time"] > 300e-6) & (waves["time"] < 326e-6), 1.2, waves["pha"])
+    with pytest.raises(MeasureError, match="chopping stopped"):
+        measure.gain(waves, ends, 25e-6, 0.6)
+
+
 def settling(time, edges, levels, taus):
     out = np.full_like(time, levels[0])
     for edge, low, high, tau in zip(edges, levels, levels[1:], taus):
@@ -194,7 +215,7 @@ def test_step_takes_the_slower_edge_in_either_order():
     time = np.arange(0, 300e-6 + STEP, 10e-9)
     for taus in ((4e-6, 8e-6), (8e-6, 4e-6)):
         out = settling(time, [100e-6, 200e-6], [0.5, 0.6, 0.5], taus)
-        figures = measure.step({"time": time, "vo": out}, [100e-6, 200e-6], 300e-6)
+        figures = measure.step({"time": time, "vo": out, "pha": square(time)}, [100e-6, 200e-6], 300e-6, 0.6)
         # 8 us times ln(100), plus about half the 2 us averaging window
         assert figures["settle_us"] == pytest.approx(8 * math.log(100) + 1, abs=0.6)
 
@@ -202,14 +223,22 @@ def test_step_takes_the_slower_edge_in_either_order():
 def test_step_refuses_a_missing_step():
     time = np.arange(0, 300e-6 + STEP, 10e-9)
     with pytest.raises(MeasureError, match="moved only"):
-        measure.step({"time": time, "vo": np.full_like(time, 0.5)}, [100e-6, 200e-6], 300e-6)
+        measure.step({"time": time, "vo": np.full_like(time, 0.5), "pha": square(time)}, [100e-6, 200e-6], 300e-6, 0.6)
+
+
+def test_step_refuses_a_frozen_phase():
+    time = np.arange(0, 300e-6 + STEP, 10e-9)
+    out = settling(time, [100e-6, 200e-6], [0.5, 0.6, 0.5], (8e-6, 8e-6))
+    with pytest.raises(MeasureError, match="chopping stopped"):
+        measure.step({"time": time, "vo": out, "pha": np.where(time < 70e-6, 1.2, square(time))},
+                     [100e-6, 200e-6], 300e-6, 0.6)
 
 
 def test_psrr_of_a_known_ripple():
     time = np.arange(0, 300e-6 + STEP, 10e-9)
     supply = 3.3 + 10e-3 * np.sin(2 * math.pi * 10e3 * time)
     out = 0.5 + 1e-4 * np.sin(2 * math.pi * 10e3 * time + 1.0) + 1e-3 * time / 300e-6
-    waves = {"time": time, "vo": out, "vdda": supply, "gain_pin": np.zeros_like(time)}
+    waves = {"time": time, "vo": out, "vdda": supply, "pha": square(time), "gain_pin": np.zeros_like(time)}
     assert measure.psrr(waves, 10e3, 100e-6, 2, 10e-3, 0.6)["psrr_db"] == pytest.approx(60.0, abs=0.05)
     # the same output at gain 20 is half the error at the input
     waves["gain_pin"][:] = 1.2
@@ -220,7 +249,16 @@ def test_psrr_refuses_a_missing_supply_ripple():
     time = np.arange(0, 300e-6 + STEP, 10e-9)
     with pytest.raises(MeasureError, match="supply ripple"):
         measure.psrr({"time": time, "vo": np.full_like(time, 0.5), "vdda": np.full_like(time, 3.3),
-                      "gain_pin": np.zeros_like(time)}, 10e3, 100e-6, 2, 10e-3, 0.6)
+                      "pha": square(time), "gain_pin": np.zeros_like(time)}, 10e3, 100e-6, 2, 10e-3, 0.6)
+
+
+def test_psrr_refuses_a_frozen_phase():
+    time = np.arange(0, 300e-6 + STEP, 10e-9)
+    supply = 3.3 + 10e-3 * np.sin(2 * math.pi * 10e3 * time)
+    out = 0.5 + 1e-4 * np.sin(2 * math.pi * 10e3 * time + 1.0)
+    waves = {"time": time, "vo": out, "vdda": supply, "pha": np.full_like(time, 1.2), "gain_pin": np.zeros_like(time)}
+    with pytest.raises(MeasureError, match="chopping stopped"):
+        measure.psrr(waves, 10e3, 100e-6, 2, 10e-3, 0.6)
 
 
 def test_testmode_names_each_window_by_its_phase():

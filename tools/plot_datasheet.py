@@ -47,9 +47,15 @@ def waveforms(run, bench, where):
 
 # figures
 
-def level_errors(waves, ends=GAIN_ENDS, hold=GAIN_HOLD, gain=GAIN):
+def level_errors(waves, level, ends=GAIN_ENDS, hold=GAIN_HOLD, gain=GAIN):
     """Input (V) and error of OUT - SENSE_N against gain x input (%) at each settled level."""
-    return [(applied, (output / (gain * applied) - 1) * 100) for output, applied in measure.gain_levels(waves, ends, hold)]
+    return [(applied, (output / (gain * applied) - 1) * 100)
+            for output, applied in measure.gain_levels(waves, ends, hold, level)]
+
+
+def logic_levels(corners):
+    """Half of each corner's VDDL, where the chop phase is read as high."""
+    return {corner["name"]: corner.get("params", {}).get("vddl", 1.2) / 2 for corner in corners}
 
 
 def settings(where):
@@ -85,6 +91,7 @@ def pwl_times(deck, name):
 # plots
 
 def plot_gain(run, corners, rows):
+    half_vddl = logic_levels(corners)
     values = read_values(Path(run) / "values.csv")
     panels = []
     for name, gain in (("gain", GAIN), ("gain20", GAIN_HIGH)):
@@ -98,7 +105,7 @@ def plot_gain(run, corners, rows):
             corner, setting = settings(where)
             if "vsn" not in setting:
                 raise DatasheetError(f"the {name} row at {where} does not set SENSE_N")
-            curves.append((corner, setting["vsn"], level_errors(waveforms(run, "gain", where), gain=gain), found[where]))
+            curves.append((corner, setting["vsn"], level_errors(waveforms(run, "gain", where), half_vddl[corner], gain=gain), found[where]))
         panels.append((name, gain, row, curves))
 
     figure, axes_pair = plt.subplots(1, 2, figsize=(SIZE[0] * 1.6, SIZE[1] * 1.15), sharey=True)
@@ -209,7 +216,7 @@ def plot_step(run, corners, rows):
 
 
 def plot_startup(run, corners, rows):
-    half_vddl = {corner["name"]: corner.get("params", {}).get("vddl", 1.2) / 2 for corner in corners}
+    half_vddl = logic_levels(corners)
     curves = []
     for name in ("startup", "startup_low"):
         row = spec_row(rows, name)
