@@ -179,7 +179,7 @@ Each testbench now stops the clock wherever it can:
   psrr testbench first started chopping at 50 us, and at the top of the range the step from frozen A
   to chopping (0.1 mV) was still decaying in the Fourier window, which moved the figure by 0.3 dB
   when the window moved by 4 us. The ripple now starts 30 us after chopping does.
-- powerdown and startup: the clock stops once reset or power-down holds the logic.
+- powerdown and startup: the clock stops once power-down holds the logic.
 
 The start-up testbench now ends at 230 us and takes its final value over its last 50 us, with the
 same 50 us as its settled check (the step testbench uses 40 us). Read that way, the 12 start-up
@@ -188,10 +188,16 @@ within 9 uV.
 
 The transients also integrate trapezoidally in place of gear, which takes a sixth fewer time points.
 On the chop testbench at the three corners, nominal and on three samples at each gain, the offsets
-moved by 0.04 to 0.66 uV and the ripple by under 0.002 mV, and every run finished. In the first
-whole sign-off with it, the start-up testbench at tt stopped at 11.8 us, during reset, with
-"timestep too small" at SENSE_P; that testbench alone, which also ramps the supplies, stays on gear
-and reads 46.72 and 38.64 us there as before.
+moved by 0.04 to 0.66 uV and the ripple by under 0.002 mV, and every run finished.
+
+**Clock stopped through the supply ramp.** The start-up testbench first stopped the clock from 5 to
+18 us as well, while reset held the logic. In the first sign-off with trapezoidal integration its
+nominal run at tt stopped at 11.8 us with "timestep too small" at SENSE_P, just after the supplies
+had ramped. Gear for that testbench alone did not mend it: the clean-clone ``.ci/run`` of a1cc366
+stopped the same way at fast_hot on sample 3 at 10.8 us, with gear. Both runs finished, with either
+method, once the clock ran through the ramp and reset (46.76 and 38.68 us at tt, 63.68 and 55.56 us
+on that sample), so the clock now stops only in power-down, and the testbench integrates
+trapezoidally like the others.
 
 **Slow start at the bottom of the range.** At the bottom of the range (SENSE_N at -50 mV, 10 mV
 in) OUT's target is 50 mV above VSS, and the filter only works once VI is above its level shift

@@ -29,9 +29,8 @@ Cadc OUT 0 5p
 .options method=trap reltol=1e-3 abstol=1e-13 rshunt=1e12
 
 * clock burst from `from` to `to`, both on whole ticks of 125 ns
-* The clock reaches only the logic, through the bridge, so a testbench may stop it while the phases
-* are frozen: OUT is the same, and a stopped clock sets no breakpoints. A frozen microsecond with the
-* clock running costs a third of a chopping one.
+* The clock reaches only the logic, so a testbench stops it while the phases are frozen: OUT is the
+* same, and a stopped clock sets no breakpoints.
 .subckt nn_clock_burst top bottom from=0 to=0
 Vburst top bottom pulse(0 {vddl} {from + 20n} 5n 5n 57.5n 125n {floor((to - from) / 125n + 0.5)})
 .ends nn_clock_burst
