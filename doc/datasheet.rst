@@ -100,7 +100,7 @@ Electrical characteristics
 
 The table below is written by ``tools/datasheet_table.py`` (``make datasheet``) from the figures
 of the whole sign-off run, ``signoff run signoff/narrow_null.toml``, of the ``.ci/run`` on a fresh
-clone of commit 0b32458 on 2026-12-25. It ended SIGNOFF OPEN, with every row met and one planted
+clone of commit c1584b4 on 2026-12-25. It ended SIGNOFF OPEN, with every row met and one planted
 fault listed as a miss (see the end of this datasheet). Min and max are
 over every corner and mismatch sample that the row holds, and typical is the nominal tt value (the
 median where the row runs mismatch samples only).
@@ -174,7 +174,8 @@ and logic).
 - nn_bias ties the reference line to VSS and the core's and the filter's bias lines to VDDA, so
   every current of the amplifier stops. nn_filter pulls the gate of its output device and OUT to
   VSS through NMOS switches. The logic stops in phase A with B off, asserts the hold line and
-  opens both taps, so FB sits on SENSE_P. No node is left floating.
+  opens both taps, so FB sits on SENSE_P. Every bias line is driven to a rail; the power-down
+  testbench reads the supply current, OUT and the pins' currents, and checks no other node.
 - The VDDA current in power-down is at most 32 nA over the corners (fast_hot; 18 nA at tt), with
   the reference fed from a supply of its own (row ``pd_current``, limit 1 uA), and OUT stays within
   0.63 mV of VSS (row ``pd_out``, limit 5 mV).
@@ -186,7 +187,7 @@ and logic).
   fast_hot, at SENSE_N = -50 and +50 mV (into the pin at +50 mV, out of it at -50 mV).
 - When EN rises the logic keeps VI held for 96 more ticks (12 us) while the biases come back, then
   starts as from reset: B off at once, A after a gap. From EN rising, OUT is within 1 % of its
-  final value after at most 55.8 us (fast_hot; 51.2 us at tt) at 10 mV in with SENSE_N at -50 mV,
+  final value after at most 55.7 us (fast_hot; 51.2 us at tt) at 10 mV in with SENSE_N at -50 mV,
   the slowest start (row ``wake``, limit 100 us).
 
 **Gain 20 (GAIN high).** For lasers with a lower bias current on the same shunt: 20 V/V over 5 to
@@ -278,7 +279,7 @@ output chopper, C_I, the Sallen-Key as a biquad with its feedthrough, the level 
 and the charge that each phase change injects into C_I and, through the divider, into OUT. Its
 parameters come from testbenches of the blocks in place, run at the same corner and on the same
 mismatch sample as the transistors. At typical, on mismatch samples 1 and 2, the model's ripple at
-OUT is 8.3 % and 10.2 % below that of the transistors (the row allows 25 %); on the nominal circuit
+OUT is 5.2 % and 6.4 % below that of the transistors (the row allows 25 %); on the nominal circuit
 it was 21.8 % below at commit a247f1f (``make spectrum``), before the modes. The model's biquad,
 fitted to the filter testbench in place, reads f0 79.4 kHz and Q 0.75 at typical on sample 1. The
 loop model also runs inside the logic testbench, where nn_clock's RTL drives it through every mode
@@ -298,9 +299,13 @@ remain:
   gain near 18, OUT is still moving at the end of the chop testbench, and the row gives no figure
   rather than a failing one. It stays in ``signoff/pending`` as a listed miss; a second gain-tap
   slip, the gain-10 switch on the wrong divider node, is caught by the same row.
-- The whole sign-off takes 76 minutes on eight cores (the ``.ci/run`` named above, 4570 s), three
-  times the 25 minutes aimed at; a two-core machine would run past CI's 120 minutes.
-- The model's ripple is 8 to 10 % below the transistors' at typical. The deepest spike, at the
+- Two findings of the review of the modes are open. A reset asserted during power-down and
+  released after EN rises skips the 96-tick hold that a wake gets, so the wake can be slower than
+  the figure above. With VDDA up and VDDL absent the static level shifters are not known to fall to
+  power-down; no testbench runs that state yet, so power VDDL before, or with, VDDA.
+- The ``.ci/run`` named above took 22 minutes on eight cores (1321 s) and 149 minutes of CPU time,
+  within the 25 and 150 minutes aimed at but with little to spare on CPU time.
+- The model's ripple is 5 to 7 % below the transistors' at typical. The deepest spike, at the
   end of phase A, is about a quarter too shallow in the model.
 - The level shifters' own testbench starts its DC sweep from ngspice's transient fallback at
   slow_cold, where its latches are bistable; no figure depends on that start.

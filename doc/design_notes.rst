@@ -199,6 +199,17 @@ method, once the clock ran through the ramp and reset (46.76 and 38.68 us at tt,
 on that sample), so the clock now stops only in power-down, and the testbench integrates
 trapezoidally like the others.
 
+**Sign-off time after the frozen phases.** The clean-clone ``.ci/run`` of c1584b4 on eight idle
+cores printed 1321 s of wall time and 8945 s (149 minutes) of CPU time, against 2332 s and
+269 minutes at 91bd993. The whole circuit's rows took 1162 s and its faults 84 s. Summed over the
+runs of each testbench (wall time, eight runs at once): chop 2411 s (43 runs), gain 1993 s (12),
+startup 1674 s (12), step 1151 s (6), psrr 630 s (6), testmode 106 s (9), and the model's command
+bench about 280 s for its two samples. That meets the 150 CPU minutes by one minute only, so a new
+whole-circuit testbench or row needs time taken from these first. The largest remaining parts are
+the 43 chop runs, each of which chops for 70 us (90 us at gain 20) because the step at OUT from
+frozen A to chopping (the raw offset times the gain) must settle before the 20 us window, and the
+start-up runs, which chop for about 180 us to show the start, the wake and a settled final value.
+
 **Slow start at the bottom of the range.** At the bottom of the range (SENSE_N at -50 mV, 10 mV
 in) OUT's target is 50 mV above VSS, and the filter only works once VI is above its level shift
 (0.61 V at fast_hot to 0.73 V at slow_cold). From the supply ramp C_I is empty, so VI starts far

@@ -5,9 +5,10 @@ The plan was reviewed before design by readers who had only the specification, t
 locked limits. They worked concrete cases by hand and ran no simulation. A second reading of the
 plan and the specification, also without simulation, added three cases. Four rows come from a
 reading of the first cut's netlists, testbenches and waveforms after a clean CI run, and the last
-four from the same reading of the drawn core, the model and the logic, with the start-up testbench
-and the psrr testbench run again at the ends of the range. Each row gives the failing case, how bad
-it was, what changed and what now shows it.
+four before the last three from the same reading of the drawn core, the model and the logic, with
+the start-up testbench and the psrr testbench run again at the ends of the range. The last three
+come from a reading of the modes (RTL, netlists, testbenches and a clean CI run) and are not mended
+yet. Each row gives the failing case, how bad it was, what changed and what now shows it.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +173,22 @@ it was, what changed and what now shows it.
        resistance, so ripple moved every unit source of the filter and the level shift put it on
        OUT. An NMOS cascode in nn_filter now holds the sink's drain near 1.2 V above VSS.
      - Project row ``psrr_top`` at every corner.
+   * - A reset held through power-down skips the wake hold: with RST_N released 0.5 us after EN
+       rises, the loop runs 0.9 us after EN with C_I empty and the biases down, and OUT sat at its
+       floor until about 205 us (wake read from the waveform 128 us, limit 100 us).
+     - misses a row
+     - Not mended yet: a reset is to start the same hold as a wake.
+     - Open, listed in ``signoff/pending`` (``reset_through_power_down``); the ``wake`` row does not
+       yet run that sequence.
+   * - With VDDA up and VDDL absent, both sides of every static shifter's latch rise, so the hold
+       and both tap switches conduct (SENSE_P tied into the divider) and the phase shifters turn on
+       every PMOS of the input chopper.
+     - latent, power sequencing
+     - Not mended yet: the IP is to fall to its power-down state without VDDL.
+     - Open, listed in ``signoff/pending`` (``pd_no_vddl``, ``pd_no_vddl_sense``); no testbench runs
+       VDDA without VDDL yet.
+   * - The planted gain-tap slip with both tap switches on the gain-10 line is listed as a miss, but
+       the psrr testbench at ``psrr_top``'s point reads 27.7 dB with it (75.2 dB without).
+     - listing
+     - Not changed yet: the fault is still aimed at ``function_typical``.
+     - Listed miss ``narrow_null:faults:nn_gain_shared_tap_gate`` in ``signoff/pending``.

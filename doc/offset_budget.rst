@@ -58,22 +58,22 @@ gap with both switches off).
    * - tt
      - 1.49 ns
      - 0.56 ns
-     - -0.07 ns
-     - 0.54 ns
+     - -0.08 ns
+     - 0.52 ns
    * - slow_cold
-     - 1.51 ns
+     - 1.52 ns
      - 0.54 ns
      - -0.12 ns
-     - 0.51 ns
+     - 0.50 ns
    * - fast_hot
      - 1.48 ns
-     - 0.58 ns
+     - 0.57 ns
      - -0.03 ns
      - 0.54 ns
 
-These come from the nominal runs of ``signoff run signoff/narrow_null.toml`` with the core
-extracted. On the 30 mismatch samples of the same run the NMOS overlap stays within 1.46 to 1.54 ns
-and its skew under 0.61 ns. The crossings run (``make crossings``) gives the longest NMOS overlap at ss,
+These come from the nominal runs of ``signoff run signoff/narrow_null.toml`` in the ``.ci/run`` of
+c1584b4, with the core extracted. On the 39 mismatch samples of the same run at both gains the NMOS
+overlap stays within 1.47 to 1.53 ns and its skew under 0.61 ns. The crossings run (``make crossings``) gives the longest NMOS overlap at ss,
 100 C, 3.0 V (2.19 ns, with a PMOS gap of 0.39 ns) and the largest skew at ff, 100 C, 3.0 V (0.85 ns).
 The budget's two chopper terms grow there to about 1.2 and 2.6 uV.
 
@@ -99,5 +99,5 @@ the switch adds 0.2 kOhm to each. The charge term grows by that fraction at gain
 inside its 6 uV) and is about half as large at gain 20, where the source impedance is half. The tap
 switches change state only when GAIN changes or the hold ends, so their own channel charge gives one
 step at FB that the loop settles, and no offset. The ``offset20`` row holds the result at 25 mV in
-on 3 samples at every corner: 3.0, 3.4 and 2.9 uV on the worst sample at tt, slow_cold and fast_hot
-in the ``.ci/run`` of 0b32458.
+on 3 samples at every corner: 3.0, 3.4 and 3.2 uV on the worst sample at tt, slow_cold and fast_hot
+in the ``.ci/run`` of c1584b4, and 2.7 uV at ss, 100 C, 3.0 V (``make crossings``).

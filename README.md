@@ -119,7 +119,7 @@ region when any part of it lies within 20 um of a substrate tie, so our check te
 ## Results
 
 All figures below come from the `signoff run signoff/narrow_null.toml` of one `.ci/run` on a fresh
-clone of commit 0b32458 on 2026-12-25 (8 cores, an empty HOME). It ended SIGNOFF OPEN, with every row met and only the listed fault miss of `signoff/pending` open, and
+clone of commit c1584b4 on 2026-12-25 (8 cores, an empty HOME). It ended SIGNOFF OPEN, with every row met and only the listed fault miss of `signoff/pending` open, and
 `signoff run signoff/nn_core.toml` in the same run ended SIGNOFF PASS. nn_core is simulated from its
 drawn layout, extracted with capacitance (fingers merged); the other blocks are simulated from their
 schematics with junction areas, and the clock logic runs in d_cosim. signoff therefore marks the rows
@@ -130,20 +130,20 @@ drawn at every corner that a row names.
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | function_typical: output error, 50 mV in, chopping | at most 1 % | 0.012 % | | | met |
-| function: the same at every corner | at most 1 % | 0.012 % | 0.011 % | 0.013 % | met |
-| offset, worst of 10 mismatch samples | at most 60 uV | 12.6 uV | 11.4 uV | 13.6 uV | met |
-| ripple at OUT, worst of 10 samples | at most 1.5 mV pp | 0.037 mV pp | 0.025 mV pp | 0.058 mV pp | met |
-| gain error over 10 to 110 mV, SENSE_N at -50 / +50 mV | at most 1 % | 0.018 / 0.014 % | 0.015 / 0.013 % | 0.066 / 0.020 % | met |
-| settling of a 10 mV step to 1 % | at most 100 us | 32.3 us | 23.8 us | 36.1 us | met |
-| PSRR, 20 mV pp at 10 kHz on VDDA, 50 mV in | at least 60 dB | 75.3 dB | 71.6 dB | 79.6 dB | met |
+| function: the same at every corner | at most 1 % | 0.012 % | 0.011 % | 0.014 % | met |
+| offset, worst of 10 mismatch samples | at most 60 uV | 12.8 uV | 11.5 uV | 14.0 uV | met |
+| ripple at OUT, worst of 10 samples | at most 1.5 mV pp | 0.036 mV pp | 0.025 mV pp | 0.055 mV pp | met |
+| gain error over 10 to 110 mV, SENSE_N at -50 / +50 mV | at most 1 % | 0.018 / 0.014 % | 0.015 / 0.013 % | 0.062 / 0.018 % | met |
+| settling of a 10 mV step to 1 % | at most 100 us | 32.4 us | 23.8 us | 36.1 us | met |
+| PSRR, 20 mV pp at 10 kHz on VDDA, 50 mV in | at least 60 dB | 75.4 dB | 71.7 dB | 79.8 dB | met |
 | test mode, frozen A / frozen B, worst of 3 samples | at most 300 us | 16.9 / 17.0 us | 22.5 / 22.5 us | 21.2 / 21.2 us | met |
 | supply current from VDDA, 3.3 V, 27 C | at most 260 uA | 123.8 uA | | | met |
 | loop phase margin, frozen A | at least 45 deg | 68.4 deg | 63.7 deg | 72.2 deg | met |
 | filter amplifier phase margin | at least 45 deg | 55.0 deg | 56.0 deg | 53.7 deg | met |
 | start-up from the supply ramp to 1 %, 50 mV in | at most 300 us | 46.8 us | 41.4 us | 50.2 us | met |
 | input noise at 10 kHz, estimate (stretch) | at most 40 nV/rtHz | 37.7 | 36.1 | 39.4 | stretch, met |
-| offset, worst sample (stretch) | at most 20 uV | 12.6 uV | 11.4 uV | 13.6 uV | stretch, met |
-| model_ripple: model's ripple against the transistors, samples 1 and 2 | at most 25 % | 8.3 / 10.2 % | | | met |
+| offset, worst sample (stretch) | at most 20 uV | 12.8 uV | 11.5 uV | 14.0 uV | stretch, met |
+| model_ripple: model's ripple against the transistors, samples 1 and 2 | at most 25 % | 5.2 / 6.4 % | | | met |
 | logic_bench: failed checks around the model | 0 | 0 | | | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | met |
 | flow_setup, flow_hold: worst slack, slow and fast, 5 % derate | at least 0 ns | 4.168 / 0.110 ns | | | met |
@@ -151,17 +151,17 @@ drawn at every corner that a row names.
 | level_shift_cross: phase shifter at ss, -40 C, VDDL 1.08 V, VDDA 3.6 V | reaches both rails | | 1 (yes) | | met (project row) |
 | level_shift_static: mode-line shifter | reaches both rails | 1 | 1 | 1 | met (project row) |
 | level_shift_static_cross: the same at ss, -40 C, VDDL 1.08 V, VDDA 3.6 V | reaches both rails | | 1 (yes) | | met (project row) |
-| function_cross: output error at the same point | at most 1 % | | 0.015 % | | met (project row) |
+| function_cross: output error at the same point | at most 1 % | | 0.014 % | | met (project row) |
 | latchup: N+ outside wells over 20 um from a tie, nn_core | 0 | 0 | | | met (project row) |
 | pd_current: VDDA current in power-down, reference fed apart, SENSE_N at -50 and +50 mV | at most 1 uA | 0.018 uA | 0.013 uA | 0.032 uA | met (project row) |
 | pd_out: OUT above VSS in power-down | at most 5 mV | 0.38 mV | 0.26 mV | 0.63 mV | met (project row) |
-| wake: EN rising to OUT within 1 %, 10 mV in, SENSE_N -50 mV, worst of 3 | at most 100 us | 51.2 us | 39.2 us | 55.8 us | met (project row) |
-| startup_low: supply ramp to OUT within 1 %, 10 mV in, SENSE_N -50 mV, worst of 3 | at most 300 us | 59.0 us | 47.0 us | 63.9 us | met (project row) |
-| gain20: gain error over 5 to 55 mV at GAIN high, SENSE_N at -50 / +50 mV | at most 1 % | 0.038 / 0.030 % | 0.031 / 0.026 % | 0.138 / 0.045 % | met (project row) |
-| offset20: offset at gain 20, 25 mV in, worst of 3 | at most 60 uV | 3.0 uV | 3.4 uV | 2.9 uV | met (project row) |
-| settling20: 5 mV step from 25 mV at gain 20, to 1 % | at most 100 us | 36.0 us | 29.6 us | 39.8 us | met (project row) |
+| wake: EN rising to OUT within 1 %, 10 mV in, SENSE_N -50 mV, worst of 3 | at most 100 us | 51.2 us | 39.1 us | 55.7 us | met (project row) |
+| startup_low: supply ramp to OUT within 1 %, 10 mV in, SENSE_N -50 mV, worst of 3 | at most 300 us | 59.1 us | 47.1 us | 63.8 us | met (project row) |
+| gain20: gain error over 5 to 55 mV at GAIN high, SENSE_N at -50 / +50 mV | at most 1 % | 0.036 / 0.029 % | 0.031 / 0.026 % | 0.127 / 0.039 % | met (project row) |
+| offset20: offset at gain 20, 25 mV in, worst of 3 | at most 60 uV | 3.0 uV | 3.4 uV | 3.2 uV | met (project row) |
+| settling20: 5 mV step from 25 mV at gain 20, to 1 % | at most 100 us | 36.1 us | 29.6 us | 39.9 us | met (project row) |
 | loop_stability20: loop phase margin at gain 20, frozen A | at least 45 deg | 70.2 deg | 65.9 deg | 73.7 deg | met (project row) |
-| psrr_top: PSRR at 110 mV in, SENSE_N +50 mV | at least 60 dB | 75.2 dB | 71.5 dB | 77.9 dB | met (project row) |
+| psrr_top: PSRR at 110 mV in, SENSE_N +50 mV | at least 60 dB | 75.6 dB | 71.7 dB | 80.2 dB | met (project row) |
 
 The test-mode rows see a step of 8.5 to 17.9 mV at OUT at each mode change on their samples
 (`testmode.step_b_mv`, `step_a_mv`), raw offsets of -424 to -897 uV. The noise row is an estimate:
@@ -187,7 +187,8 @@ testbench at ff, 100 C, 3.0 V with SENSE_N at -50 mV, the start at the bottom of
 in, SENSE_N at -50 mV) at every crossing, the gain testbench at fast_hot on 10 mismatch samples, and
 the chop testbench on 10 mismatch samples at ss, 100 C, 3.0 V. Every row that these testbenches
 reach was met but one: at ss, 100 C, 3.0 V the offset at gain 20 gave no figure on mismatch sample 3
-of 3, which `signoff/pending` lists (see below). The figures closest to a limit or a budget:
+of 3. That case was mended and run again with the testbenches of c1584b4 (below). The figures
+closest to a limit or a budget:
 
 | Crossing | Closest figures |
 |---|---|
@@ -207,13 +208,19 @@ mismatch samples (limit 1 %), against 0.066 % on the nominal circuit. At ss, 100
 read 1.0 and 1.5 uV, but on sample 3 the frozen phase left OUT 18.7 mV from its target when chopping
 began at 40 us, the loop has its slowest crossover there (14.1 kHz at gain 20), and the 2 us means
 still moved 0.100 mV over the last 20 us of the 110 us run, so the testbench gave no figure. The
-chop testbench's window at gain 20 is to be lengthened to what this start needs.
+chop testbench now runs 130 us at gain 20. With it, and the other testbench changes of c1584b4, the
+chop testbench was run again at that crossing on the same samples (`signoff sim
+signoff/crossings.toml chop --corner ss_hot_3v0`): the offset at gain 20 read 1.1, 2.7 and 1.6 uV on
+samples 1 to 3, and at gain 10 0.24 to 12.5 uV on 10 samples. The other crossings have not been run
+again with those testbenches.
 
-`make test` runs both sign-offs after the Python and RTL tests. The `.ci/run` above took 4570 s on
-8 cores ("CI wall time: 4570 s"): 4208 s for the whole circuit's rows and 220 s for its planted
-faults. That is three times the 25 minutes aimed at, and on 2 cores it would take roughly four times
-as long, over CI's 120 minutes; `doc/design_notes.rst` ("Sign-off time with the modes") says where
-the time goes.
+`make test` runs both sign-offs after the Python and RTL tests. The `.ci/run` above printed "CI
+time: 1321 s wall, 8888 s user and 57 s system CPU" on 8 cores: 22 minutes, and 149 minutes of CPU
+time, of which 1162 s of wall time went to the whole circuit's rows and 84 s to its planted faults.
+That is within the 25 minutes and the 150 CPU minutes aimed at, with little to spare on CPU time; on
+2 cores that CPU time would come to about 75 minutes (an estimate, not run). The testbenches stop the bench clock while the phases
+are frozen, which the analog side cannot see, and settle the gain levels and the starts of the step
+and psrr testbenches frozen (`doc/design_notes.rst`, "Frozen phases with the clock stopped").
 
 ## Clock logic, loop model and planted faults
 
@@ -251,8 +258,11 @@ connection opened, because ngspice draws mismatch in netlist order.
 | both tap switches on the gain-10 line, so both taps join FB, in nn_gain | `tests/faults/nn_gain_shared_tap_gate.patch` | not caught, a listed miss in `signoff/pending`: the gain comes out near 18 and OUT is still moving at the end of the chop testbench, which gives no figure, and the faults check counts only a row that turns from pass to fail |
 
 `signoff/pending`, which `make test` prints, holds the `tool:` row for the kit's LU.b, the row
-that says why the wide-line rules are not copied, and the gain-tap slip that the faults check counts
-as a miss. Every row of the specification and of the modes is built and met.
+that says why the wide-line rules are not copied, the gain-tap slip that the faults check counts
+as a miss, and two findings of the review of the modes that are not mended yet: a reset held
+through power-down skips the wake's hold, and nothing yet shows the IP with VDDA up and VDDL absent
+(the rows `pd_no_vddl` and `pd_no_vddl_sense` are not built). Every row of the specification and
+every built row of the modes is met.
 
 ## Files
 
