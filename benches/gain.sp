@@ -5,30 +5,30 @@ narrow-null gain: input at 10, 35, 60, 85 and 110 mV (half at gain 20), each set
 Vdda VDDA 0 {vdd}
 Vddl VDDL 0 {vddl}
 Iref VDDA IBIAS 5u
-Vsp sp_src sn_src pwl(0 {0.01 / (1 + g20)} 146u {0.01 / (1 + g20)} 146.1u {0.035 / (1 + g20)} 291u {0.035 / (1 + g20)}
-+ 291.1u {0.06 / (1 + g20)} 436u {0.06 / (1 + g20)} 436.1u {0.085 / (1 + g20)} 581u {0.085 / (1 + g20)} 581.1u {0.11 / (1 + g20)})
+Vsp sp_src sn_src pwl(0 {0.01 / (1 + g20)} 141u {0.01 / (1 + g20)} 141.1u {0.035 / (1 + g20)} 281u {0.035 / (1 + g20)} 281.1u {0.06 / (1 + g20)}
++ 421u {0.06 / (1 + g20)} 421.1u {0.085 / (1 + g20)} 561u {0.085 / (1 + g20)} 561.1u {0.11 / (1 + g20)})
 Vsn sn_src 0 {vsn}
 
-* Each level settles for 100 us frozen in A with the clock stopped, then chops for 45 us, and the
+* Each level settles for 100 us frozen in A with the clock stopped, then chops for 40 us, and the
 * figure is read over the last 25 us. The input moves 1 us after the phase is frozen again.
 xclk_reset clk_src clk_1 nn_clock_burst from=0 to=5u
-xclk_level1 clk_1 clk_2 nn_clock_burst from=98u to=147u
-xclk_level2 clk_2 clk_3 nn_clock_burst from=243u to=292u
-xclk_level3 clk_3 clk_4 nn_clock_burst from=388u to=437u
-xclk_level4 clk_4 clk_5 nn_clock_burst from=533u to=582u
-xclk_level5 clk_5 0 nn_clock_burst from=678u to=725u
+xclk_level1 clk_1 clk_2 nn_clock_burst from=98u to=142u
+xclk_level2 clk_2 clk_3 nn_clock_burst from=238u to=282u
+xclk_level3 clk_3 clk_4 nn_clock_burst from=378u to=422u
+xclk_level4 clk_4 clk_5 nn_clock_burst from=518u to=562u
+xclk_level5 clk_5 0 nn_clock_burst from=658u to=700u
 Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
 Vtest1 test1_src 0 0
-Vtest0 test0_src 0 pwl(0 {vddl} 100u {vddl} 100.001u 0 145u 0 145.001u {vddl} 245u {vddl} 245.001u 0
-+ 290u 0 290.001u {vddl} 390u {vddl} 390.001u 0 435u 0 435.001u {vddl} 535u {vddl} 535.001u 0 580u 0
-+ 580.001u {vddl} 680u {vddl} 680.001u 0)
+Vtest0 test0_src 0 pwl(0 {vddl} 100u {vddl} 100.001u 0 140u 0 140.001u {vddl} 240u {vddl} 240.001u 0
++ 280u 0 280.001u {vddl} 380u {vddl} 380.001u 0 420u 0 420.001u {vddl} 520u {vddl} 520.001u 0 560u 0
++ 560.001u {vddl} 660u {vddl} 660.001u 0)
 Ven en_src 0 {vddl}
 Vgain gain_src 0 {g20 * vddl}
 
 .control
 set num_threads=1
 save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) v(GAIN)
-tran 100n 725u
+tran 100n 700u
 let vo = v(OUT) - v(SENSE_N)
 let vi = v(SENSE_P) - v(SENSE_N)
 let pha = v(xdut.pha)

@@ -4,15 +4,15 @@ narrow-null psrr: 20 mV pp at 10 kHz on VDDA, 50 mV in, chopping; input-referred
 
 * The start from reset settles frozen in A with the clock stopped, and chopping starts at 80 us.
 * The step at OUT from frozen A to chopping (0.1 mV at 110 mV in) settles in 30 us, so the ripple
-* starts at 110 us and is read over one period from 120 us.
-Vdda VDDA 0 dc {vdd} sin({vdd} 10m 10k 110u)
+* starts at 100 us and is read over one period from 110 us.
+Vdda VDDA 0 dc {vdd} sin({vdd} 10m 10k 100u)
 Vddl VDDL 0 {vddl}
 Iref VDDA IBIAS 5u
 Vsp sp_src 0 {vsn + vin}
 Vsn sn_src 0 {vsn}
 
 xclk_reset clk_src clk_chop nn_clock_burst from=0 to=5u
-xclk_chop clk_chop 0 nn_clock_burst from=78u to=220u
+xclk_chop clk_chop 0 nn_clock_burst from=78u to=210u
 Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
 Vtest1 test1_src 0 0
 Vtest0 test0_src 0 pwl(0 {vddl} 80u {vddl} 80.001u 0)
@@ -22,7 +22,7 @@ Vgain gain_src 0 {g20 * vddl}
 .control
 set num_threads=1
 save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) v(VDDA) v(GAIN)
-tran 100n 220u
+tran 100n 210u
 let vo = v(OUT) - v(SENSE_N)
 let vi = v(SENSE_P) - v(SENSE_N)
 let pha = v(xdut.pha)

@@ -1,4 +1,4 @@
-narrow-null step: frozen A from reset, chopping from 50 us, 50 to 60 mV (half at gain 20) at 110 us and back at 210 us; settling of the chop-period mean to 1 %
+narrow-null step: frozen A from reset, chopping from 60 us, 50 to 60 mV (half at gain 20) at 110 us and back at 210 us; settling of the chop-period mean to 1 %
 .include include/nn_bench.sp
 .param vsn=0 g20=0
 
@@ -11,10 +11,10 @@ Vsn sn_src 0 {vsn}
 
 * The start from reset settles frozen in A with the clock stopped.
 xclk_reset clk_src clk_chop nn_clock_burst from=0 to=5u
-xclk_chop clk_chop 0 nn_clock_burst from=48u to=310u
+xclk_chop clk_chop 0 nn_clock_burst from=58u to=310u
 Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
 Vtest1 test1_src 0 0
-Vtest0 test0_src 0 pwl(0 {vddl} 50u {vddl} 50.001u 0)
+Vtest0 test0_src 0 pwl(0 {vddl} 60u {vddl} 60.001u 0)
 Ven en_src 0 {vddl}
 Vgain gain_src 0 {g20 * vddl}
 

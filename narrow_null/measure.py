@@ -19,16 +19,16 @@ SWITCH_ON = 0.5
 RATIO_RESIDUAL = 0.1e-6
 
 # chop testbench: the divider ratio frozen in A, then the last CHOP_WINDOW of the run at each gain
-CHOP_RATIO = (30e-6, 40e-6)
-CHOP_STOP = {GAIN: 110e-6, GAIN_HIGH: 130e-6}
+CHOP_RATIO = (20e-6, 30e-6)
+CHOP_STOP = {GAIN: 100e-6, GAIN_HIGH: 120e-6}
 CHOP_WINDOW = 20e-6
 # level ends and windows of the gain, step, test-mode and startup testbenches
-GAIN_ENDS = [145e-6, 290e-6, 435e-6, 580e-6, 725e-6]
+GAIN_ENDS = [140e-6, 280e-6, 420e-6, 560e-6, 700e-6]
 GAIN_HOLD = 25e-6
 STEP_EDGES = [110e-6, 210e-6]
 STEP_STOP = 310e-6
 STEP_FINAL = 40e-6
-PSRR_START = 120e-6
+PSRR_START = 110e-6
 TEST_CHANGES = [60e-6, 210e-6]
 TEST_STOP = 360e-6
 # start-up testbench: EN low from POWER_DOWN to WAKE

@@ -251,7 +251,12 @@ def core_parameters(waves, start=10e-6, step_at=20e-6, stop=30e-6, settled=0.4):
     return parameters
 
 
-def run_model(parameters, folder, reset=2e-6, frozen=40e-6, window=(90e-6, 110e-6), sample=1e-9, step=1e-9):
+# the chop testbench's frozen start and window at gain 10
+FROZEN = measure.CHOP_RATIO[1]
+WINDOW = (measure.CHOP_STOP[measure.GAIN] - measure.CHOP_WINDOW, measure.CHOP_STOP[measure.GAIN])
+
+
+def run_model(parameters, folder, reset=2e-6, frozen=FROZEN, window=WINDOW, sample=1e-9, step=1e-9):
     """Runs nn_model with nn_clock in Icarus as the chop testbench runs; OUT - SENSE_N over window."""
     folder = Path(folder).resolve()
     image = folder / "nn_model_tb.vvp"
@@ -273,7 +278,7 @@ def run_model(parameters, folder, reset=2e-6, frozen=40e-6, window=(90e-6, 110e-
     return measure.read_waveforms(folder / "model.dat")
 
 
-def model_ripple(parameters, folder, window=(90e-6, 110e-6)):
+def model_ripple(parameters, folder, window=WINDOW):
     waves = run_model(parameters, folder, window=window)
     return measure.window_span(waves["time"], waves["vo"], *window)
 

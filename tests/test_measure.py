@@ -71,15 +71,15 @@ def test_chop_at_gain_20():
 
 def test_chop_windows_follow_the_gain_pin():
     waves = chop_waves(0.0, stop=140e-6)
-    assert np.allclose(measure.chop_windows(waves, 0.6), ((30e-6, 40e-6), (90e-6, 110e-6)), rtol=1e-9)
+    assert np.allclose(measure.chop_windows(waves, 0.6), ((20e-6, 30e-6), (80e-6, 100e-6)), rtol=1e-9)
     waves["gain_pin"][:] = 1.2
-    assert np.allclose(measure.chop_windows(waves, 0.6), ((30e-6, 40e-6), (110e-6, 130e-6)), rtol=1e-9)
+    assert np.allclose(measure.chop_windows(waves, 0.6), ((20e-6, 30e-6), (100e-6, 120e-6)), rtol=1e-9)
 
 
 def test_chop_at_gain_20_refuses_a_run_cut_short(tmp_path):
-    write(tmp_path / "chop.dat", chop_waves(12e-6, ratio=20.1, signal=0.025, stop=120e-6, gain_pin=1.2))
+    write(tmp_path / "chop.dat", chop_waves(12e-6, ratio=20.1, signal=0.025, stop=110e-6, gain_pin=1.2))
     assert measure.main(["chop", "--dir", str(tmp_path)]) == 1
-    write(tmp_path / "chop.dat", chop_waves(12e-6, ratio=20.1, signal=0.025, stop=130e-6, gain_pin=1.2))
+    write(tmp_path / "chop.dat", chop_waves(12e-6, ratio=20.1, signal=0.025, stop=120e-6, gain_pin=1.2))
     assert measure.main(["chop", "--dir", str(tmp_path)]) == 0
 
 
