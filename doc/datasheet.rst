@@ -100,7 +100,7 @@ Electrical characteristics
 
 The table below is written by ``tools/datasheet_table.py`` (``make datasheet``) from the figures
 of the whole sign-off run, ``signoff run signoff/narrow_null.toml``, of the ``.ci/run`` on a fresh
-clone of commit c1584b4 on 2026-12-25. It ended SIGNOFF OPEN, with every row met and one planted
+clone of commit aa2ab3b on 2026-12-25. It ended SIGNOFF OPEN, with every row met and one planted
 fault listed as a miss (see the end of this datasheet). Min and max are
 over every corner and mismatch sample that the row holds, and typical is the nominal tt value (the
 median where the row runs mismatch samples only).
@@ -279,7 +279,7 @@ output chopper, C_I, the Sallen-Key as a biquad with its feedthrough, the level 
 and the charge that each phase change injects into C_I and, through the divider, into OUT. Its
 parameters come from testbenches of the blocks in place, run at the same corner and on the same
 mismatch sample as the transistors. At typical, on mismatch samples 1 and 2, the model's ripple at
-OUT is 5.2 % and 6.4 % below that of the transistors (the row allows 25 %); on the nominal circuit
+OUT is 5.4 % and 6.7 % below that of the transistors (the row allows 25 %); on the nominal circuit
 it was 21.8 % below at commit a247f1f (``make spectrum``), before the modes. The model's biquad,
 fitted to the filter testbench in place, reads f0 79.4 kHz and Q 0.75 at typical on sample 1. The
 loop model also runs inside the logic testbench, where nn_clock's RTL drives it through every mode
@@ -303,8 +303,8 @@ remain:
   released after EN rises skips the 96-tick hold that a wake gets, so the wake can be slower than
   the figure above. With VDDA up and VDDL absent the static level shifters are not known to fall to
   power-down; no testbench runs that state yet, so power VDDL before, or with, VDDA.
-- The ``.ci/run`` named above took 22 minutes on eight cores (1321 s) and 149 minutes of CPU time,
-  within the 25 and 150 minutes aimed at but with little to spare on CPU time.
+- The ``.ci/run`` named above took 21 minutes on eight cores (1275 s) and 142 minutes of CPU time,
+  within the 25 and 150 minutes aimed at; the CPU time varies by about 5 % between runs.
 - The model's ripple is 5 to 7 % below the transistors' at typical. The deepest spike, at the
   end of phase A, is about a quarter too shallow in the model.
 - The level shifters' own testbench starts its DC sweep from ngspice's transient fallback at

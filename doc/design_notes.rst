@@ -169,16 +169,19 @@ Each testbench now stops the clock wherever it can:
 - testmode: the clock runs through reset and for 6 us around each mode change. The windows are
   150 us, since the 2 us means of every sample at slow_cold stayed within 0.1 mV over 100 us after
   130 us.
-- chop: the frozen start runs with the clock stopped from 5 to 38 us.
-- gain: each level settles for 100 us frozen in A, then chops for 45 us and is read over the last
-  25 us, which must show chopping. In the first sign-off run with these levels the 2 us means held
-  still 25 to 34 us after chopping began, at every corner and both gains. At fast_hot the figures
-  read 0.0625 and 0.0183 % at gain 10 and 0.128 and 0.040 % at gain 20, against 0.066, 0.020, 0.138
-  and 0.045 % with 500 us of chopping.
-- step and psrr: the start from reset settles frozen, and chopping starts at 50 and 80 us. The
-  psrr testbench first started chopping at 50 us, and at the top of the range the step from frozen A
-  to chopping (0.1 mV) was still decaying in the Fourier window, which moved the figure by 0.3 dB
-  when the window moved by 4 us. The ripple now starts 30 us after chopping does.
+- chop: the frozen start runs with the clock stopped from 5 to 28 us, and chopping starts at
+  30 us. The divider ratio is fitted over 20 to 30 us, where OUT still moves by up to 1 mV/us,
+  which the fit's lag term takes.
+- gain: each level settles for 100 us frozen in A, then chops for 40 us and is read over the last
+  25 us, which must show chopping. With 45 us of chopping the 2 us means held still 25 to 34 us
+  after chopping began, at every corner and both gains. At fast_hot the figures read 0.0625 and
+  0.0183 % at gain 10 and 0.128 and 0.040 % at gain 20, against 0.066, 0.020, 0.138 and 0.045 % with
+  500 us of chopping.
+- step and psrr: the start from reset settles frozen, and chopping starts at 60 and 80 us. The 2 us
+  means before the step held still 28 to 43 us after chopping began. The psrr testbench first
+  started chopping at 50 us, and at the top of the range the step from frozen A to chopping
+  (0.1 mV) was still decaying in the Fourier window, which moved the figure by 0.3 dB when the
+  window moved by 4 us. The ripple now starts 20 us after chopping does and is read from 30 us.
 - powerdown and startup: the clock stops once power-down holds the logic.
 
 The start-up testbench now ends at 230 us and takes its final value over its last 50 us, with the
@@ -201,13 +204,17 @@ trapezoidally like the others.
 
 **Sign-off time after the frozen phases.** The clean-clone ``.ci/run`` of c1584b4 on eight idle
 cores printed 1321 s of wall time and 8945 s (149 minutes) of CPU time, against 2332 s and
-269 minutes at 91bd993. The whole circuit's rows took 1162 s and its faults 84 s. Summed over the
-runs of each testbench (wall time, eight runs at once): chop 2411 s (43 runs), gain 1993 s (12),
-startup 1674 s (12), step 1151 s (6), psrr 630 s (6), testmode 106 s (9), and the model's command
-bench about 280 s for its two samples. That meets the 150 CPU minutes by one minute only, so a new
-whole-circuit testbench or row needs time taken from these first. The largest remaining parts are
+269 minutes at 91bd993, and a second run of the same testbenches (644ef9a) 1381 s and 9452 s.
+Reading each gain level after 40 us of chopping and starting the step testbench's chopping 10 us
+later brought the ``.ci/run`` of aa2ab3b to 1275 s and 8549 s (142 minutes). There the whole
+circuit's rows took 1096 s and its faults 98 s. Summed over the runs of each testbench (wall time,
+eight runs at once): chop 2399 s (43 runs), gain 1763 s (12), startup 1653 s (12), step 1066 s
+(6), psrr 557 s (6), testmode 105 s (9), and the model's command bench about 280 s for its two
+samples. That is within 150 CPU minutes by about the run-to-run spread, so a new whole-circuit
+testbench or row needs time taken from these first. The largest remaining parts are
 the 43 chop runs, each of which chops for 70 us (90 us at gain 20) because the step at OUT from
-frozen A to chopping (the raw offset times the gain) must settle before the 20 us window, and the
+frozen A to chopping (the raw offset times the gain) must settle before the 20 us window (the
+slowest sample needed 54 us at gain 10 and 62 us at gain 20 from the start of chopping), and the
 start-up runs, which chop for about 180 us to show the start, the wake and a settled final value.
 
 **Slow start at the bottom of the range.** At the bottom of the range (SENSE_N at -50 mV, 10 mV
@@ -440,11 +447,11 @@ of the 270 us run. The run now ends at 300 us.
 gain 20 the raw offset of that sample (about 0.9 mV at the input) left OUT 18.7 mV from its target
 when chopping began. The loop there has its slowest crossover (14.1 kHz at gain 20), so the 2 us
 means still moved 0.100 mV over the last 20 us of the 110 us run. Samples 1 and 2 read 1.0 and
-1.5 uV. The chop testbench now runs 20 us longer at gain 20 (130 us, window 110 to 130 us), and
-the measurement takes its window from the GAIN pin and refuses a run that ends early. Run again at
-that crossing (``signoff sim signoff/crossings.toml chop --corner ss_hot_3v0``, after the testbench
-changes of "Frozen phases with the clock stopped"), the three samples read 1.09, 2.70 and 1.61 uV,
-and the ten samples at gain 10 read 0.24 to 12.5 uV.
+1.5 uV. The chop testbench now chops 20 us longer at gain 20 (its window ends 90 us after
+chopping starts, against 70 us at gain 10), and the measurement takes its window from the GAIN pin
+and refuses a run that ends early. Run again at that crossing with the testbenches of aa2ab3b
+(``signoff sim signoff/crossings.toml chop --corner ss_hot_3v0``), the three samples read 1.07,
+2.67 and 1.63 uV, and the ten samples at gain 10 read 0.34 to 12.7 uV.
 
 Loop model
 ----------

@@ -72,7 +72,7 @@ gap with both switches off).
      - 0.54 ns
 
 These come from the nominal runs of ``signoff run signoff/narrow_null.toml`` in the ``.ci/run`` of
-c1584b4, with the core extracted. On the 39 mismatch samples of the same run at both gains the NMOS
+aa2ab3b, with the core extracted. On the 39 mismatch samples of the same run at both gains the NMOS
 overlap stays within 1.47 to 1.53 ns and its skew under 0.61 ns. The crossings run (``make crossings``) gives the longest NMOS overlap at ss,
 100 C, 3.0 V (2.19 ns, with a PMOS gap of 0.39 ns) and the largest skew at ff, 100 C, 3.0 V (0.85 ns).
 The budget's two chopper terms grow there to about 1.2 and 2.6 uV.
@@ -100,4 +100,4 @@ inside its 6 uV) and is about half as large at gain 20, where the source impedan
 switches change state only when GAIN changes or the hold ends, so their own channel charge gives one
 step at FB that the loop settles, and no offset. The ``offset20`` row holds the result at 25 mV in
 on 3 samples at every corner: 3.0, 3.4 and 3.2 uV on the worst sample at tt, slow_cold and fast_hot
-in the ``.ci/run`` of c1584b4, and 2.7 uV at ss, 100 C, 3.0 V (``make crossings``).
+in the ``.ci/run`` of aa2ab3b, and 2.7 uV at ss, 100 C, 3.0 V (the chop testbench alone at that crossing).

@@ -119,7 +119,7 @@ region when any part of it lies within 20 um of a substrate tie, so our check te
 ## Results
 
 All figures below come from the `signoff run signoff/narrow_null.toml` of one `.ci/run` on a fresh
-clone of commit c1584b4 on 2026-12-25 (8 cores, an empty HOME). It ended SIGNOFF OPEN, with every row met and only the listed fault miss of `signoff/pending` open, and
+clone of commit aa2ab3b on 2026-12-25 (8 cores, an empty HOME). It ended SIGNOFF OPEN, with every row met and only the listed fault miss of `signoff/pending` open, and
 `signoff run signoff/nn_core.toml` in the same run ended SIGNOFF PASS. nn_core is simulated from its
 drawn layout, extracted with capacitance (fingers merged); the other blocks are simulated from their
 schematics with junction areas, and the clock logic runs in d_cosim. signoff therefore marks the rows
@@ -132,10 +132,10 @@ drawn at every corner that a row names.
 | function_typical: output error, 50 mV in, chopping | at most 1 % | 0.012 % | | | met |
 | function: the same at every corner | at most 1 % | 0.012 % | 0.011 % | 0.014 % | met |
 | offset, worst of 10 mismatch samples | at most 60 uV | 12.8 uV | 11.5 uV | 14.0 uV | met |
-| ripple at OUT, worst of 10 samples | at most 1.5 mV pp | 0.036 mV pp | 0.025 mV pp | 0.055 mV pp | met |
-| gain error over 10 to 110 mV, SENSE_N at -50 / +50 mV | at most 1 % | 0.018 / 0.014 % | 0.015 / 0.013 % | 0.062 / 0.018 % | met |
+| ripple at OUT, worst of 10 samples | at most 1.5 mV pp | 0.036 mV pp | 0.025 mV pp | 0.056 mV pp | met |
+| gain error over 10 to 110 mV, SENSE_N at -50 / +50 mV | at most 1 % | 0.018 / 0.014 % | 0.015 / 0.013 % | 0.061 / 0.018 % | met |
 | settling of a 10 mV step to 1 % | at most 100 us | 32.4 us | 23.8 us | 36.1 us | met |
-| PSRR, 20 mV pp at 10 kHz on VDDA, 50 mV in | at least 60 dB | 75.4 dB | 71.7 dB | 79.8 dB | met |
+| PSRR, 20 mV pp at 10 kHz on VDDA, 50 mV in | at least 60 dB | 75.4 dB | 71.7 dB | 80.0 dB | met |
 | test mode, frozen A / frozen B, worst of 3 samples | at most 300 us | 16.9 / 17.0 us | 22.5 / 22.5 us | 21.2 / 21.2 us | met |
 | supply current from VDDA, 3.3 V, 27 C | at most 260 uA | 123.8 uA | | | met |
 | loop phase margin, frozen A | at least 45 deg | 68.4 deg | 63.7 deg | 72.2 deg | met |
@@ -143,7 +143,7 @@ drawn at every corner that a row names.
 | start-up from the supply ramp to 1 %, 50 mV in | at most 300 us | 46.8 us | 41.4 us | 50.2 us | met |
 | input noise at 10 kHz, estimate (stretch) | at most 40 nV/rtHz | 37.7 | 36.1 | 39.4 | stretch, met |
 | offset, worst sample (stretch) | at most 20 uV | 12.8 uV | 11.5 uV | 14.0 uV | stretch, met |
-| model_ripple: model's ripple against the transistors, samples 1 and 2 | at most 25 % | 5.2 / 6.4 % | | | met |
+| model_ripple: model's ripple against the transistors, samples 1 and 2 | at most 25 % | 5.4 / 6.7 % | | | met |
 | logic_bench: failed checks around the model | 0 | 0 | | | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | met |
 | flow_setup, flow_hold: worst slack, slow and fast, 5 % derate | at least 0 ns | 4.168 / 0.110 ns | | | met |
@@ -157,11 +157,11 @@ drawn at every corner that a row names.
 | pd_out: OUT above VSS in power-down | at most 5 mV | 0.38 mV | 0.26 mV | 0.63 mV | met (project row) |
 | wake: EN rising to OUT within 1 %, 10 mV in, SENSE_N -50 mV, worst of 3 | at most 100 us | 51.2 us | 39.1 us | 55.7 us | met (project row) |
 | startup_low: supply ramp to OUT within 1 %, 10 mV in, SENSE_N -50 mV, worst of 3 | at most 300 us | 59.1 us | 47.1 us | 63.8 us | met (project row) |
-| gain20: gain error over 5 to 55 mV at GAIN high, SENSE_N at -50 / +50 mV | at most 1 % | 0.036 / 0.029 % | 0.031 / 0.026 % | 0.127 / 0.039 % | met (project row) |
+| gain20: gain error over 5 to 55 mV at GAIN high, SENSE_N at -50 / +50 mV | at most 1 % | 0.035 / 0.028 % | 0.030 / 0.025 % | 0.124 / 0.039 % | met (project row) |
 | offset20: offset at gain 20, 25 mV in, worst of 3 | at most 60 uV | 3.0 uV | 3.4 uV | 3.2 uV | met (project row) |
 | settling20: 5 mV step from 25 mV at gain 20, to 1 % | at most 100 us | 36.1 us | 29.6 us | 39.9 us | met (project row) |
 | loop_stability20: loop phase margin at gain 20, frozen A | at least 45 deg | 70.2 deg | 65.9 deg | 73.7 deg | met (project row) |
-| psrr_top: PSRR at 110 mV in, SENSE_N +50 mV | at least 60 dB | 75.6 dB | 71.7 dB | 80.2 dB | met (project row) |
+| psrr_top: PSRR at 110 mV in, SENSE_N +50 mV | at least 60 dB | 75.7 dB | 71.7 dB | 80.5 dB | met (project row) |
 
 The test-mode rows see a step of 8.5 to 17.9 mV at OUT at each mode change on their samples
 (`testmode.step_b_mv`, `step_a_mv`), raw offsets of -424 to -897 uV. The noise row is an estimate:
@@ -187,7 +187,7 @@ testbench at ff, 100 C, 3.0 V with SENSE_N at -50 mV, the start at the bottom of
 in, SENSE_N at -50 mV) at every crossing, the gain testbench at fast_hot on 10 mismatch samples, and
 the chop testbench on 10 mismatch samples at ss, 100 C, 3.0 V. Every row that these testbenches
 reach was met but one: at ss, 100 C, 3.0 V the offset at gain 20 gave no figure on mismatch sample 3
-of 3. That case was mended and run again with the testbenches of c1584b4 (below). The figures
+of 3. That case was mended and run again with the testbenches of aa2ab3b (below). The figures
 closest to a limit or a budget:
 
 | Crossing | Closest figures |
@@ -208,17 +208,19 @@ mismatch samples (limit 1 %), against 0.066 % on the nominal circuit. At ss, 100
 read 1.0 and 1.5 uV, but on sample 3 the frozen phase left OUT 18.7 mV from its target when chopping
 began at 40 us, the loop has its slowest crossover there (14.1 kHz at gain 20), and the 2 us means
 still moved 0.100 mV over the last 20 us of the 110 us run, so the testbench gave no figure. The
-chop testbench now runs 130 us at gain 20. With it, and the other testbench changes of c1584b4, the
-chop testbench was run again at that crossing on the same samples (`signoff sim
-signoff/crossings.toml chop --corner ss_hot_3v0`): the offset at gain 20 read 1.1, 2.7 and 1.6 uV on
-samples 1 to 3, and at gain 10 0.24 to 12.5 uV on 10 samples. The other crossings have not been run
-again with those testbenches.
+chop testbench now chops 20 us longer at gain 20. With the testbenches of aa2ab3b the chop
+testbench was run again at that crossing on the same samples (`signoff sim signoff/crossings.toml
+chop --corner ss_hot_3v0`): the offset at gain 20 read 1.1, 2.7 and 1.6 uV on samples 1 to 3, and
+at gain 10 0.34 to 12.7 uV on 10 samples. The other crossings have not been run again with those
+testbenches.
 
 `make test` runs both sign-offs after the Python and RTL tests. The `.ci/run` above printed "CI
-time: 1321 s wall, 8888 s user and 57 s system CPU" on 8 cores: 22 minutes, and 149 minutes of CPU
-time, of which 1162 s of wall time went to the whole circuit's rows and 84 s to its planted faults.
-That is within the 25 minutes and the 150 CPU minutes aimed at, with little to spare on CPU time; on
-2 cores that CPU time would come to about 75 minutes (an estimate, not run). The testbenches stop the bench clock while the phases
+time: 1275 s wall, 8494 s user and 55 s system CPU" on 8 cores: 21 minutes, and 142 minutes of CPU
+time, of which 1096 s of wall time went to the whole circuit's rows and 98 s to its planted faults.
+That is within the 25 minutes and the 150 CPU minutes aimed at. Two clean-clone runs of the same
+testbenches before the last cut (c1584b4 and 644ef9a) printed 8945 and 9452 s of CPU time, so the
+CPU time varies by about 5 % from run to run. On 2 cores 142 CPU minutes would come to about
+71 minutes (an estimate, not run). The testbenches stop the bench clock while the phases
 are frozen, which the analog side cannot see, and settle the gain levels and the starts of the step
 and psrr testbenches frozen (`doc/design_notes.rst`, "Frozen phases with the clock stopped").
 
