@@ -303,8 +303,9 @@ remain:
   released after EN rises skips the 96-tick hold that a wake gets, so the wake can be slower than
   the figure above. With VDDA up and VDDL absent the static level shifters are not known to fall to
   power-down; no testbench runs that state yet, so power VDDL before, or with, VDDA.
-- The ``.ci/run`` named above took 21 minutes on eight cores (1275 s) and 142 minutes of CPU time,
-  within the 25 and 150 minutes aimed at; the CPU time varies by about 5 % between runs.
+- The ``.ci/run`` named above took 21 minutes on eight cores (1275 s) and 142 minutes of CPU time.
+  A second run of the same testbenches took 154 CPU minutes, so the 150 minutes aimed at are met
+  on some runs only.
 - The model's ripple is 5 to 7 % below the transistors' at typical. The deepest spike, at the
   end of phase A, is about a quarter too shallow in the model.
 - The level shifters' own testbench starts its DC sweep from ngspice's transient fallback at

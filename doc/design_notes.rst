@@ -210,8 +210,9 @@ later brought the ``.ci/run`` of aa2ab3b to 1275 s and 8549 s (142 minutes). The
 circuit's rows took 1096 s and its faults 98 s. Summed over the runs of each testbench (wall time,
 eight runs at once): chop 2399 s (43 runs), gain 1763 s (12), startup 1653 s (12), step 1066 s
 (6), psrr 557 s (6), testmode 105 s (9), and the model's command bench about 280 s for its two
-samples. That is within 150 CPU minutes by about the run-to-run spread, so a new whole-circuit
-testbench or row needs time taken from these first. The largest remaining parts are
+samples. A second clean-clone run of the same testbenches (508d92e) took 1357 s and 9246 s
+(154 minutes), so the CPU time sits at the 150 minutes aimed at and is over it on some runs. A new
+whole-circuit testbench or row needs time taken from these first. The largest remaining parts are
 the 43 chop runs, each of which chops for 70 us (90 us at gain 20) because the step at OUT from
 frozen A to chopping (the raw offset times the gain) must settle before the 20 us window (the
 slowest sample needed 54 us at gain 10 and 62 us at gain 20 from the start of chopping), and the

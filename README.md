@@ -217,10 +217,12 @@ testbenches.
 `make test` runs both sign-offs after the Python and RTL tests. The `.ci/run` above printed "CI
 time: 1275 s wall, 8494 s user and 55 s system CPU" on 8 cores: 21 minutes, and 142 minutes of CPU
 time, of which 1096 s of wall time went to the whole circuit's rows and 98 s to its planted faults.
-That is within the 25 minutes and the 150 CPU minutes aimed at. Two clean-clone runs of the same
-testbenches before the last cut (c1584b4 and 644ef9a) printed 8945 and 9452 s of CPU time, so the
-CPU time varies by about 5 % from run to run. On 2 cores 142 CPU minutes would come to about
-71 minutes (an estimate, not run). The testbenches stop the bench clock while the phases
+A second clean-clone run of the same testbenches (508d92e, a docs commit) printed 1357 s wall and
+9246 s (154 minutes) of CPU time, and two runs before the last cut (c1584b4 and 644ef9a) printed
+8945 and 9452 s. The wall time is within the 25 minutes aimed at, but the CPU time sits at the
+150 minutes aimed at and was over it on one of the two runs of the same testbenches, so that aim is
+not met with any margin. On 2 cores 142 to 154 CPU minutes would come to about 71 to 77 minutes (an
+estimate, not run). The testbenches stop the bench clock while the phases
 are frozen, which the analog side cannot see, and settle the gain levels and the starts of the step
 and psrr testbenches frozen (`doc/design_notes.rst`, "Frozen phases with the clock stopped").
 
