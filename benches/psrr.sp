@@ -3,8 +3,8 @@ narrow-null psrr: 20 mV pp at 10 kHz on VDDA, 50 mV in, chopping; input-referred
 .param vsn=0 vin=0.05 g20=0
 
 * The start from reset settles frozen in A with the clock stopped, and chopping starts at 80 us.
-* The step at OUT from frozen A to chopping (0.1 mV at 110 mV in) settles in 30 us, so the ripple
-* starts at 100 us and is read over one period from 110 us.
+* The step at OUT from frozen A to chopping (0.1 mV at 110 mV in) settles within 30 us, so the
+* ripple starts at 100 us and is read over one period from 110 us.
 Vdda VDDA 0 dc {vdd} sin({vdd} 10m 10k 100u)
 Vddl VDDL 0 {vddl}
 Iref VDDA IBIAS 5u

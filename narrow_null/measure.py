@@ -218,10 +218,15 @@ def divider_ratio(time, out, feedback, start, stop, points=1001):
     return 1 / weights[0]
 
 
+def chop_window(gain_set):
+    """The chop testbench's measurement window at a gain of 10 or 20."""
+    stop = CHOP_STOP[gain_set]
+    return stop - CHOP_WINDOW, stop
+
+
 def chop_windows(waves, level):
     """The divider-ratio window and the measurement window of the chop testbench at the gain set."""
-    stop = CHOP_STOP[nominal_gain(waves, level)]
-    return CHOP_RATIO, (stop - CHOP_WINDOW, stop)
+    return CHOP_RATIO, chop_window(nominal_gain(waves, level))
 
 
 def chop(waves, ratio_window, window, level):

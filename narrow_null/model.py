@@ -253,7 +253,7 @@ def core_parameters(waves, start=10e-6, step_at=20e-6, stop=30e-6, settled=0.4):
 
 # the chop testbench's frozen start and window at gain 10
 FROZEN = measure.CHOP_RATIO[1]
-WINDOW = (measure.CHOP_STOP[measure.GAIN] - measure.CHOP_WINDOW, measure.CHOP_STOP[measure.GAIN])
+WINDOW = measure.chop_window(measure.GAIN)
 
 
 def run_model(parameters, folder, reset=2e-6, frozen=FROZEN, window=WINDOW, sample=1e-9, step=1e-9):
