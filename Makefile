@@ -27,11 +27,14 @@ build/rtl/nn_clock_cosim.so: rtl/nn_clock.sv benches/include/nn_clock_cosim.v
 	cd build/rtl && ngspice vlnggen ../../benches/include/nn_clock_cosim.v ../../rtl/nn_clock.sv > vlnggen.log 2>&1
 	test -f $@ || { cat build/rtl/vlnggen.log; exit 1; }
 
-gds: build/gds/nn_core.gds
+# the drawn blocks, each by its own script in layout/ on the shared kit module
+DRAWN := nn_core nn_gain nn_integrator nn_level_shift nn_level_shift_static
 
-build/gds/nn_core.gds: layout/nn_core.py build/setup.stamp
+gds: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py build/setup.stamp
 	mkdir -p build/gds
-	$(PYTHON) layout/nn_core.py $@
+	$(PYTHON) layout/$*.py $@
 
 # the core's extraction, with its fingers merged for the whole-circuit runs
 extracted: build/extracted/nn_core_merged.spice

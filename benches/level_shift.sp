@@ -9,20 +9,20 @@ Vddl VDDL 0 {vddl}
 * 500 kHz phase through a kit buffer
 Vph PH 0 dc 0 pulse(0 {vddl} 100n 1n 1n 999n 2u)
 Xbuf IN PH VDDL 0 sg13g2_buf_2
-X1 VDDA VDDL 0 IN Q QB nn_level_shift
+X1 VDDA VDDL 0 IN Q QB 0 0 nn_level_shift
 CQ Q 0 200f
 CQB QB 0 200f
 
 * the mode lines' shifter on the same input, on its own supply so that idd_ua stays the phase shifter's
 Vdd3 VDDA3 0 {vdd}
-X3 VDDA3 VDDL 0 IN Q3 QB3 nn_level_shift_static
+X3 VDDA3 VDDL 0 IN Q3 QB3 0 0 nn_level_shift_static
 CQ3 Q3 0 200f
 CQB3 QB3 0 200f
 
 * static trip point, separate supply so the transient current stays clean
 Vdd2 VDDA2 0 {vdd}
 Vtrip IN2 0 0
-X2 VDDA2 VDDL 0 IN2 Q2 QB2 nn_level_shift
+X2 VDDA2 VDDL 0 IN2 Q2 QB2 0 0 nn_level_shift
 CQ2 Q2 0 200f
 CQB2 QB2 0 200f
 

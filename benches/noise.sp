@@ -29,13 +29,13 @@ xbuf_g20 g20 g20_l VDDL 0 sg13g2_buf_2
 
 * the blocks as narrow_null wires them, with the OTA's output and the filter's output brought out
 xbias VDDA 0 IBIAS ipcore ipfilt off on nn_bias
-xshift_a VDDA VDDL 0 pha a ab nn_level_shift
-xshift_b VDDA VDDL 0 phb b bb nn_level_shift
-xshift_c VDDA VDDL 0 phc c cb nn_level_shift
-xshift_pd VDDA VDDL 0 pd off on nn_level_shift_static
-xshift_hold VDDA VDDL 0 hold_n run hold nn_level_shift_static
-xshift_g10 VDDA VDDL 0 g10 tap10 tap10b nn_level_shift_static
-xshift_g20 VDDA VDDL 0 g20 tap20 tap20b nn_level_shift_static
+xshift_a VDDA VDDL 0 pha a ab 0 0 nn_level_shift
+xshift_b VDDA VDDL 0 phb b bb 0 0 nn_level_shift
+xshift_c VDDA VDDL 0 phc c cb 0 0 nn_level_shift
+xshift_pd VDDA VDDL 0 pd off on 0 0 nn_level_shift_static
+xshift_hold VDDA VDDL 0 hold_n run hold 0 0 nn_level_shift_static
+xshift_g10 VDDA VDDL 0 g10 tap10 tap10b 0 0 nn_level_shift_static
+xshift_g20 VDDA VDDL 0 g20 tap20 tap20b 0 0 nn_level_shift_static
 xcore VDDA 0 SENSE_P fb vo a ab b bb c cb ipcore nn_core
 xint VDDA 0 vi tap20 tap20b nn_integrator
 xfilter VDDA 0 vi outf outf ipfilt off hold run nn_filter

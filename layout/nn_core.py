@@ -1,157 +1,20 @@
 """nn_core layout, drawn with gdstk: python3 layout/nn_core.py OUT.gds"""
 import sys
 
-import gdstk
+from kit import *  # noqa: F401,F403 (layers, straps and the transistor row)
+from kit import ntap as kit_ntap, ptap as kit_ptap
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-NWELL = (31, 0)
-THICKOX = (44, 0)
-TEXT = {METAL2: (10, 25), METAL3: (30, 25)}
-
-GRID = 0.005
-SD = 0.38     # contact column with its gate spacings
-HEAD = 0.37   # gate contact centre beyond the Activ edge
 RAIL = 70.0   # supply rails on Metal3 at both sides
 
-cell = gdstk.Cell("nn_core")
+cell = begin("nn_core")
 
 
-def snap(value):
-    return round(value / GRID) * GRID
+def ptap(y):
+    kit_ptap(y, -69.0, 69.0, (-RAIL, RAIL))
 
 
-def rect(layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def square(layer, x, y, half):
-    rect(layer, x - half, y - half, x + half, y + half)
-
-
-def via1(x, y):
-    square(VIA1, x, y, 0.095)
-    square(METAL1, x, y, 0.145)
-    square(METAL2, x, y, 0.145)
-
-
-def via2(x, y):
-    square(VIA2, x, y, 0.095)
-    square(METAL2, x, y, 0.145)
-    square(METAL3, x, y, 0.145)
-
-
-def hline(y, x0, x1, layer=METAL2):
-    rect(layer, min(x0, x1) - 0.2, y - 0.15, max(x0, x1) + 0.2, y + 0.15)
-
-
-def track(y, xs, reach=()):
-    """Metal2 strap at y with a Via1 down at each x, stretched over the points in reach."""
-    hline(y, min([*xs, *reach]), max([*xs, *reach]))
-    for x in xs:
-        via1(x, y)
-
-
-def trunk(x, ys):
-    """Metal3 riser at x with a Via2 at each y."""
-    rect(METAL3, x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
-    for y in ys:
-        via2(x, y)
-
-
-def stack(x, y):
-    """Contact column up to Metal3; the wider pads meet M1.d and M2.d on the short columns."""
-    via1(x, y)
-    rect(METAL1, x - 0.155, y - 0.15, x + 0.155, y + 0.15)
-    rect(METAL2, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
-    via2(x, y)
-
-
-class Mos:
-    """One Activ with contact columns; nets[i] names column i, gates[i] is (net, 't' or 'b') of finger i."""
-
-    def __init__(self, x, y, w, l, nets, gates, pmos=False):
-        self.y, self.w = y, w
-        self.nets, self.gates = nets, gates
-        pitch = l + SD
-        width = (len(nets) - 1) * pitch + 0.3
-        rect(ACTIV, x, y, x + width, y + w)
-
-        count = int((w - 0.3) / 0.36 + 1e-6) + 1
-        first = y + w / 2 - (count - 1) * 0.18
-        self.cols = []
-        for i in range(len(nets)):
-            cx = x + i * pitch + 0.15
-            self.cols.append(cx)
-            rect(METAL1, cx - 0.08, y, cx + 0.08, y + w)
-            for k in range(count):
-                square(CONT, cx, first + k * 0.36, 0.08)
-
-        self.heads = []
-        for i, (net, side) in enumerate(gates):
-            gx = x + i * pitch + 0.34
-            hy = y + w + HEAD if side == "t" else y - HEAD
-            rect(GATPOLY, gx, y - 0.18 if side == "t" else y - 0.52, gx + l, y + w + 0.52 if side == "t" else y + w + 0.18)
-            square(CONT, gx + l / 2, hy, 0.08)
-            square(METAL1, gx + l / 2, hy, 0.155)
-            self.heads.append((gx + l / 2, hy))
-
-        sides = {side for _, side in gates}
-        if pmos:
-            rect(PSD, x - 0.18, y - (0.62 if "b" in sides else 0.4), x + width + 0.18, y + w + (0.62 if "t" in sides else 0.4))
-
-    def at(self, net):
-        return [cx for cx, name in zip(self.cols, self.nets) if name == net]
-
-    def gate(self, net):
-        return [hx for (hx, _), (name, _) in zip(self.heads, self.gates) if name == net]
-
-    def head_y(self, side):
-        return self.y + self.w + HEAD if side == "t" else self.y - HEAD
-
-    def tie_up(self, index, finger=None):
-        """Column up to the gate row on top, and over to a finger's head, for diodes and dummies."""
-        cx, hy = self.cols[index], self.head_y("t")
-        rect(METAL1, cx - 0.08, self.y + self.w - 0.1, cx + 0.08, hy + 0.155)
-        if finger is not None:
-            rect(METAL1, cx - 0.08, hy - 0.155, self.heads[finger][0], hy + 0.155)
-
-
-def ptap(y, x0=-69.0, x1=69.0):
-    """Substrate tie at VSS: a row of contacts under Metal1 and a Metal2 strap out to both rails."""
-    rect(ACTIV, x0, y, x1, y + 0.6)
-    rect(PSD, x0 - 0.18, y - 0.18, x1 + 0.18, y + 0.78)
-    tie_row(y + 0.3, x0, x1)
-
-
-def ntap(y, x0=-69.0, x1=69.0):
-    """Well tie at VDDA, 1 um wide for NBL.a."""
-    rect(ACTIV, x0, y, x1, y + 1.0)
-    tie_row(y + 0.5, x0, x1)
-
-
-def tie_row(yc, x0, x1):
-    count = int((x1 - x0 - 0.4) / 0.36)
-    for k in range(count):
-        square(CONT, x0 + 0.28 + k * 0.36, yc, 0.08)
-    rect(METAL1, x0 + 0.1, yc - 0.18, x1 - 0.1, yc + 0.18)
-    for k in range(int((x1 - x0 - 1) / 4) + 1):
-        via1(x0 + 0.5 + k * 4, yc)
-    hline(yc, -RAIL, RAIL)
-    for x in (-RAIL, RAIL):
-        via2(x, yc)
-
-
-def label(layer, text, x, y):
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+def ntap(y):
+    kit_ntap(y, -69.0, 69.0, (-RAIL, RAIL))
 
 
 def every(units, net):
@@ -361,6 +224,4 @@ label(METAL3, "VDDA", -RAIL, 120)
 # every device is 3.3 V, so one thick-oxide marker covers the block
 rect(THICKOX, -71.5, -1.0, 71.5, 154.2)
 
-library = gdstk.Library("narrow_null", unit=1e-6, precision=1e-9)
-library.add(cell)
-library.write_gds(sys.argv[1])
+write(sys.argv[1], cell)

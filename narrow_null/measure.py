@@ -40,6 +40,7 @@ STARTUP_FINAL = 50e-6
 PD_START = 16e-6
 PD_STOP = 40e-6
 PD_WINDOW = 5e-6
+NO_VDDL_WINDOW = (40e-6, 50e-6)
 
 
 class MeasureError(Exception):
@@ -369,6 +370,25 @@ def powerdown(waves, level, start=PD_START, stop=PD_STOP, window=PD_WINDOW):
             "sense_p_na": mean("isp") * 1e9, "sense_n_ua": mean("isn") * 1e6, "ibias_mv": mean("ibias") * 1e3}
 
 
+def no_vddl(waves, window=NO_VDDL_WINDOW):
+    """With VDDA up and VDDL absent: VDDA current and the current out of SENSE_P (magnitudes of their
+    means), OUT's largest distance from VSS, and the level of the VDDL watch's output."""
+    time = column(waves, "time")
+    start, stop = window
+    if time[-1] < stop - 1e-9:
+        raise MeasureError(f"the run ends at {time[-1] * 1e6:.1f} us, before {stop * 1e6:.0f} us")
+    inside = (time >= start) & (time <= stop)
+    if np.max(np.abs(column(waves, "vddl")[inside])) > 1e-3:
+        raise MeasureError("VDDL is not at 0 V in the window")
+
+    def mean(name):
+        return window_mean(time, column(waves, name), start, stop)
+
+    return {"idd_ua": abs(mean("idd")) * 1e6, "sense_p_na": abs(mean("isp")) * 1e9,
+            "sense_n_na": abs(mean("isn")) * 1e9,
+            "out_mv": float(np.max(np.abs(column(waves, "out")[inside]))) * 1e3, "nol_v": mean("nol")}
+
+
 # noise testbench: the OTA's top-level instances, and how chopping treats each
 # The divider and the Kelvin lines lie ahead of the input chopper, so both choppers pass their noise
 # unchanged. The core's cascodes and bias branch are not chopped either, but they add only 0.12 to
@@ -512,7 +532,7 @@ def chopped_noise(waves, chop_frequency, frequency, harmonics=99):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["chop", "gain", "step", "psrr", "testmode", "startup", "powerdown", "noise"])
+    parser.add_argument("bench", choices=["chop", "gain", "step", "psrr", "testmode", "startup", "powerdown", "no_vddl", "noise"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--vddl", type=float, default=float(os.environ.get("SIGNOFF_VDDL", "1.2")))
     args = parser.parse_args(argv)
@@ -531,6 +551,7 @@ def main(argv=None):
             "testmode": lambda: testmode(waves, TEST_CHANGES, TEST_STOP, level),
             "startup": lambda: startup(waves, level),
             "powerdown": lambda: powerdown(waves, level),
+            "no_vddl": lambda: no_vddl(waves),
             "noise": lambda: chopped_noise(noise_spectra(waves, args.dir), 1 / CHOP_PERIOD, 10e3),
         }[args.bench]()
     except MeasureError as error:

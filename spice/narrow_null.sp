@@ -4,13 +4,17 @@
 xbias VDDA VSS IBIAS ipcore ipfilt off on nn_bias
 
 * chop phases and modes to VDDA levels
-xshift_a VDDA VDDL VSS PHA a ab nn_level_shift
-xshift_b VDDA VDDL VSS PHB b bb nn_level_shift
-xshift_c VDDA VDDL VSS PHC c cb nn_level_shift
-xshift_pd VDDA VDDL VSS PD off on nn_level_shift_static
-xshift_hold VDDA VDDL VSS HOLD_N run hold nn_level_shift_static
-xshift_g10 VDDA VDDL VSS G10 tap10 tap10b nn_level_shift_static
-xshift_g20 VDDA VDDL VSS G20 tap20 tap20b nn_level_shift_static
+* With VDDL absent, nol rises and sets each shifter to the level that power-down gives its line
+* (A on, B off, C high, PD high, HOLD_N, G10 and G20 low), so no tap or hold switch joins SENSE_P
+* to the divider and the bias lines go to their off rails.
+xwatch VDDA VDDL VSS nol nn_vddl_watch
+xshift_a VDDA VDDL VSS PHA a ab VSS nol nn_level_shift
+xshift_b VDDA VDDL VSS PHB b bb nol VSS nn_level_shift
+xshift_c VDDA VDDL VSS PHC c cb VSS nol nn_level_shift
+xshift_pd VDDA VDDL VSS PD off on VSS nol nn_level_shift_static
+xshift_hold VDDA VDDL VSS HOLD_N run hold nol VSS nn_level_shift_static
+xshift_g10 VDDA VDDL VSS G10 tap10 tap10b nol VSS nn_level_shift_static
+xshift_g20 VDDA VDDL VSS G20 tap20 tap20b nol VSS nn_level_shift_static
 
 xcore VDDA VSS SENSE_P fb vi a ab b bb c cb ipcore nn_core
 

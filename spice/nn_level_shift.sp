@@ -1,5 +1,5 @@
 * nn_level_shift: VDDL phase to a complementary VDDA pair
-.subckt nn_level_shift VDDA VDDL VSS IN Q QB
+.subckt nn_level_shift VDDA VDDL VSS IN Q QB FL FH
 
 * input pair
 * XNB is driven at its source with its gate on VDDL, so it pulls X low while IN is low.
@@ -10,6 +10,10 @@ XNB X  VDDL IN  VSS sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd
 * cross-coupled load
 XPA XB X  VDDA VDDA sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, loses to XNA at 3.6 V
 XPB X  XB VDDA VDDA sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, loses to XNB at 3.6 V
+
+* state with VDDL absent, as in nn_level_shift_static: FL high sets Q low, FH high sets Q high
+XFL X  FL VSS  VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ X low: QB high, then XB high and Q low
+XFH XB FH VSS  VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XFL, on the other side
 
 * output inverters
 * The inverters switch low (strong NMOS) because each latch node falls fast and rises slowly.
