@@ -36,6 +36,8 @@ build/gds/%.gds: layout/%.py layout/kit.py build/setup.stamp
 	mkdir -p build/gds
 	$(PYTHON) layout/$*.py $@
 
+build/gds/nn_level_shift.gds build/gds/nn_level_shift_static.gds: layout/shifter.py
+
 # the core's extraction, with its fingers merged for the whole-circuit runs
 extracted: build/extracted/nn_core_merged.spice
 
@@ -45,9 +47,10 @@ build/extracted/nn_core.spice: build/gds/nn_core.gds spice/nn_core.sp
 build/extracted/nn_core_merged.spice: build/extracted/nn_core.spice narrow_null/fingers.py
 	$(PYTHON) -m narrow_null.fingers $< $@
 
-# the committed picture of the drawn core
-layout_png: build/gds/nn_core.gds
-	$(PYTHON) tools/plot_layout.py $< doc/nn_core_layout.png
+# the committed pictures: the drawn core, and one sheet of every drawn block
+layout_png: $(DRAWN:%=build/gds/%.gds)
+	$(PYTHON) tools/plot_layout.py doc/nn_core_layout.png build/gds/nn_core.gds
+	$(PYTHON) tools/plot_layout.py doc/drawn_blocks.png $(DRAWN:%=build/gds/%.gds)
 
 gmid: setup
 	$(PYTHON) tools/gmid.py

@@ -10,7 +10,7 @@ Vsn sn_src 0 {vsn}
 
 * frozen in phase A until 30 us, and the divider ratio taken over its last 10 us
 * Gain 20 doubles the step at OUT when chopping starts, so its run is 20 us longer.
-xclk_reset clk_src clk_chop nn_clock_burst from=0 to=5u
+xclk_reset clk_src clk_chop nn_clock_reset
 xclk_chop clk_chop 0 nn_clock_burst from=28u to=120u
 Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
 Vtest1 test1_src 0 0

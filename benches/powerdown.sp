@@ -11,7 +11,8 @@ Vsp sp_src 0 {vsn + vin}
 Vsn sn_src 0 {vsn}
 
 * The clock stops once the logic has taken EN in.
-xclk clk_src 0 nn_clock_burst from=0 to=18u
+xclk_reset clk_src clk_run nn_clock_reset
+xclk_run clk_run 0 nn_clock_burst from=6u to=18u
 Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
 Vtest1 test1_src 0 0
 Vtest0 test0_src 0 0

@@ -1,4 +1,4 @@
-narrow-null startup: supplies ramp in 10 us, reset released at 20 us; power-down from 90 to 105 us, then wake; settling to 1 %, power-down current and OUT
+narrow-null startup: supplies ramp in 10 us, reset released at 20 us; power-down from 90 to 105 us with reset from 95 to 105.5 us, then wake; settling to 1 %, power-down current and OUT
 .include include/nn_bench.sp
 .param vsn=0 vin=0.05 g20=0
 
@@ -14,7 +14,9 @@ Vsn sn_src 0 {vsn}
 * well, the run stopped with "timestep too small" at SENSE_P just after the ramp.
 xclk_run clk_src clk_wake nn_clock_burst from=0 to=92u
 xclk_wake clk_wake 0 nn_clock_burst from=103u to=230u
-Vrst rst_src 0 pwl(0 0 20u 0 20.001u {vddl})
+* Reset is asserted again in power-down and released 0.5 us after EN rises, which gives the wake
+* the hold that a reset gives.
+Vrst rst_src 0 pwl(0 0 20u 0 20.001u {vddl} 95u {vddl} 95.001u 0 105.5u 0 105.501u {vddl})
 Vtest1 test1_src 0 0
 Vtest0 test0_src 0 0
 Ven en_src 0 pwl(0 {vddl} 90u {vddl} 90.001u 0 105u 0 105.001u {vddl})

@@ -10,7 +10,7 @@ Vsp sp_src sn_src pwl(0 {0.05 / (1 + g20)} 110u {0.05 / (1 + g20)} 110.1u {0.06 
 Vsn sn_src 0 {vsn}
 
 * The start from reset settles frozen in A with the clock stopped.
-xclk_reset clk_src clk_chop nn_clock_burst from=0 to=5u
+xclk_reset clk_src clk_chop nn_clock_reset
 xclk_chop clk_chop 0 nn_clock_burst from=58u to=310u
 Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
 Vtest1 test1_src 0 0

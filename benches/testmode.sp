@@ -10,7 +10,7 @@ Vsn sn_src 0 {vsn}
 
 * TEST = 01 (frozen A), 10 (frozen B) from 60 us, 01 again from 210 us
 * The clock runs only through reset and each mode change.
-xclk_reset clk_src clk_b nn_clock_burst from=0 to=5u
+xclk_reset clk_src clk_b nn_clock_reset
 xclk_b clk_b clk_a nn_clock_burst from=56u to=62u
 xclk_a clk_a 0 nn_clock_burst from=206u to=212u
 Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})

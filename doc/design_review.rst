@@ -177,18 +177,21 @@ yet. Each row gives the failing case, how bad it was, what changed and what now 
        rises, the loop runs 0.9 us after EN with C_I empty and the biases down, and OUT sat at its
        floor until about 205 us (wake read from the waveform 128 us, limit 100 us).
      - misses a row
-     - Not mended yet: a reset is to start the same hold as a wake.
-     - Open, listed in ``signoff/pending`` (``reset_through_power_down``); the ``wake`` row does not
-       yet run that sequence.
+     - A reset now clears nn_clock's hold count, so every release of reset waits the same 96 ticks
+       as a wake before the loop runs.
+     - Row ``wake``, whose startup testbench asserts reset in power-down and releases it 0.5 us
+       after EN rises, and the logic testbench's wake with that sequence (``logic_bench``); the
+       reset testbench checks the hold after each of its 33 resets.
    * - With VDDA up and VDDL absent, both sides of every static shifter's latch rise, so the hold
        and both tap switches conduct (SENSE_P tied into the divider) and the phase shifters turn on
        every PMOS of the input chopper.
      - latent, power sequencing
-     - Not mended yet: the IP is to fall to its power-down state without VDDL.
-     - Open, listed in ``signoff/pending`` (``pd_no_vddl``, ``pd_no_vddl_sense``); no testbench runs
-       VDDA without VDDL yet.
+     - nn_vddl_watch raises a line while VDDL is absent, and a pull-down in every shifter then
+       sets its line to the power-down level (A on, PD high, HOLD_N, G10 and G20 low).
+     - Rows ``pd_no_vddl`` and ``pd_no_vddl_sense`` at every corner (testbench ``no_vddl``), and
+       the testbench ``vddl_late`` with VDDL 50 us after VDDA, run outside CI.
    * - The planted gain-tap slip with both tap switches on the gain-10 line is listed as a miss, but
        the psrr testbench at ``psrr_top``'s point reads 27.7 dB with it (75.2 dB without).
      - listing
-     - Not changed yet: the fault is still aimed at ``function_typical``.
-     - Listed miss ``narrow_null:faults:nn_gain_shared_tap_gate`` in ``signoff/pending``.
+     - The fault is aimed at ``psrr_top``.
+     - The faults check of ``signoff/narrow_null.toml``.

@@ -169,3 +169,92 @@ def tie_row(yc, x0, x1, rails):
 
 def label(layer, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+
+# rhigh resistor
+
+POLYRES = (128, 0)
+SALBLOCK = (28, 0)
+NSD = (7, 0)
+EXTBLOCK = (111, 0)
+
+RHIGH_PAD = 0.6   # Metal1 pad over each head, tall enough for a Via1 row
+
+
+def rhigh(x, y, w, l):
+    """Straight rhigh body from (x, y) up by l, with a contacted GatPoly head at each end, on the
+    layers of the kit's PCell with b = 0 but single contacts in place of a bar. Returns the bottom
+    and top Metal1 pads as (y0, y1)."""
+    rect(POLYRES, x, y, x + w, y + l)
+    rect(SALBLOCK, x - 0.2, y, x + w + 0.2, y + l)
+    rect(EXTBLOCK, x - 0.2, y - 0.61, x + w + 0.2, y + l + 0.61)
+    rect(PSD, x - 0.18, y - 0.61, x + w + 0.18, y + l + 0.61)
+    rect(NSD, x - 0.18, y - 0.61, x + w + 0.18, y + l + 0.61)
+
+    # Rhi.d wants the contacts exactly 0.2 um from the SalBlock edge
+    count = int((w - 0.14 + 0.18) / 0.34 + 1e-6)
+    first = x + 0.07 + (w - 0.14 - count * 0.34 + 0.18) / 2
+    pads = []
+    for edge, out in ((y, -1), (y + l, 1)):
+        rect(GATPOLY, x, edge, x + w, edge + out * 0.43)
+        for k in range(count):
+            rect(CONT, first + k * 0.34, edge + out * 0.2, first + k * 0.34 + 0.16, edge + out * 0.36)
+        pad = tuple(sorted((edge + out * 0.15, edge + out * (0.15 + RHIGH_PAD))))
+        rect(METAL1, x, pad[0], x + w, pad[1])
+        pads.append(pad)
+    return pads
+
+
+# MIM capacitor
+
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+MIM = (36, 0)
+VMIM = (129, 0)
+TEXT.update({METAL5: (67, 25), TOPMETAL1: (126, 25)})
+
+VMIM_SIDE = 0.42
+VMIM_PITCH = 1.26
+MIM_ENCLOSURE = 0.36   # MIM over Vmim (MIM.d)
+MIM_BOTTOM = 0.6       # Metal5 beyond the MIM (MIM.c)
+
+
+def mim_vias(start, length):
+    """Vmim positions along one side, centred as the kit's cmim PCell places them, and the
+    TopMetal1 plate's extent on that side."""
+    count = int((length - 2 * MIM_ENCLOSURE + VMIM_PITCH - VMIM_SIDE) / VMIM_PITCH + 1e-6)
+    span = count * VMIM_PITCH - (VMIM_PITCH - VMIM_SIDE) + 2 * MIM_ENCLOSURE
+    first = start + snap((length - span) / 2) + MIM_ENCLOSURE
+    last = first + (count - 1) * VMIM_PITCH + VMIM_SIDE
+    return [first + k * VMIM_PITCH for k in range(count)], (first - 0.42, last + 0.42)
+
+
+def mim(x, y, w, l):
+    """cap_cmim with its lower left corner at (x, y): MIM, Vmim array, TopMetal1 plate and Metal5
+    bottom plate. Returns the TopMetal1 plate as (x0, y0, x1, y1)."""
+    rect(MIM, x, y, x + w, y + l)
+    rect(METAL5, x - MIM_BOTTOM, y - MIM_BOTTOM, x + w + MIM_BOTTOM, y + l + MIM_BOTTOM)
+    columns, (x0, x1) = mim_vias(x, w)
+    rows, (y0, y1) = mim_vias(y, l)
+    for vx in columns:
+        for vy in rows:
+            rect(VMIM, vx, vy, vx + VMIM_SIDE, vy + VMIM_SIDE)
+    rect(TOPMETAL1, x0, y0, x1, y1)
+    return x0, y0, x1, y1
+
+
+def riser(x, y, top=TOPMETAL1):
+    """Via stack from Metal3 up to Metal5, and on to TopMetal1 unless top is METAL5."""
+    for layer in (METAL3, METAL4, METAL5):
+        square(layer, x, y, 1.0)
+    for dx in (-0.3, 0.3):
+        for dy in (-0.3, 0.3):
+            square(VIA3, x + dx, y + dy, 0.095)
+            square(VIA4, x + dx, y + dy, 0.095)
+    if top == TOPMETAL1:
+        square(TOPVIA1, x, y, 0.21)
+        square(TOPMETAL1, x, y, 0.9)

@@ -90,19 +90,23 @@ def violations(path, cell_name=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m narrow_null.latchup",
                                      description="Rule LU.b: N+ Activ in the substrate within 20 um of a pSD tie.")
-    parser.add_argument("gds", help="layout in GDS")
-    parser.add_argument("--cell", help="cell to check (default: the single top cell)")
+    parser.add_argument("gds", nargs="+", help="layouts in GDS, each checked on its own")
+    parser.add_argument("--cell", help="cell to check, with one layout only (default: each file's single top cell)")
     args = parser.parse_args(argv)
+    if args.cell and len(args.gds) > 1:
+        parser.error("--cell takes one layout only")
 
-    try:
-        boxes = violations(args.gds, args.cell)
-    except LatchupError as error:
-        print(f"latchup: {error}", file=sys.stderr)
-        return 1
+    found = []
+    for path in args.gds:
+        try:
+            found += [(path, box) for box in violations(path, args.cell)]
+        except LatchupError as error:
+            print(f"latchup: {error}", file=sys.stderr)
+            return 1
 
-    print(f"violations = {len(boxes)}")
-    for box in boxes:
-        print(f"  ({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f}) um")
+    print(f"violations = {len(found)}")
+    for path, box in found:
+        print(f"  {path}: ({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f}) um")
     return 0
 
 

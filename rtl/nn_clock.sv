@@ -3,8 +3,8 @@
 // falling clock edge in the middle of each gap. TEST selects chopping or a phase frozen for the
 // production tester, GAIN the divider tap (G10 or G20), and EN low powers the amplifier down (PD).
 // Every change of phase or gain passes through a whole gap tick. Reset and power-down hold phase A
-// and VI (HOLD_N low, with FB on SENSE_P and no tap), and after power-down the hold lasts
-// HOLD_TICKS more while the biases settle.
+// and VI (HOLD_N low, with FB on SENSE_P and no tap), and after either the hold lasts HOLD_TICKS
+// more while the biases settle and C_I charges.
 `timescale 1ns / 1ps
 
 module nn_clock (
@@ -56,15 +56,15 @@ module nn_clock (
         gain_sync <= gain_meta;
     end
 
-    // hold while waking from power-down
-    // Reset counts as woken: the supplies' own start gives the biases their time, so reset
-    // holds VI only while it is asserted.
+    // hold after reset and while waking from power-down
+    // A reset may be released just after a wake, with the biases still down and C_I empty, so it
+    // starts the same count as a wake does.
     logic [6:0] held;
     logic       running, taps_on;
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            held <= HOLD_TICKS;
+            held <= '0;
             running <= 1'b0;
             taps_on <= 1'b0;
         end else begin

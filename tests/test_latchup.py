@@ -52,6 +52,23 @@ def test_no_tie_at_all(tmp_path):
     assert count(run(layouts.no_tie(tmp_path))) == 1
 
 
+def test_several_layouts_add_up(tmp_path):
+    folders = [tmp_path / name for name in ("clean", "strip", "no_tie")]
+    for folder in folders:
+        folder.mkdir()
+    clean, strip, no_tie = layouts.clean(folders[0]), layouts.strip(folders[1]), layouts.no_tie(folders[2])
+    result = run(clean, strip, no_tie)
+    assert count(result) == 2
+    assert f"{strip}: (22.000, 0.500) to (67.000, 1.500) um" in result.stdout
+
+
+def test_cell_with_several_layouts_is_refused(tmp_path):
+    (tmp_path / "one").mkdir()
+    (tmp_path / "two").mkdir()
+    result = run(layouts.clean(tmp_path / "one"), layouts.clean(tmp_path / "two"), "--cell", "TOP")
+    assert result.returncode != 0
+
+
 def test_hierarchy_is_flattened(tmp_path):
     box, = latchup.violations(layouts.hierarchy(tmp_path))
     assert box.left == pytest.approx(42.0, abs=0.001)

@@ -28,9 +28,16 @@ Cadc OUT 0 5p
 * would, and the operating point then converges; it moved the offset at tt by 0.23 uV.
 .options method=trap reltol=1e-3 abstol=1e-13 rshunt=1e12
 
-* clock burst from `from` to `to`, both on whole ticks of 125 ns
+* clock burst from `from` to `to`, both on whole ticks
 * The clock reaches only the logic, so a testbench stops it while the phases are frozen: OUT is the
 * same, and a stopped clock sets no breakpoints.
-.subckt nn_clock_burst top bottom from=0 to=0
-Vburst top bottom pulse(0 {vddl} {from + 20n} 5n 5n 57.5n 125n {floor((to - from) / 125n + 0.5)})
+.subckt nn_clock_burst top bottom from=0 to=0 tick=125n
+Vburst top bottom pulse(0 {vddl} {from + 20n} 5n 5n {tick / 2 - 5n} {tick} {floor((to - from) / tick + 0.5)})
 .ends nn_clock_burst
+
+* reset burst at four times the clock's rate, to 6 us with reset released at 2 us
+* The hold after a reset only counts 96 ticks, and with the supplies settled from the operating
+* point the biases need no time, so the testbenches that start settled count it at 32 MHz.
+.subckt nn_clock_reset top bottom
+xburst top bottom nn_clock_burst from=0 to=6u tick=31.25n
+.ends nn_clock_reset

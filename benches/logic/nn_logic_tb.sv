@@ -259,6 +259,24 @@ module nn_logic_tb;
         expect_output(signal, $sformatf("wake at gain %0d", gain ? 20 : 10), measured);
     endtask
 
+    // EN rises with reset asserted, and reset is released 0.5 us later: the same hold as a wake,
+    // counted from the release
+    task automatic expect_wake_with_reset(input real signal);
+        int released = -1, hold_opened = -1;
+        real measured;
+        @(posedge clk) #10 en = 1'b1;
+        #500 rst_n = 1'b1;
+        for (int count = 0; count < 200; count++) begin
+            @(posedge clk) #1;
+            if (released < 0) released = count;
+            if (hold_opened < 0 && hold_n === 1'b1) hold_opened = count;
+        end
+        $display("wake with reset: HOLD_N rose %0d ticks after the release", hold_opened - released);
+        check(hold_opened - released >= 96 && hold_opened - released <= 100, "HOLD_N not low for 96 ticks after reset");
+        expect_mode(test);
+        expect_output(signal, "wake with reset", measured);
+    endtask
+
     real chopped, frozen_a, frozen_b, settle_20, settle_10;
     int  changes_before;
 
@@ -346,6 +364,16 @@ module nn_logic_tb;
         expect_power_down();
         sense_p = 0.08;
         expect_wake(0.08);
+
+        // a reset asserted in power-down and released after the wake, at the bottom of the range
+        expect_sleep();
+        repeat (4) @(posedge clk);
+        #10 rst_n = 1'b0;
+        repeat (4) @(posedge clk);
+        expect_power_down();
+        sense_n = -0.05;
+        sense_p = -0.04;
+        expect_wake_with_reset(0.01);
 
         $display("nn_logic_tb: checks = %0d, failures = %0d", checks, failures);
         $finish;

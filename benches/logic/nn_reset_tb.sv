@@ -12,6 +12,7 @@ module nn_reset_watch #(
 );
 
     localparam real TICK = 125.0;
+    localparam int  HOLD_TICKS = 96;
 
     logic pha, phb, phc, pd, hold_n, g10, g20;
 
@@ -84,9 +85,14 @@ module nn_reset_watch #(
         #1 check(pha === 1'b1 && phb === 1'b0, "A not on during reset");
     end
 
-    // after the release: the mode's own phases and tap, or power-down throughout
+    // after the release: VI held for the wake's count, then the mode's own phases and tap, or
+    // power-down throughout
     always @(posedge rst_n) begin
         int a_before, b_before;
+        repeat (HOLD_TICKS) begin
+            @(posedge clk) #1;
+            check(hold_n === 1'b0 && g10 === 1'b0 && g20 === 1'b0, "VI not held after reset");
+        end
         repeat (24) @(posedge clk);
         a_before = a_rises;
         b_before = b_rises;
@@ -110,6 +116,7 @@ endmodule
 module nn_reset_tb;
 
     localparam real TICK = 125.0;
+    localparam int  HOLD_TICKS = 96;
     localparam real LIMIT = 2e6;
 
     logic clk = 1'b0;
@@ -145,7 +152,7 @@ module nn_reset_tb;
         rst_n = 1'b0;
         repeat (8) @(posedge clk);
         #20 rst_n = 1'b1;
-        repeat (64) @(posedge clk);
+        repeat (64 + HOLD_TICKS) @(posedge clk);
 
         // Reset is asserted at each tick, with CLK high and with CLK low, and released in the other half.
         for (int half = 0; half < 2; half++)
@@ -157,7 +164,7 @@ module nn_reset_tb;
                 #(assert_at) rst_n = 1'b0;
                 repeat (4) @(posedge clk);
                 #(release_at) rst_n = 1'b1;
-                repeat (64) @(posedge clk);
+                repeat (64 + HOLD_TICKS) @(posedge clk);
             end
 
         -> done;
