@@ -8,16 +8,16 @@ Iref VDDA IBIAS 5u
 Vsp sp_src 0 {vsn + vin}
 Vsn sn_src 0 {vsn}
 
-* frozen in phase A until 30 us, and the divider ratio taken over its last 10 us
+* frozen in phase A until 42 us, and the divider ratio taken over its last 10 us
 * Gain 20 doubles the step at OUT when chopping starts, so its run is 20 us longer.
-xclk_reset clk_src clk_chop nn_clock_reset
-xclk_chop clk_chop 0 nn_clock_burst from=28u to=120u
+xclk_reset clk_src clk_chop nn_clock_burst from=0 to=16u
+xclk_chop clk_chop 0 nn_clock_burst from=40u to=132u
 Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
 Vtest1 test1_src 0 0
-Vtest0 test0_src 0 pwl(0 {vddl} 30u {vddl} 30.001u 0)
+Vtest0 test0_src 0 pwl(0 {vddl} 42u {vddl} 42.001u 0)
 Ven en_src 0 {vddl}
 Vgain gain_src 0 {g20 * vddl}
-.tran 100n {100u + 20u * g20}
+.tran 100n {112u + 20u * g20} 0 50n
 
 .control
 set num_threads=1

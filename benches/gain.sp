@@ -11,7 +11,7 @@ Vsn sn_src 0 {vsn}
 
 * Each level settles for 100 us frozen in A with the clock stopped, then chops for 40 us, and the
 * figure is read over the last 25 us. The input moves 1 us after the phase is frozen again.
-xclk_reset clk_src clk_1 nn_clock_reset
+xclk_reset clk_src clk_1 nn_clock_burst from=0 to=16u
 xclk_level1 clk_1 clk_2 nn_clock_burst from=98u to=142u
 xclk_level2 clk_2 clk_3 nn_clock_burst from=238u to=282u
 xclk_level3 clk_3 clk_4 nn_clock_burst from=378u to=422u
@@ -28,7 +28,7 @@ Vgain gain_src 0 {g20 * vddl}
 .control
 set num_threads=1
 save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) v(GAIN)
-tran 100n 700u
+tran 100n 700u 0 50n
 let vo = v(OUT) - v(SENSE_N)
 let vi = v(SENSE_P) - v(SENSE_N)
 let pha = v(xdut.pha)

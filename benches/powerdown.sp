@@ -1,4 +1,4 @@
-narrow-null powerdown: chopping from 2 us, EN low from 16 us; VDDA current, OUT, the sense pins' currents and IBIAS over the last 5 us of power-down
+narrow-null powerdown: chopping from 16 us, EN low from 30 us; VDDA current, OUT, the sense pins' currents and IBIAS over the last 5 us of power-down
 .include include/nn_bench.sp
 .param vsn=0 vin=0.05 g20=0
 
@@ -11,18 +11,17 @@ Vsp sp_src 0 {vsn + vin}
 Vsn sn_src 0 {vsn}
 
 * The clock stops once the logic has taken EN in.
-xclk_reset clk_src clk_run nn_clock_reset
-xclk_run clk_run 0 nn_clock_burst from=6u to=18u
+xclk clk_src 0 nn_clock_burst from=0 to=32u
 Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
 Vtest1 test1_src 0 0
 Vtest0 test0_src 0 0
-Ven en_src 0 pwl(0 {vddl} 16u {vddl} 16.001u 0)
+Ven en_src 0 pwl(0 {vddl} 30u {vddl} 30.001u 0)
 Vgain gain_src 0 {g20 * vddl}
 
 .control
 set num_threads=1
 save v(OUT) v(xdut.pha) v(xdut.pd) i(Vdda) i(Vsp) i(Vsn) v(IBIAS)
-tran 100n 40u
+tran 100n 54u 0 50n
 let out = v(OUT)
 let pha = v(xdut.pha)
 let pd = v(xdut.pd)

@@ -11,7 +11,7 @@ Iref VDDA IBIAS 5u
 Vsp sp_src 0 {vsn + vin}
 Vsn sn_src 0 {vsn}
 
-xclk_reset clk_src clk_chop nn_clock_reset
+xclk_reset clk_src clk_chop nn_clock_burst from=0 to=16u
 xclk_chop clk_chop 0 nn_clock_burst from=78u to=210u
 Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
 Vtest1 test1_src 0 0
@@ -22,7 +22,7 @@ Vgain gain_src 0 {g20 * vddl}
 .control
 set num_threads=1
 save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) v(VDDA) v(GAIN)
-tran 100n 210u
+tran 100n 210u 0 50n
 let vo = v(OUT) - v(SENSE_N)
 let vi = v(SENSE_P) - v(SENSE_N)
 let pha = v(xdut.pha)

@@ -10,7 +10,7 @@ Vsp sp_src sn_src pwl(0 {0.05 / (1 + g20)} 110u {0.05 / (1 + g20)} 110.1u {0.06 
 Vsn sn_src 0 {vsn}
 
 * The start from reset settles frozen in A with the clock stopped.
-xclk_reset clk_src clk_chop nn_clock_reset
+xclk_reset clk_src clk_chop nn_clock_burst from=0 to=16u
 xclk_chop clk_chop 0 nn_clock_burst from=58u to=310u
 Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
 Vtest1 test1_src 0 0
@@ -21,7 +21,7 @@ Vgain gain_src 0 {g20 * vddl}
 .control
 set num_threads=1
 save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) v(GAIN)
-tran 100n 310u
+tran 100n 310u 0 50n
 let vo = v(OUT) - v(SENSE_N)
 let vi = v(SENSE_P) - v(SENSE_N)
 let pha = v(xdut.pha)

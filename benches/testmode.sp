@@ -10,7 +10,7 @@ Vsn sn_src 0 {vsn}
 
 * TEST = 01 (frozen A), 10 (frozen B) from 60 us, 01 again from 210 us
 * The clock runs only through reset and each mode change.
-xclk_reset clk_src clk_b nn_clock_reset
+xclk_reset clk_src clk_b nn_clock_burst from=0 to=16u
 xclk_b clk_b clk_a nn_clock_burst from=56u to=62u
 xclk_a clk_a 0 nn_clock_burst from=206u to=212u
 Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
@@ -22,7 +22,7 @@ Vgain gain_src 0 {g20 * vddl}
 .control
 set num_threads=1
 save v(OUT) v(SENSE_N) v(SENSE_P) v(xdut.pha) v(GAIN)
-tran 100n 360u
+tran 100n 360u 0 50n
 let vo = v(OUT) - v(SENSE_N)
 let vi = v(SENSE_P) - v(SENSE_N)
 let pha = v(xdut.pha)

@@ -19,8 +19,8 @@ SWITCH_ON = 0.5
 RATIO_RESIDUAL = 0.1e-6
 
 # chop testbench: the divider ratio frozen in A, then the last CHOP_WINDOW of the run at each gain
-CHOP_RATIO = (20e-6, 30e-6)
-CHOP_STOP = {GAIN: 100e-6, GAIN_HIGH: 120e-6}
+CHOP_RATIO = (32e-6, 42e-6)
+CHOP_STOP = {GAIN: 112e-6, GAIN_HIGH: 132e-6}
 CHOP_WINDOW = 20e-6
 # level ends and windows of the gain, step, test-mode and startup testbenches
 GAIN_ENDS = [140e-6, 280e-6, 420e-6, 560e-6, 700e-6]
@@ -37,8 +37,8 @@ WAKE = 105e-6
 STARTUP_STOP = 230e-6
 STARTUP_FINAL = 50e-6
 # power-down testbench: EN low from PD_START; the figures over the last PD_WINDOW
-PD_START = 16e-6
-PD_STOP = 40e-6
+PD_START = 30e-6
+PD_STOP = 54e-6
 PD_WINDOW = 5e-6
 NO_VDDL_WINDOW = (40e-6, 50e-6)
 

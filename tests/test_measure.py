@@ -71,15 +71,15 @@ def test_chop_at_gain_20():
 
 def test_chop_windows_follow_the_gain_pin():
     waves = chop_waves(0.0, stop=140e-6)
-    assert np.allclose(measure.chop_windows(waves, 0.6), ((20e-6, 30e-6), (80e-6, 100e-6)), rtol=1e-9)
+    assert np.allclose(measure.chop_windows(waves, 0.6), ((32e-6, 42e-6), (92e-6, 112e-6)), rtol=1e-9)
     waves["gain_pin"][:] = 1.2
-    assert np.allclose(measure.chop_windows(waves, 0.6), ((20e-6, 30e-6), (100e-6, 120e-6)), rtol=1e-9)
+    assert np.allclose(measure.chop_windows(waves, 0.6), ((32e-6, 42e-6), (112e-6, 132e-6)), rtol=1e-9)
 
 
 def test_chop_at_gain_20_refuses_a_run_cut_short(tmp_path):
-    write(tmp_path / "chop.dat", chop_waves(12e-6, ratio=20.1, signal=0.025, stop=110e-6, gain_pin=1.2))
+    write(tmp_path / "chop.dat", chop_waves(12e-6, ratio=20.1, signal=0.025, stop=122e-6, gain_pin=1.2))
     assert measure.main(["chop", "--dir", str(tmp_path)]) == 1
-    write(tmp_path / "chop.dat", chop_waves(12e-6, ratio=20.1, signal=0.025, stop=120e-6, gain_pin=1.2))
+    write(tmp_path / "chop.dat", chop_waves(12e-6, ratio=20.1, signal=0.025, stop=132e-6, gain_pin=1.2))
     assert measure.main(["chop", "--dir", str(tmp_path)]) == 0
 
 
@@ -314,8 +314,8 @@ def test_startup_refuses_a_missing_power_down_or_a_late_start():
 
 
 def powerdown_waves(current, out_low):
-    time = np.arange(0, 40e-6 + STEP, 10e-9)
-    down = time > 16.2e-6
+    time = np.arange(0, measure.PD_STOP + STEP, 10e-9)
+    down = time > measure.PD_START + 0.2e-6
     return {"time": time, "out": np.where(down, out_low, 0.5), "pha": np.where(down, 1.2, square(time)),
             "pd": np.where(down, 1.2, 0.0), "idd": np.where(down, current, 118e-6),
             "isp": np.where(down, 2e-12, 0.0), "isn": np.where(down, -0.98e-6, 10e-6), "ibias": np.where(down, 4e-3, 1.3)}
