@@ -112,8 +112,11 @@ flow:
 pytest: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl extracted
-	$(SIGNOFF) run signoff/nn_core.toml
+# each drawn block on its own, then the whole circuit
+BLOCK_CONFIGS := $(DRAWN:%=signoff/%.toml)
+
+signoff: setup rtl gds extracted
+	for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
 pending:

@@ -17,7 +17,7 @@ Vtest1 test1_src 0 0
 Vtest0 test0_src 0 pwl(0 {vddl} 42u {vddl} 42.001u 0)
 Ven en_src 0 {vddl}
 Vgain gain_src 0 {g20 * vddl}
-.tran 100n {112u + 20u * g20} 0 50n
+.tran 100n {112u + 20u * g20}
 
 .control
 set num_threads=1

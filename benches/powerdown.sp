@@ -21,7 +21,7 @@ Vgain gain_src 0 {g20 * vddl}
 .control
 set num_threads=1
 save v(OUT) v(xdut.pha) v(xdut.pd) i(Vdda) i(Vsp) i(Vsn) v(IBIAS)
-tran 100n 54u 0 50n
+tran 100n 54u
 let out = v(OUT)
 let pha = v(xdut.pha)
 let pd = v(xdut.pd)

@@ -5,9 +5,7 @@ narrow-null with VDDL ramping 50 us after VDDA: VDDA current and SENSE_P's curre
 
 * every logic output through a kit buffer on VDDL, so that each line is at 0 V while VDDL is absent
 .subckt nn_system_buffered VDDA VDDL VSS IBIAS SENSE_P SENSE_N OUT CLK RST_N TEST1 TEST0 EN GAIN
-abridge_in [CLK RST_N TEST1 TEST0 EN GAIN] [run_d rst_d test1_d test0_d en_d gain_d] nn_logic_in
-astop run_d stop_d nn_clock_stop
-aclock [stop_d clk_d] clk_d nn_clock_ring
+abridge_in [CLK RST_N TEST1 TEST0 EN GAIN] [clk_d rst_d test1_d test0_d en_d gain_d] nn_logic_in
 alogic [clk_d rst_d test1_d test0_d en_d gain_d] [pha_d phb_d phc_d pd_d hold_n_d g10_d g20_d] nn_clock_logic
 abridge_out [pha_d phb_d phc_d pd_d hold_n_d g10_d g20_d] [pha_l phb_l phc_l pd_l hold_n_l g10_l g20_l] nn_logic_out
 xbuf_a pha pha_l VDDL VSS sg13g2_buf_2
@@ -31,7 +29,7 @@ Rsp sp_src SENSE_P 2
 Rsn sn_src SENSE_N 2
 
 * the clock and the logic's inputs from VDDL, reset released 10 us after VDDL is up
-Vclk clk_src 0 pwl(0 0 70u 0 70.001u {vddl})
+Vclk clk_src 0 pulse(0 {vddl} 70.02u 5n 5n 57.5n 125n)
 Rclk clk_src CLK 50
 Vrst RST_N 0 pwl(0 0 80u 0 80.001u {vddl})
 Vtest1 TEST1 0 0
@@ -47,7 +45,7 @@ Cadc OUT 0 5p
 .control
 set num_threads=1
 save v(OUT) v(SENSE_N) v(SENSE_P) v(VDDL) v(xdut.xamp.nol) i(Vdda) i(Vsp)
-tran 100n 240u 0 50n
+tran 100n 240u
 meas tran idd_a avg i(Vdda) from=40u to=55u
 meas tran isp_a avg i(Vsp) from=40u to=55u
 meas tran nol_absent avg v(xdut.xamp.nol) from=40u to=55u

@@ -29,6 +29,7 @@ Block diagram
    CLK 8 MHz, RST_N, TEST[1:0], EN, GAIN ─ nn_clock ─ PHA, PHB, PHC ─ nn_level_shift x3 ─ A/AB, B/BB, C/CB
                                                    └─ PD, HOLD_N, G10, G20 ─ nn_level_shift_static x4
    IBIAS 5 uA ─ nn_bias ─ the core's and the filter's bias currents, off in power-down
+   VDDL absent ─ nn_vddl_watch ─ NOL ─ every shifter to its line's power-down level
 
 The integrator closes the loop with a very large DC gain, so the closed-loop gain is the divider's
 ratio, and the filter's own offset and level shift are divided by the OTA's gain. The input
@@ -94,6 +95,47 @@ and 27 C, the 5 uA of IBIAS included. IBIAS must be a 5 uA current into the pin 
 that can sit at about 1.3 V. The chop clock is CLK divided by 16, so CLK must be 8 MHz for the
 500 kHz that the loop and the filter are designed for. The divider's current (up to 35 uA) returns
 through SENSE_N, so SENSE_N must be a Kelvin connection to the shunt's low side.
+
+Power sequencing
+----------------
+
+VDDA and VDDL may come up, and go down, in either order. While VDDA is up and VDDL is absent,
+nn_vddl_watch sets every level shifter to the level that power-down gives its line, so the IP sits
+in its power-down state whatever the unpowered logic's outputs do: the bias currents are off, OUT
+is pulled to VSS, the phases hold A, FB sits on SENSE_P through the hold switch, and neither tap
+switch conducts, so SENSE_P carries only leakage. Once VDDL is up, the logic must be reset, and
+the release of reset starts the same 96-tick hold as a wake. RST_N may be released at any time,
+also during or just after a wake.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDDA up, VDDL at 0 V
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - VDDA current, reference fed apart (row ``pd_no_vddl``)
+     - {nv_idd_tt}
+     - {nv_idd_sc}
+     - {nv_idd_fh}
+     - at most 1 uA
+   * - current out of SENSE_P, 50 mV in (row ``pd_no_vddl_sense``)
+     - {nv_sp_tt}
+     - {nv_sp_sc}
+     - {nv_sp_fh}
+     - at most 100 nA
+   * - OUT
+     - {nv_out_tt}
+     - {nv_out_sc}
+     - {nv_out_fh}
+     -
+
+Both currents are read from a transient 30 to 40 us after VDDA has ramped, at SENSE_N = -50 and
++50 mV, with the logic's outputs at 0 V as an unpowered nn_clock leaves them (testbench
+``no_vddl``). SENSE_N then carries the divider's current as in power-down. With VDDL ramping 50 us
+after VDDA and reset released 10 us after VDDL is up, OUT settled to 99.97, 99.98 and 100.05 mV at
+10 mV in at tt, slow_cold and fast_hot (testbench ``vddl_late``, run once outside CI).
 
 Electrical characteristics
 --------------------------
@@ -174,8 +216,9 @@ and logic).
 - nn_bias ties the reference line to VSS and the core's and the filter's bias lines to VDDA, so
   every current of the amplifier stops. nn_filter pulls the gate of its output device and OUT to
   VSS through NMOS switches. The logic stops in phase A with B off, asserts the hold line and
-  opens both taps, so FB sits on SENSE_P. Every bias line is driven to a rail; the power-down
-  testbench reads the supply current, OUT and the pins' currents, and checks no other node.
+  opens both taps, so FB sits on SENSE_P. By design every bias line is driven to a rail. The
+  power-down testbench reads the supply current, OUT, IBIAS and the sense pins' currents; no
+  testbench checks the other nodes one by one.
 - The VDDA current in power-down is at most 32 nA over the corners (fast_hot; 18 nA at tt), with
   the reference fed from a supply of its own (row ``pd_current``, limit 1 uA), and OUT stays within
   0.63 mV of VSS (row ``pd_out``, limit 5 mV).
@@ -195,10 +238,11 @@ and logic).
 so the ratio is a count of equal units. The tap switches carry only the pair's gate charge, so
 their resistance (about 200 Ohm) stays out of the ratio; their charge is in the offset budget.
 Halving the feedback factor would halve the loop's crossover, so nn_integrator lets go of half of
-C_I at the same time and Gm / C_I doubles. A change of GAIN waits in a gap of the phases, and the
-hold switch opens a tick before a tap joins FB. After a change of GAIN while chopping, OUT settles
-within 0.5 mV of its new value in 37.6 us in the logic testbench, where nn_clock's RTL drives
-the loop model (limit 300 us).
+C_I at the same time and Gm / C_I doubles. A change of GAIN waits in a gap of the phases, where
+G10 falls and G20 rises (or the reverse) on one clock edge, while the hold switch stays open. After
+a change of GAIN while chopping, OUT settles within 0.5 mV of its new value in 37.6 us in the logic
+testbench (limit 300 us). That figure is the loop model's, driven by nn_clock's RTL, and has not
+been run on the transistors.
 
 Test modes and the raw offset
 -----------------------------

@@ -218,6 +218,31 @@ frozen A to chopping (the raw offset times the gain) must settle before the 20 u
 slowest sample needed 54 us at gain 10 and 62 us at gain 20 from the start of chopping), and the
 start-up runs, which chop for about 180 us to show the start, the wake and a settled final value.
 
+**Sign-off time with the blocks drawn.** With the four leaf blocks extracted, the VDDL watch and
+the shifters' pull-downs, and the reset's hold counted in every testbench, the whole-circuit
+configuration took 2045 s of wall time and 12,424 s of CPU time on eight cores (``signoff run
+signoff/narrow_null.toml`` of 93070c3, while two helpers' block runs shared the machine at its
+start), against 1194 s of wall time before the blocks were drawn (aa2ab3b). On the chop testbench at tt, nominal and at VDDA
+3.6 V, the extraction adds 16 % (gain divider 6.6 %, shifters 4.8 %, C_I none) and the watch and
+pull-downs 8 %. The clock's pulse source is the largest single cost: nothing analog loads it, but
+every corner of the pulse sets a breakpoint on the whole circuit. Three ways of taking it off the
+analog side were tried, and none held:
+
+- A ring of one NOR gate on the digital side, running while the testbench's CLK line is high, with
+  every step bounded at 50 ns. The whole-circuit configuration took 1207 s and 7,844 s (2d5bf78),
+  but 9 of its runs stopped with "timestep too small" within a few nanoseconds of a phase change
+  (at PHC, PHA, TAP10, NOL or SENSE_P), and under the shared-tap fault two psrr runs gave no
+  figure. d_cosim also printed "XSPICE time is behind vtime", where ngspice took back a step after
+  the logic had seen a clock edge in it.
+- The same with 5 ns edges on the logic's outputs and the clock's edges 20 ns away from the
+  stimuli's breakpoints. The failing step, start-up and gain runs then finished, but the nominal
+  chop run at tt stopped at 45.1 us. With gear integration no run stopped, but a gain run took
+  274 s against 155 s with trapezoidal integration, more than with the analog clock.
+- Trapezoidal integration damped (``xmu=0.4``): the nominal chop run at tt stopped at 2.26 us.
+
+The clock stays an analog pulse, and the sign-off time stays over the 25 minutes and 150 CPU minutes
+aimed at; ``signoff/pending`` lists it.
+
 **Slow start at the bottom of the range.** At the bottom of the range (SENSE_N at -50 mV, 10 mV
 in) OUT's target is 50 mV above VSS, and the filter only works once VI is above its level shift
 (0.61 V at fast_hot to 0.73 V at slow_cold). From the supply ramp C_I is empty, so VI starts far
@@ -302,6 +327,45 @@ capacitance. The core's own configuration still simulates Magic's netlist as it 
 testbench must read the simulated netlist, and our LU.b check reads only the GDS, so it could not
 be judged there. It runs in the whole circuit's configuration instead, on the same GDS, with its
 row at zero.
+
+Drawn leaf blocks
+-----------------
+
+**Tap units in the middle of the divider.** nn_gain is drawn as 40 equal halves in four rows of ten,
+with a dummy column at each side. With the halves of R19 and R20 in the central 2 x 2 block, no
+meander through neighbouring halves covered the other 36. Their halves now sit point-symmetric
+about the centre at the top and bottom of the two middle columns, and R1 to R18 fill the rest as
+one meander, so the top string, R19 with R20 and R20 alone all keep the array's centroid.
+
+**Small metal under lone vias.** The divider's first DRC flagged M2.d and M3.d at the lone via
+stacks of R20's riser, TAP20 and the tie's rail vias, and M2.b where the tie's first Via1 sat
+0.3 um beyond its Metal2 strap. The stacks got landing pads, and the rail moved onto that via.
+The kit module's single-rail ``ptap`` and ``ntap`` also draw a 0.12 um2 Metal2 strap, under the
+0.144 um2 of M2.d, so nn_integrator lengthens each strap by 1 um.
+
+**MIM area.** MIM.g allows at most 5625 um2 a device, and each 81.5 um square of C_I is 6642 um2.
+Every square is drawn as two 81.5 x 40.75 um units, and the schematic gives each square as two
+such units (``m=2``).
+
+**TopMetal1 beside the MIM plates.** With the top-plate buses 0.8 um from the MIM edge, they came
+1.23 um from the TopMetal1 plates inside it, under the 1.64 um of TM1.b (48 markers). The buses
+now sit 1.25 um off the MIM edge.
+
+**Released half of C_I at the integrator's operating point.** At gain 20 the integrator's own
+testbench has the half of C_I between two switches that are off, and ngspice found the operating
+point only through its transient fallback. The testbench puts 1 TOhm on every node, as the
+whole-circuit testbenches do.
+
+**Shifter cells.** The n-well tie sat 0.3 um from the well's edge, where NW.e1 wants 0.62 um inside
+thick oxide, and the two mirrored PMOS rows left a 0.24 um pSD gap at the cell's axis (pSD.b). The
+tie is set in by 0.65 um, and one pSD covers both rows. A configuration that lists only one of the
+two shifters cannot run ``benches/level_shift.sp``, which holds both (ngspice stops on the unknown
+subcircuit), so each shifter has a testbench of its own.
+
+**Our LU.b check in a block's own configuration.** A command testbench in a kind analog
+configuration needs the cell that it measures, and signoff then refuses figures from a command that
+never reads the extracted netlist. The LU.b check reads only the GDS, so it runs once in the
+whole-circuit configuration, over every drawn block's GDS.
 
 nn_filter
 ---------
@@ -400,7 +464,8 @@ the range left the start-up testbench's last 100 us moving by 0.17 mV, so it gav
 **Hold counted after every reset.** The first hold counter in nn_clock was cleared while the reset
 synchroniser was low, so VI stayed held 12 us after every reset as well as after power-down, and the
 start at the bottom of the range read 71 us at tt. Only power-down clears the counter now; reset
-holds VI while it is asserted.
+holds VI while it is asserted. That was undone later (see "Reset skipped the wake's hold" below):
+a reset may be released just after a wake, so every release now waits the same count.
 
 **Released half of C_I below VSS.** The half of C_I that gain 20 lets go was first switched on its
 VSS side. While VI was held that plate sat at VSS, and when VI then fell to the bottom of the range
@@ -453,6 +518,41 @@ chopping starts, against 70 us at gain 10), and the measurement takes its window
 and refuses a run that ends early. Run again at that crossing with the testbenches of aa2ab3b
 (``signoff sim signoff/crossings.toml chop --corner ss_hot_3v0``), the three samples read 1.07,
 2.67 and 1.63 uV, and the ten samples at gain 10 read 0.34 to 12.7 uV.
+
+**Reset skipped the wake's hold.** A reset asserted in power-down and released 0.5 us after EN
+rose let the loop run 0.9 us after EN, because the asynchronous reset loaded nn_clock's hold
+counter as already counted. C_I was empty and the biases were still coming back, so the start-up
+testbench with that sequence held OUT at its floor from 106 to about 205 us. A reset now clears the
+counter, so every release of reset is followed by the same 96 ticks as a wake. The logic testbench
+runs the sequence (HOLD_N rose 2 ticks after the release with the old RTL and 96 ticks now), the
+reset testbench checks the hold after each of its resets (24,816 failed checks with the old RTL),
+and the start-up testbench behind the ``wake`` row asserts reset in power-down and releases it
+0.5 us after EN rises. Each testbench that starts from reset now chops only after the hold, so the
+chop testbench starts chopping at 42 us and the powerdown testbench enters power-down at 30 us.
+
+**Shifters with VDDL absent.** With VDDA up and VDDL at 0 V both input devices of every level
+shifter are off, and the cross-coupled PMOS can only pull up, so both latch nodes rose. Every mode
+line then read high: the hold switch and both tap switches conducted and tied SENSE_P into the
+divider, and the phase shifters turned on every PMOS of the input chopper. A testbench with VDDA
+ramped and VDDL and the logic's outputs at 0 V (``no_vddl``) read 138 uA from VDDA and 11 uA out of
+SENSE_P at slow_cold, 234 and 19 uA at fast_hot, and at tt ngspice stopped with "timestep too small"
+at IBIAS, whose clamp and sinks were both on. nn_vddl_watch now raises a line NOL while VDDL is
+absent (an NMOS gated by VDDL against a 60 um long PMOS pull-up), and each shifter has a pull-down
+on either latch node, of which the top drives one from NOL and ties the other to VSS. Each line so
+falls to the level that power-down gives it: A on, B off, C high, PD high, HOLD_N, G10 and G20 low.
+The pull-up draws 80 to 280 nA over the corners whenever VDDL is up, which is now most of the
+power-down current (0.10 to 0.24 uA, against 13 to 32 nA before). With VDDL ramping 50 us after
+VDDA (``signoff sim signoff/narrow_null.toml vddl_late --corner tt,slow_cold,fast_hot --samples 0``)
+the VDDA current before VDDL was 1.1 to 7.9 nA, SENSE_P carried under 0.03 nA, and after reset OUT
+settled to 99.97, 99.98 and 100.05 mV at 10 mV in.
+
+**Planted faults of drawn blocks.** Once the whole circuit simulated the extracted gain divider,
+C_I and shifters, four planted faults that patched only a schematic no longer changed what was
+simulated; LVS alone saw them, and the first whole sign-off with the blocks drawn, which rebuilt
+no layout under its faults, caught 3 of 7. Each of those patches now makes its slip in the schematic and the layout alike, LVS still
+matches, and the configuration rebuilds the layouts under each fault. The strong latch needed
+w=2 um at l=0.5 um (16 times the W/L) to stop the phase shifter at its worst supply pair: at
+w=0.5 um and l=0.5 um it still reached both rails, with 2 ns delays.
 
 Loop model
 ----------

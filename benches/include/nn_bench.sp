@@ -7,9 +7,9 @@
 Rsp sp_src SENSE_P 2
 Rsn sn_src SENSE_N 2
 
-* clock enable and control pins through their source impedance
-* The 8 MHz clock itself runs in the logic wrapper (nn_system.sp) while CLK is high. Each testbench
-* chains bursts of CLK between clk_src and ground.
+* 8 MHz clock and control pins through their source impedance
+* The clock's 5 ns edges cost a tenth fewer time points than 1 ns edges, and the logic sees the same
+* edges at its threshold. Each testbench chains bursts of it between clk_src and ground.
 Rclk clk_src CLK 50
 Rrst rst_src RST_N 1k
 Rtest1 test1_src TEST1 1k
@@ -26,14 +26,11 @@ Cadc OUT 0 5p
 * The logic's outputs are all low at the operating point, so every input-chopper switch is off
 * and the pair gates have no DC path. rshunt puts 1 TOhm on every node, as junction leakage
 * would, and the operating point then converges; it moved the offset at tt by 0.23 uV.
-* The logic's clock sets no analog breakpoints, so each transient bounds its step at 50 ns: with
-* 100 ns steps the powerdown and step testbenches stopped with "timestep too small" at SENSE_P
-* just after reset.
 .options method=trap reltol=1e-3 abstol=1e-13 rshunt=1e12
 
-* clock burst from `from` to `to`
+* clock burst from `from` to `to`, both on whole ticks of 125 ns
 * The clock reaches only the logic, so a testbench stops it while the phases are frozen: OUT is the
-* same, and the logic then takes no events.
+* same, and a stopped clock sets no breakpoints.
 .subckt nn_clock_burst top bottom from=0 to=0
-Vburst top bottom pwl(0 0 {from} 0 {from + 1n} {vddl} {to} {vddl} {to + 1n} 0)
+Vburst top bottom pulse(0 {vddl} {from + 20n} 5n 5n 57.5n 125n {floor((to - from) / 125n + 0.5)})
 .ends nn_clock_burst

@@ -3,19 +3,11 @@
 * nn_clock's RTL, compiled by Verilator (make rtl)
 .model nn_clock_logic d_cosim simulation="$ROOT/build/rtl/nn_clock_cosim.so"
 * One threshold: between two, the bridge gives X, and Verilog counts 0 to X to 1 as two rising edges.
-.model nn_clock_stop d_inverter(rise_delay=1p fall_delay=1p)
-.model nn_clock_ring d_nor(rise_delay=62.5n fall_delay=62.5n)
 .model nn_logic_in adc_bridge(in_low=0.55 in_high=0.55 rise_delay=1e-10 fall_delay=1e-10)
 .model nn_logic_out dac_bridge(out_low=0 out_high={vddl} out_undef=0.5 t_rise=0.2n t_fall=0.2n)
 
 .subckt nn_system VDDA VDDL VSS IBIAS SENSE_P SENSE_N OUT CLK RST_N TEST1 TEST0 EN GAIN
-abridge_in [CLK RST_N TEST1 TEST0 EN GAIN] [run_d rst_d test1_d test0_d en_d gain_d] nn_logic_in
-
-* 8 MHz clock, a ring of one NOR gate that runs while CLK is high
-* The clock reaches only the logic, so it is made on the digital side. As an analog source its
-* edges took about a third of every transient's CPU time, though nothing analog loads them.
-astop run_d stop_d nn_clock_stop
-aclock [stop_d clk_d] clk_d nn_clock_ring
+abridge_in [CLK RST_N TEST1 TEST0 EN GAIN] [clk_d rst_d test1_d test0_d en_d gain_d] nn_logic_in
 alogic [clk_d rst_d test1_d test0_d en_d gain_d] [pha_d phb_d phc_d pd_d hold_n_d g10_d g20_d] nn_clock_logic
 abridge_out [pha_d phb_d phc_d pd_d hold_n_d g10_d g20_d] [pha_l phb_l phc_l pd hold_n g10 g20] nn_logic_out
 

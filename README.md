@@ -10,7 +10,7 @@ make test    # Python and RTL tests, signoff on the drawn core and on the whole 
 ```
 
 Both commands install the Python packages they need (`requirements.txt`), build the clock logic,
-draw nn_core (`layout/nn_core.py` writes `build/gds/nn_core.gds`) and extract it. They need the tools
+draw the drawn blocks (each `layout/<block>.py` writes `build/gds/<block>.gds`) and extract nn_core. They need the tools
 of this design kit's machine: ngspice 45 with XSPICE and d_cosim, Verilator (which compiles nn_clock
 for d_cosim), Icarus Verilog 13 (the logic testbenches), KLayout and its
 Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with
@@ -23,7 +23,8 @@ runs each block's shortest testbench at the crossings of the ranges and the gain
 samples, `make model` runs the loop model against the transistors at typical, `make spectrum` runs
 the model's 20 ms output spectrum into `doc/spectrum.png`, `make flow` takes the clock logic through
 the OpenROAD flow into `build/flow`, `make datasheet` redraws the datasheet's curves and table from
-the last `make signoff`, and `make layout_png` redraws `doc/nn_core_layout.png` from the GDS. The
+the last `make signoff`, and `make layout_png` redraws `doc/nn_core_layout.png` and the sheet of
+every drawn block, `doc/drawn_blocks.png`, from the GDS. The
 datasheet is `doc/datasheet.rst`.
 
 ## How it works
@@ -46,6 +47,7 @@ datasheet is `doc/datasheet.rst`.
                                                        └─ PD, HOLD_N, G10, G20 ─ nn_level_shift_static x4
                                                           ─ OFF/ON, RUN/HOLD, TAP10, TAP20/TAP20B
  IBIAS 5 uA ─ nn_bias (cascoded NMOS sinks, off in power-down) ─ one bias current each to nn_core and nn_filter
+ VDDL absent ─ nn_vddl_watch ─ NOL ─ a pull-down in every shifter, each line to its power-down level
 ```
 
 The OTA's output chopper sits inside its NMOS low-voltage cascode mirror, between the mirror devices
@@ -83,7 +85,8 @@ would reach the output unchopped (150 uV at the input for 1 mV of mismatch).
 
 EN, GAIN and TEST pass two-flop synchronisers in nn_clock and reach the analog side through level
 shifters: the phases through nn_level_shift, and PD, HOLD_N, G10 and G20 through
-nn_level_shift_static, a latch of four devices that draws no current once it has switched. EN low
+nn_level_shift_static, a latch of four devices that draws no current once it has switched. Each
+shifter also has a pull-down on either side of its latch for the case of VDDL absent (below). EN low
 overrides TEST and GAIN: nn_bias turns its sinks off, so every bias current of the IP stops,
 nn_filter pulls its output device's gate and OUT to VSS, and the logic stops in phase A with B off,
 VI's hold on and both taps open. When EN rises the logic keeps VI held for 96 more ticks (12 us)
@@ -93,7 +96,26 @@ those 96 ticks after power-down), nn_filter drives VI to about 1.44 times its le
 input. GAIN high moves FB to the tap one
 unit above SENSE_N, which halves the divider's feedback factor, and lets go of half of C_I, so Gm /
 C_I doubles and the loop's crossover stays near 20 kHz. A change of GAIN waits in a gap of the
-phases, and the hold switch opens a tick before a tap joins FB.
+phases, where G10 falls and G20 rises (or the reverse) on one clock edge while the hold switch
+stays open. After reset and after power-down the hold switch opens a tick before a tap joins FB.
+A reset, whenever it is released, starts the same 96-tick hold as a wake, so the loop never starts
+with C_I empty and the biases still coming back.
+
+With VDDA up and VDDL absent (the chip's 1.2 V domain gated off, or VDDA ramping first), the
+unpowered logic leaves every line at 0 V, where the shifters' latches alone would let both sides
+rise. nn_vddl_watch then raises NOL, and every shifter falls to the level that power-down gives its
+line: the biases are off, OUT is at VSS, A holds, FB sits on SENSE_P and neither tap conducts. The
+pins then behave as in power-down:
+
+| Pin, VDDA up and VDDL at 0 V | tt | slow_cold | fast_hot | Row, limit |
+|---|---|---|---|---|
+| VDDA current, reference fed apart | {nv_idd_tt} | {nv_idd_sc} | {nv_idd_fh} | `pd_no_vddl`, at most 1 uA |
+| current out of SENSE_P, 50 mV in | {nv_sp_tt} | {nv_sp_sc} | {nv_sp_fh} | `pd_no_vddl_sense`, at most 100 nA |
+| OUT above VSS | {nv_out_tt} | {nv_out_sc} | {nv_out_fh} | |
+| SENSE_N | the divider's current, as in power-down | | | |
+
+The watch's pull-up costs 80 to 280 nA from VDDA whenever VDDL is up, which is most of the
+power-down current.
 
 ## Layout
 
@@ -115,6 +137,35 @@ merged back into the schematic's 36 (`narrow_null/fingers.py`), which halves the
 our own LU.b check (`narrow_null/latchup.py`) on the GDS, with a planted missing tie row that the
 kit's deck passes and our check catches. The kit's LU.b, as the sign-off runs it, passes an N+
 region when any part of it lies within 20 um of a substrate tie, so our check tests every part.
+
+The leaf blocks that the modes touched are drawn the same way, each by its own short script on the
+shared module `layout/kit.py` (the kit's layers, contacts, via stacks, the transistor row and the
+rhigh and MIM devices):
+
+| Block | Script | Size | Arrangement |
+|---|---|---|---|
+| nn_gain | `layout/nn_gain.py` | 285.5 x 104.7 um | 40 equal rhigh halves (every unit two halves in series) in four rows of ten, a dummy column at each side; the halves of the two units under the taps sit point-symmetric about the centre, so the whole string, the gain-10 pair and the gain-20 unit share the array's centroid; tap and hold switches beside FB |
+| nn_integrator | `layout/nn_integrator.py` | 382.6 x 197.5 um | sixteen 81.5 x 40.75 um cap_cmim units (each schematic square as two, for MIM.g) in a checkerboard of two rows, VI's half and the released half interleaved; bottom plates on one Metal5 sheet to VSS, the transmission gate beside VI's bus |
+| nn_level_shift | `layout/nn_level_shift.py` | 7.4 x 15.7 um | one cell, mirror-symmetric latch halves, rails on the edges for abutment; placed three times |
+| nn_level_shift_static | `layout/nn_level_shift_static.py` | 7.4 x 12.5 um | the same half-cells (`layout/shifter.py`) without the output inverters; placed four times |
+
+![drawn blocks](doc/drawn_blocks.png)
+
+Each has a configuration of its own (`signoff/<block>.toml`, kind analog, the three corners) that
+checks DRC and LVS and holds one row that a layout slip in that block would move. The whole-circuit
+configuration simulates Magic's extraction of all four, and our LU.b check runs over every drawn
+GDS. The last `signoff run` of each (commit named under Results) read:
+
+| Configuration | Row | Limit | Worst over the corners | Verdict |
+|---|---|---|---|---|
+| nn_gain | `ratio_error`: divider ratio against exactly 10 and 20 | at most 0.1 % | 0.00057 % (fast_hot) | SIGNOFF PASS |
+| nn_integrator | `ci_ratio`: C_I at gain 10 over C_I at gain 20 | 1.96 to 2.04 | 1.993 (fast_hot; 80.3 and 40.3 pF at tt) | SIGNOFF PASS |
+| nn_level_shift | `shift_phase_cross`: both rails every half period, ss, -40 C, VDDL 1.08 V, VDDA 3.6 V | 1 | 1 | SIGNOFF PASS |
+| nn_level_shift_static | `shift_static_cross`: the same for the mode-line shifter | 1 | 1 | SIGNOFF PASS |
+
+The planted layout fault of nn_gain (`tests/faults/nn_gain_long_unit.patch`) draws one unit 10 %
+long. LVS does not compare resistor bodies, so it passes; the row `ratio_error` catches it at
+0.50 % at every corner.
 
 ## Results
 
@@ -234,10 +285,13 @@ the model's residual offset from 10 to 110 mV with SENSE_N at -50, 0 and +50 mV,
 give the model's raw offset through the production tester's formula (`narrow_null/raw_offset.py`),
 and that every mode change passes a gap with the phases never overlapping. It checks the modes
 around the model too: 20 x the input at GAIN high, a change of GAIN at every tick in every mode,
-each passing a gap with the hold closed and OUT settling within 0.5 mV in at most 300 us (37.6 us in
-the run above), and power-down, where the phases hold A, OUT sits at VSS, and the wake keeps VI
-held for 96 ticks before a tap joins FB. The reset testbench asserts reset at each of the 16 ticks
-in every TEST mode, at both gains and in power-down, and counts unknown outputs. `narrow_null/flow.py`
+each made on one clock edge in the middle of a gap with the hold switch open, and OUT settling
+within 0.5 mV in at most 300 us (37.6 us in the run above, a figure of the loop model, not run on
+the transistors), and power-down, where the phases hold A, OUT sits at VSS, and the wake keeps VI
+held for 96 ticks before a tap joins FB, also when reset is asserted in power-down and released
+0.5 us after EN rises. The reset testbench asserts reset at each of the 16 ticks in every TEST
+mode, at both gains and in power-down, checks that VI stays held for 96 ticks after each release,
+and counts unknown outputs. `narrow_null/flow.py`
 takes nn_clock through the stock OpenROAD flow on sg13g2_stdcell (inputs in `flow/`) at the kit's
 slow and fast corners with a 5 % derate, and reads slack and violations from the flow's own reports.
 Its DRC runs the kit's deck without the global density rules, which are rules for the whole chip
@@ -272,18 +326,18 @@ every built row of the modes is met.
 
 | Path | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block (nn_bias, nn_core, nn_gain, nn_integrator, nn_filter, nn_level_shift for the phases, nn_level_shift_static for the mode lines), and the top level `narrow_null` |
+| `spice/` | one hand-written subcircuit a block (nn_bias, nn_core, nn_gain, nn_integrator, nn_filter, nn_level_shift for the phases, nn_level_shift_static for the mode lines, nn_vddl_watch), and the top level `narrow_null` |
 | `rtl/nn_clock.sv` | chop clock, phases, and the decode of TEST, EN and GAIN |
 | `model/nn_model.sv` | real-number model of the loop |
-| `layout/nn_core.py` | the drawn core (gdstk), written to `build/gds/nn_core.gds` by `make gds` |
+| `layout/` | one gdstk script a drawn block (`nn_core.py`, `nn_gain.py`, `nn_integrator.py`, `nn_level_shift.py`, `nn_level_shift_static.py`), the shifters' shared half-cells (`shifter.py`) and the kit module (`kit.py`); `make gds` writes `build/gds/<block>.gds` |
 | `flow/` | the OpenROAD flow's configuration and constraints for nn_clock |
 | `benches/` | ngspice testbenches; `include/` holds what the whole-circuit transients share (with `nn_clock_cosim.v`, nn_clock's wrapper for d_cosim), `model/` the model's block testbenches and its Icarus testbench, `logic/` the logic testbenches |
 | `narrow_null/measure.py` | figures from the testbenches' waveforms (a post script of each transient bench) |
 | `narrow_null/raw_offset.py` | the production tester's raw offset from the two frozen phases |
 | `narrow_null/model.py`, `logic.py`, `flow.py` | the command benches of the model, the logic testbenches and the flow |
-| `narrow_null/latchup.py` | our LU.b check on a GDS |
+| `narrow_null/latchup.py` | our LU.b check on one or more GDS files |
 | `narrow_null/fingers.py` | merges the extracted core's parallel fingers |
 | `tools/` | gm/ID sweeps (`gmid.py`), the sizing scripts of each block, the plots of the main job, the layout, the spectrum and the datasheet, and the datasheet's table |
 | `tests/` | tests of the Python code and of the logic testbenches; `cases/` holds their inputs, `faults/` the planted faults |
-| `signoff/` | the sign-off configurations (`narrow_null`, `nn_core`, `crossings`), the locked limits and the pending list |
-| `doc/` | datasheet and its generated table and curves, design review, design notes, offset budget, layout picture |
+| `signoff/` | the sign-off configurations (`narrow_null`, `nn_core`, `nn_gain`, `nn_integrator`, `nn_level_shift`, `nn_level_shift_static`, `crossings`), the locked limits and the pending list |
+| `doc/` | datasheet and its generated table and curves, design review, design notes, offset budget, layout pictures |
