@@ -116,25 +116,25 @@ also during or just after a wake.
      - fast_hot
      - Limit
    * - VDDA current, reference fed apart (row ``pd_no_vddl``)
-     - {nv_idd_tt}
-     - {nv_idd_sc}
-     - {nv_idd_fh}
+     - 0.0013 uA
+     - 0.0011 uA
+     - 0.0080 uA
      - at most 1 uA
    * - current out of SENSE_P, 50 mV in (row ``pd_no_vddl_sense``)
-     - {nv_sp_tt}
-     - {nv_sp_sc}
-     - {nv_sp_fh}
+     - 0.0009 nA
+     - 0.0071 nA
+     - 0.39 nA
      - at most 100 nA
    * - OUT
-     - {nv_out_tt}
-     - {nv_out_sc}
-     - {nv_out_fh}
+     - 0.34 mV
+     - 0.21 mV
+     - 0.61 mV
      -
 
-Both currents are read from a transient 30 to 40 us after VDDA has ramped, at SENSE_N = -50 and
+Both currents are means over 40 to 50 us of a transient in which VDDA ramps in 10 us, at SENSE_N = -50 and
 +50 mV, with the logic's outputs at 0 V as an unpowered nn_clock leaves them (testbench
 ``no_vddl``). SENSE_N then carries the divider's current as in power-down. With VDDL ramping 50 us
-after VDDA and reset released 10 us after VDDL is up, OUT settled to 99.97, 99.98 and 100.05 mV at
+after VDDA and reset released 10 us after VDDL is up, OUT settled to 99.97, 99.98 and 100.06 mV at
 10 mV in at tt, slow_cold and fast_hot (testbench ``vddl_late``, run once outside CI).
 
 Electrical characteristics
@@ -142,8 +142,8 @@ Electrical characteristics
 
 The table below is written by ``tools/datasheet_table.py`` (``make datasheet``) from the figures
 of the whole sign-off run, ``signoff run signoff/narrow_null.toml``, of the ``.ci/run`` on a fresh
-clone of commit aa2ab3b on 2026-12-25. It ended SIGNOFF OPEN, with every row met and one planted
-fault listed as a miss (see the end of this datasheet). Min and max are
+clone of commit b865bfc on 2026-12-26. It ended SIGNOFF PASS, with every row met and every planted
+fault caught. Min and max are
 over every corner and mismatch sample that the row holds, and typical is the nominal tt value (the
 median where the row runs mismatch samples only).
 
@@ -203,6 +203,11 @@ The drawn core (nn_core, 143.0 x 155.2 um).
 
 .. image:: nn_core_layout.png
 
+Every drawn block on one sheet, left to right: nn_core, nn_gain (285.5 x 104.7 um), nn_integrator
+(382.6 x 197.5 um), nn_level_shift (7.4 x 15.7 um) and nn_level_shift_static (7.4 x 12.5 um).
+
+.. image:: drawn_blocks.png
+
 Modes
 -----
 
@@ -219,19 +224,28 @@ and logic).
   opens both taps, so FB sits on SENSE_P. By design every bias line is driven to a rail. The
   power-down testbench reads the supply current, OUT, IBIAS and the sense pins' currents; no
   testbench checks the other nodes one by one.
-- The VDDA current in power-down is at most 32 nA over the corners (fast_hot; 18 nA at tt), with
-  the reference fed from a supply of its own (row ``pd_current``, limit 1 uA), and OUT stays within
-  0.63 mV of VSS (row ``pd_out``, limit 5 mV).
+- The VDDA current in power-down is at most 0.24 uA over the corners (fast_hot; 0.17 uA at tt),
+  with the reference fed from a supply of its own (row ``pd_current``, limit 1 uA), and OUT stays
+  within 0.63 mV of VSS (row ``pd_out``, limit 5 mV). Most of that current is nn_vddl_watch's
+  pull-up, 80 to 280 nA over the corners whenever VDDL is up.
 - The 5 uA reference current, if it stays on, flows through nn_bias's switch XNPD into VSS; the
   IBIAS pin then sits 3.1 to 4.1 mV above VSS (3.6 mV at tt).
 - SENSE_P carries only leakage, 0.08 nA at tt and up to 0.53 nA at fast_hot. SENSE_N carries the
   divider's current: OUT sits at VSS and FB on SENSE_P, so SENSE_N sees the whole rhigh string
   (51 kOhm at typical) against its own voltage: 0.97 uA at tt, 0.67 uA at slow_cold and 1.53 uA at
-  fast_hot, at SENSE_N = -50 and +50 mV (into the pin at +50 mV, out of it at -50 mV).
+  fast_hot, at SENSE_N = -50 and +50 mV (into the pin at +50 mV, out of it at -50 mV). With
+  SENSE_P 40 mV below VSS (10 mV in, SENSE_N at -50 mV) SENSE_P carried 0.08, 0.07 and 0.17 nA at
+  tt, slow_cold and fast_hot, and SENSE_N 0.97, 0.67 and 1.52 uA out of the pin (``signoff sim
+  signoff/narrow_null.toml powerdown --corner tt,slow_cold,fast_hot --samples 0 --at vin=0.01 --at
+  vsn=-0.05``, run once outside CI).
 - When EN rises the logic keeps VI held for 96 more ticks (12 us) while the biases come back, then
-  starts as from reset: B off at once, A after a gap. From EN rising, OUT is within 1 % of its
-  final value after at most 55.7 us (fast_hot; 51.2 us at tt) at 10 mV in with SENSE_N at -50 mV,
-  the slowest start (row ``wake``, limit 100 us).
+  starts as from reset: B off at once, A after a gap. A reset asserted in power-down and released
+  after EN rises restarts the same 96 ticks from its release. From EN rising, with reset released
+  0.5 us later, OUT is within 1 % of its final value after at most 57.2 us (fast_hot; 52.5 us at
+  tt) at 10 mV in with SENSE_N at -50 mV, the slowest start (row ``wake``, limit 100 us). With
+  GAIN high the same wake took 48.1, 43.2 and 50.5 us at tt, slow_cold and fast_hot on the nominal
+  circuit (``signoff sim signoff/narrow_null.toml startup --corner tt,slow_cold,fast_hot --samples
+  0 --at g20=1 --at vin=0.01 --at vsn=-0.05``, run once outside CI).
 
 **Gain 20 (GAIN high).** For lasers with a lower bias current on the same shunt: 20 V/V over 5 to
 55 mV. nn_gain moves FB from the tap two rhigh units above SENSE_N to the tap one unit above it,
@@ -323,7 +337,7 @@ output chopper, C_I, the Sallen-Key as a biquad with its feedthrough, the level 
 and the charge that each phase change injects into C_I and, through the divider, into OUT. Its
 parameters come from testbenches of the blocks in place, run at the same corner and on the same
 mismatch sample as the transistors. At typical, on mismatch samples 1 and 2, the model's ripple at
-OUT is 5.4 % and 6.7 % below that of the transistors (the row allows 25 %); on the nominal circuit
+OUT is 0.23 % and 1.6 % below that of the transistors (the row allows 25 %); on the nominal circuit
 it was 21.8 % below at commit a247f1f (``make spectrum``), before the modes. The model's biquad,
 fitted to the filter testbench in place, reads f0 79.4 kHz and Q 0.75 at typical on sample 1. The
 loop model also runs inside the logic testbench, where nn_clock's RTL drives it through every mode
@@ -336,22 +350,16 @@ Every row of the specification and every row of the modes is met in the last run
 remain:
 
 - The kit's LU.b, as the sign-off's DRC runs it, passes an N+ region when any part of it lies
-  within 20 um of a substrate tie. Our own check of every part stands in and reads 0 on nn_core,
-  and the sign-off's gap stays open as a ``tool:`` row in ``signoff/pending``.
+  within 20 um of a substrate tie. Our own check of every part stands in and reads 0 on every drawn
+  block, and the sign-off's gap stays open as a ``tool:`` row in ``signoff/pending``.
 - The flow's DRC leaves out the kit's global density rules, as said above.
-- One planted gain-tap slip, both tap switches on the gain-10 line, is not caught: it makes the
-  gain near 18, OUT is still moving at the end of the chop testbench, and the row gives no figure
-  rather than a failing one. It stays in ``signoff/pending`` as a listed miss; a second gain-tap
-  slip, the gain-10 switch on the wrong divider node, is caught by the same row.
-- Two findings of the review of the modes are open. A reset asserted during power-down and
-  released after EN rises skips the 96-tick hold that a wake gets, so the wake can be slower than
-  the figure above. With VDDA up and VDDL absent the static level shifters are not known to fall to
-  power-down; no testbench runs that state yet, so power VDDL before, or with, VDDA.
-- The ``.ci/run`` named above took 21 minutes on eight cores (1275 s) and 142 minutes of CPU time.
-  A second run of the same testbenches took 154 CPU minutes, so the 150 minutes aimed at are met
-  on some runs only.
-- The model's ripple is 5 to 7 % below the transistors' at typical. The deepest spike, at the
-  end of phase A, is about a quarter too shallow in the model.
+- The ``.ci/run`` named above took 36 minutes on eight cores and 209 minutes of CPU
+  time, over the 25 and 150 minutes aimed at. The drawn blocks' extraction, the VDDL watch and the
+  reset's hold in every testbench added about a half to the time; three ways of taking the bench
+  clock off the analog side left runs that stopped with "timestep too small" and were not kept.
+- nn_filter, nn_bias, nn_vddl_watch and the top level are simulated from their schematics, with
+  estimated wire loads at the top level; they are not drawn yet.
+- The model's ripple is 0.2 to 1.6 % below the transistors' at typical.
 - The level shifters' own testbench starts its DC sweep from ngspice's transient fallback at
   slow_cold, where its latches are bistable; no figure depends on that start.
 - The noise figure is an estimate, as said above.

@@ -109,9 +109,9 @@ pins then behave as in power-down:
 
 | Pin, VDDA up and VDDL at 0 V | tt | slow_cold | fast_hot | Row, limit |
 |---|---|---|---|---|
-| VDDA current, reference fed apart | {nv_idd_tt} | {nv_idd_sc} | {nv_idd_fh} | `pd_no_vddl`, at most 1 uA |
-| current out of SENSE_P, 50 mV in | {nv_sp_tt} | {nv_sp_sc} | {nv_sp_fh} | `pd_no_vddl_sense`, at most 100 nA |
-| OUT above VSS | {nv_out_tt} | {nv_out_sc} | {nv_out_fh} | |
+| VDDA current, reference fed apart | 0.0013 uA | 0.0011 uA | 0.0080 uA | `pd_no_vddl`, at most 1 uA |
+| current out of SENSE_P, 50 mV in | 0.0009 nA | 0.0071 nA | 0.39 nA | `pd_no_vddl_sense`, at most 100 nA |
+| OUT above VSS | 0.34 mV | 0.21 mV | 0.61 mV | |
 | SENSE_N | the divider's current, as in power-down | | | |
 
 The watch's pull-up costs 80 to 280 nA from VDDA whenever VDDL is up, which is most of the
@@ -169,61 +169,67 @@ long. LVS does not compare resistor bodies, so it passes; the row `ratio_error` 
 
 ## Results
 
-All figures below come from the `signoff run signoff/narrow_null.toml` of one `.ci/run` on a fresh
-clone of commit aa2ab3b on 2026-12-25 (8 cores, an empty HOME). It ended SIGNOFF OPEN, with every row met and only the listed fault miss of `signoff/pending` open, and
-`signoff run signoff/nn_core.toml` in the same run ended SIGNOFF PASS. nn_core is simulated from its
-drawn layout, extracted with capacitance (fingers merged); the other blocks are simulated from their
-schematics with junction areas, and the clock logic runs in d_cosim. signoff therefore marks the rows
-"met on the schematic". Mismatch samples (10 for offset and ripple, 3 for the test modes, the start
-and wake at the bottom of the range and the offset at gain 20, 2 for the model, fixed seeds) are
-drawn at every corner that a row names.
+All figures below come from one `.ci/run` on a fresh clone of commit b865bfc on 2026-12-26
+(8 cores, an empty HOME). `signoff run` ended SIGNOFF PASS for every configuration: nn_core,
+nn_gain, nn_integrator, nn_level_shift, nn_level_shift_static and the whole circuit, with all 37 of
+its rows met and all 7 of its planted faults caught. nn_core, nn_gain, nn_integrator and both level
+shifters are simulated from their drawn layouts, extracted with capacitance (nn_core's fingers
+merged); nn_bias, nn_filter, nn_vddl_watch and the top level from their schematics with junction
+areas and the top level's wire-load estimates, and the clock logic runs in d_cosim. signoff
+therefore marks the rows "met on the schematic". Mismatch samples (10 for offset and ripple, 3 for
+the test modes, the start and wake at the bottom of the range and the offset at gain 20, 2 for the
+model, fixed seeds) are drawn at every corner that a row names. nn_vddl_watch sits ahead of the
+shifters in the top level's netlist, and ngspice draws mismatch in netlist order, so every sample
+differs from those of earlier runs (the worst offset read 14.0 uV before and 8.3 uV now).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | function_typical: output error, 50 mV in, chopping | at most 1 % | 0.012 % | | | met |
-| function: the same at every corner | at most 1 % | 0.012 % | 0.011 % | 0.014 % | met |
-| offset, worst of 10 mismatch samples | at most 60 uV | 12.8 uV | 11.5 uV | 14.0 uV | met |
-| ripple at OUT, worst of 10 samples | at most 1.5 mV pp | 0.036 mV pp | 0.025 mV pp | 0.056 mV pp | met |
-| gain error over 10 to 110 mV, SENSE_N at -50 / +50 mV | at most 1 % | 0.018 / 0.014 % | 0.015 / 0.013 % | 0.061 / 0.018 % | met |
-| settling of a 10 mV step to 1 % | at most 100 us | 32.4 us | 23.8 us | 36.1 us | met |
-| PSRR, 20 mV pp at 10 kHz on VDDA, 50 mV in | at least 60 dB | 75.4 dB | 71.7 dB | 80.0 dB | met |
-| test mode, frozen A / frozen B, worst of 3 samples | at most 300 us | 16.9 / 17.0 us | 22.5 / 22.5 us | 21.2 / 21.2 us | met |
-| supply current from VDDA, 3.3 V, 27 C | at most 260 uA | 123.8 uA | | | met |
-| loop phase margin, frozen A | at least 45 deg | 68.4 deg | 63.7 deg | 72.2 deg | met |
-| filter amplifier phase margin | at least 45 deg | 55.0 deg | 56.0 deg | 53.7 deg | met |
-| start-up from the supply ramp to 1 %, 50 mV in | at most 300 us | 46.8 us | 41.4 us | 50.2 us | met |
-| input noise at 10 kHz, estimate (stretch) | at most 40 nV/rtHz | 37.7 | 36.1 | 39.4 | stretch, met |
-| offset, worst sample (stretch) | at most 20 uV | 12.8 uV | 11.5 uV | 14.0 uV | stretch, met |
-| model_ripple: model's ripple against the transistors, samples 1 and 2 | at most 25 % | 5.4 / 6.7 % | | | met |
+| function: the same at every corner | at most 1 % | 0.012 % | 0.011 % | 0.015 % | met |
+| offset, worst of 10 mismatch samples | at most 60 uV | 7.1 uV | 6.5 uV | 8.3 uV | met |
+| ripple at OUT, worst of 10 samples | at most 1.5 mV pp | 0.026 mV pp | 0.016 mV pp | 0.042 mV pp | met |
+| gain error over 10 to 110 mV, SENSE_N at -50 / +50 mV | at most 1 % | 0.018 / 0.014 % | 0.016 / 0.013 % | 0.062 / 0.018 % | met |
+| settling of a 10 mV step to 1 % | at most 100 us | 32.6 us | 24.2 us | 36.4 us | met |
+| PSRR, 20 mV pp at 10 kHz on VDDA, 50 mV in | at least 60 dB | 75.5 dB | 71.8 dB | 80.3 dB | met |
+| test mode, frozen A / frozen B, worst of 3 samples | at most 300 us | 16.1 / 16.1 us | 14.4 / 14.4 us | 19.5 / 19.5 us | met |
+| supply current from VDDA, 3.3 V, 27 C | at most 260 uA | 124.0 uA | | | met |
+| loop phase margin, frozen A | at least 45 deg | 68.5 deg | 63.8 deg | 72.3 deg | met |
+| filter amplifier phase margin | at least 45 deg | 55.0 deg | 56.0 deg | 53.6 deg | met |
+| start-up from the supply ramp to 1 %, 50 mV in | at most 300 us | 58.4 us | 52.8 us | 62.1 us | met |
+| input noise at 10 kHz, estimate (stretch) | at most 40 nV/rtHz | 37.8 | 36.2 | 39.5 | stretch, met |
+| offset, worst sample (stretch) | at most 20 uV | 7.1 uV | 6.5 uV | 8.3 uV | stretch, met |
+| model_ripple: model's ripple against the transistors, samples 1 and 2 | at most 25 % | 0.23 / 1.6 % | | | met |
 | logic_bench: failed checks around the model | 0 | 0 | | | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | met |
-| flow_setup, flow_hold: worst slack, slow and fast, 5 % derate | at least 0 ns | 4.168 / 0.110 ns | | | met |
+| flow_setup, flow_hold: worst slack, slow and fast, 5 % derate | at least 0 ns | 4.169 / 0.114 ns | | | met |
 | flow_violations: routing, DRC and antenna | 0 | 0 | | | met |
 | level_shift_cross: phase shifter at ss, -40 C, VDDL 1.08 V, VDDA 3.6 V | reaches both rails | | 1 (yes) | | met (project row) |
 | level_shift_static: mode-line shifter | reaches both rails | 1 | 1 | 1 | met (project row) |
 | level_shift_static_cross: the same at ss, -40 C, VDDL 1.08 V, VDDA 3.6 V | reaches both rails | | 1 (yes) | | met (project row) |
-| function_cross: output error at the same point | at most 1 % | | 0.014 % | | met (project row) |
-| latchup: N+ outside wells over 20 um from a tie, nn_core | 0 | 0 | | | met (project row) |
-| pd_current: VDDA current in power-down, reference fed apart, SENSE_N at -50 and +50 mV | at most 1 uA | 0.018 uA | 0.013 uA | 0.032 uA | met (project row) |
+| function_cross: output error at the same point | at most 1 % | | 0.016 % | | met (project row) |
+| latchup: N+ outside wells over 20 um from a tie, every drawn block | 0 | 0 | | | met (project row) |
+| pd_current: VDDA current in power-down, reference fed apart, SENSE_N at -50 and +50 mV | at most 1 uA | 0.17 uA | 0.10 uA | 0.24 uA | met (project row) |
 | pd_out: OUT above VSS in power-down | at most 5 mV | 0.38 mV | 0.26 mV | 0.63 mV | met (project row) |
-| wake: EN rising to OUT within 1 %, 10 mV in, SENSE_N -50 mV, worst of 3 | at most 100 us | 51.2 us | 39.1 us | 55.7 us | met (project row) |
-| startup_low: supply ramp to OUT within 1 %, 10 mV in, SENSE_N -50 mV, worst of 3 | at most 300 us | 59.1 us | 47.1 us | 63.8 us | met (project row) |
-| gain20: gain error over 5 to 55 mV at GAIN high, SENSE_N at -50 / +50 mV | at most 1 % | 0.035 / 0.028 % | 0.030 / 0.025 % | 0.124 / 0.039 % | met (project row) |
-| offset20: offset at gain 20, 25 mV in, worst of 3 | at most 60 uV | 3.0 uV | 3.4 uV | 3.2 uV | met (project row) |
-| settling20: 5 mV step from 25 mV at gain 20, to 1 % | at most 100 us | 36.1 us | 29.6 us | 39.9 us | met (project row) |
-| loop_stability20: loop phase margin at gain 20, frozen A | at least 45 deg | 70.2 deg | 65.9 deg | 73.7 deg | met (project row) |
-| psrr_top: PSRR at 110 mV in, SENSE_N +50 mV | at least 60 dB | 75.7 dB | 71.7 dB | 80.5 dB | met (project row) |
+| pd_no_vddl: VDDA current with VDDL at 0 V, SENSE_N at -50 and +50 mV | at most 1 uA | 0.0013 uA | 0.0011 uA | 0.0080 uA | met (project row) |
+| pd_no_vddl_sense: current out of SENSE_P with VDDL at 0 V | at most 100 nA | 0.0009 nA | 0.0071 nA | 0.39 nA | met (project row) |
+| wake: EN rising to OUT within 1 %, reset released 0.5 us after EN, 10 mV in, SENSE_N -50 mV, worst of 3 | at most 100 us | 52.5 us | 42.1 us | 57.2 us | met (project row) |
+| startup_low: supply ramp to OUT within 1 %, 10 mV in, SENSE_N -50 mV, worst of 3 | at most 300 us | 72.2 us | 64.5 us | 76.9 us | met (project row) |
+| gain20: gain error over 5 to 55 mV at GAIN high, SENSE_N at -50 / +50 mV | at most 1 % | 0.036 / 0.028 % | 0.031 / 0.027 % | 0.123 / 0.037 % | met (project row) |
+| offset20: offset at gain 20, 25 mV in, worst of 3 | at most 60 uV | 5.7 uV | 4.3 uV | 7.0 uV | met (project row) |
+| settling20: 5 mV step from 25 mV at gain 20, to 1 % | at most 100 us | 36.5 us | 30.1 us | 40.3 us | met (project row) |
+| loop_stability20: loop phase margin at gain 20, frozen A | at least 45 deg | 70.4 deg | 66.1 deg | 73.8 deg | met (project row) |
+| psrr_top: PSRR at 110 mV in, SENSE_N +50 mV | at least 60 dB | 75.7 dB | 71.7 dB | 80.7 dB | met (project row) |
 
-The test-mode rows see a step of 8.5 to 17.9 mV at OUT at each mode change on their samples
-(`testmode.step_b_mv`, `step_a_mv`), raw offsets of -424 to -897 uV. The noise row is an estimate:
+The test-mode rows see a step of 1.7 to 12.4 mV at OUT at each mode change on their samples
+(`testmode.step_b_mv`, `step_a_mv`), raw offsets of 87 to 619 uV in magnitude. The noise row is an estimate:
 the OTA's own input-referred density in frozen A, folded at the odd harmonics of the 500 kHz chop
 frequency, added in power to the density of everything outside the OTA (the filter, its level shift
 and the bias, which no chopper reaches) from a closed-loop `.noise` frozen in A at each corner's own
-VI. The two parts read 26.9 and 26.4 nV/rtHz at tt, 23.1 and 27.7 at slow_cold and 30.8 and
-24.5 at fast_hot (`noise.en_ota_nv`, `noise.en_filter_nv`); the OTA's frozen density at 10 kHz,
+VI. The two parts read 26.9 and 26.5 nV/rtHz at tt, 23.1 and 27.8 at slow_cold and 30.8 and
+24.6 at fast_hot (`noise.en_ota_nv`, `noise.en_filter_nv`); the OTA's frozen density at 10 kHz,
 flicker included, is 28.8, 24.7 and 33.0 nV/rtHz (`noise.en_frozen_nv`). After a change of GAIN
 while chopping, OUT settles within 0.5 mV of its new value in 37.6 us in the logic testbench
-(`logic.gain_settle_us`). The chop testbench also prints how long the output chopper's two switches
+(`logic.gain_settle_us`), a figure of the loop model that has not been run on the transistors. The chop testbench also prints how long the output chopper's two switches
 both conduct (about 1.5 ns, `chop.overlap_n_ns`), which `doc/offset_budget.rst` turns into offset.
 
 `signoff run signoff/nn_core.toml` in the same CI run passed DRC, LVS and the core_gain row on Magic's
@@ -265,17 +271,18 @@ chop --corner ss_hot_3v0`): the offset at gain 20 read 1.1, 2.7 and 1.6 uV on sa
 at gain 10 0.34 to 12.7 uV on 10 samples. The other crossings have not been run again with those
 testbenches.
 
-`make test` runs both sign-offs after the Python and RTL tests. The `.ci/run` above printed "CI
-time: 1275 s wall, 8494 s user and 55 s system CPU" on 8 cores: 21 minutes, and 142 minutes of CPU
-time, of which 1096 s of wall time went to the whole circuit's rows and 98 s to its planted faults.
-A second clean-clone run of the same testbenches (508d92e, a docs commit) printed 1357 s wall and
-9246 s (154 minutes) of CPU time, and two runs before the last cut (c1584b4 and 644ef9a) printed
-8945 and 9452 s. The wall time is within the 25 minutes aimed at, but the CPU time sits at the
-150 minutes aimed at and was over it on one of the two runs of the same testbenches, so that aim is
-not met with any margin. On 2 cores 142 to 154 CPU minutes would come to about 71 to 77 minutes (an
-estimate, not run). The testbenches stop the bench clock while the phases
-are frozen, which the analog side cannot see, and settle the gain levels and the starts of the step
-and psrr testbenches frozen (`doc/design_notes.rst`, "Frozen phases with the clock stopped").
+`make test` runs every sign-off after the Python and RTL tests: each drawn block's configuration,
+then the whole circuit. The `.ci/run` above printed "CI time: 2142 s wall, 12485 s user and 76 s
+system CPU" on 8 cores: 36 minutes and 209 minutes of CPU time, over the 25 minutes and 150 CPU
+minutes aimed at (listed as `ci_time` in `signoff/pending`). The whole circuit's rows took 1570 s
+of wall time and its planted faults 416 s. Summed over the runs of each testbench (wall time, eight
+runs at once): chop 3500 s (43 runs), gain 2511 s (12), startup 2206 s (12), step 1473 s (6),
+psrr 775 s (6), testmode 176 s (9), level_shift 169 s (4), powerdown 158 s (6). Before the blocks
+were drawn (aa2ab3b) the same CI took 1275 s and 142 CPU minutes. The extraction of the drawn
+blocks, the VDDL watch with the shifters' pull-downs and the reset's 96-tick hold in every
+testbench account for the difference, and the attempts to win it back are in the design notes
+("Sign-off time with the blocks drawn"). On 2 cores 209 CPU minutes would come to about
+105 minutes (an estimate, not run), inside CI's 120 minutes with little to spare.
 
 ## Clock logic, loop model and planted faults
 
@@ -306,21 +313,20 @@ connection opened, because ngspice draws mismatch in netlist order.
 
 | Planted fault | Patch | Caught by |
 |---|---|---|
-| C_I drawn at 40 pF: moves the model's C_I and the loop's crossover | `tests/faults/nn_integrator_40pf.patch` | row `loop_stability` (43 deg at slow_cold, limit 45) |
-| level shifter's latch PMOS sized like its input NMOS | `tests/faults/nn_level_shift_strong_latch.patch` | row `level_shift_cross` (0, the shifter stops switching) |
+| C_I drawn at 40 pF, in the integrator's schematic and layout alike: moves C_I and the loop's crossover | `tests/faults/nn_integrator_40pf.patch` | row `loop_stability` (43.6 deg at slow_cold, limit 45) |
+| the phase shifter's latch PMOS drawn at 2/0.5 um in place of 0.5/2 um, in schematic and layout | `tests/faults/nn_level_shift_strong_latch.patch` | row `level_shift_cross` (0, the shifter stops switching) |
 | a missing substrate-tie row in nn_core's layout | `tests/faults/nn_core_missing_tie.patch` | row `latchup` |
 | a phase change into A that skips the gap, in nn_clock | `tests/faults/nn_clock_no_gap.patch` | row `logic_bench` |
+| one divider unit drawn 10 % long, in nn_gain's layout (its own configuration) | `tests/faults/nn_gain_long_unit.patch` | row `ratio_error` of `signoff/nn_gain.toml` (0.50 %, limit 0.1 %); LVS passes it |
 | a chopper drawn with its sources swapped, in nn_core | `tests/faults/nn_core_swapped_chopper.patch` | LVS of `signoff/nn_core.toml` |
-| the filter's output-device gate pulled up to VDDA in power-down, in nn_filter | `tests/faults/nn_filter_output_gate_high.patch` | row `pd_current` (191 uA at tt, 147 to 233 uA over the corners) |
-| the gain-10 tap switch on the node one unit above its tap, in nn_gain | `tests/faults/nn_gain_tap10_wrong_node.patch` | row `function_typical` (33.3 % at tt) |
-| both tap switches on the gain-10 line, so both taps join FB, in nn_gain | `tests/faults/nn_gain_shared_tap_gate.patch` | not caught, a listed miss in `signoff/pending`: the gain comes out near 18 and OUT is still moving at the end of the chop testbench, which gives no figure, and the faults check counts only a row that turns from pass to fail |
+| the filter's output-device gate pulled up to VDDA in power-down, in nn_filter | `tests/faults/nn_filter_output_gate_high.patch` | row `pd_current` (147 to 234 uA over the corners) |
+| the gain-10 tap switch on the node one unit above its tap, in nn_gain's schematic and layout | `tests/faults/nn_gain_tap10_wrong_node.patch` | row `function_typical` (33.3 % at tt) |
+| both tap switches on the gain-10 line, so both taps join FB, in nn_gain's schematic and layout | `tests/faults/nn_gain_shared_tap_gate.patch` | row `psrr_top` (29.4 to 56.9 dB, limit 60): the gain near 18 leaves OUT near 2 V at the top of the range |
 
 `signoff/pending`, which `make test` prints, holds the `tool:` row for the kit's LU.b, the row
-that says why the wide-line rules are not copied, the gain-tap slip that the faults check counts
-as a miss, and two findings of the review of the modes that are not mended yet: a reset held
-through power-down skips the wake's hold, and nothing yet shows the IP with VDDA up and VDDL absent
-(the rows `pd_no_vddl` and `pd_no_vddl_sense` are not built). Every row of the specification and
-every built row of the modes is met.
+that says why the wide-line rules are not copied, and `ci_time`: the sign-off is over the 25
+minutes and 150 CPU minutes aimed at (see the design notes, "Sign-off time with the blocks drawn").
+Every row of the specification and every row of the modes is met.
 
 ## Files
 
