@@ -554,6 +554,16 @@ matches, and the configuration rebuilds the layouts under each fault. The strong
 w=2 um at l=0.5 um (16 times the W/L) to stop the phase shifter at its worst supply pair: at
 w=0.5 um and l=0.5 um it still reached both rails, with 2 ns delays.
 
+**Testbench windows at the crossings after the reset's hold.** ``make crossings`` of b865bfc gave
+two rows no figure. At ss, 100 C, 3.0 V the start-up testbench's wake at the bottom of the range
+was within 1 % about 63 us after EN, but its 2 us means still moved 0.29 mV over the last 50 us of
+the 230 us run; run to 300 us in a copy it read 66.4 us (limit 100 us). At fast_hot with SENSE_N at
+-50 mV, 8 of 10 mismatch samples of the gain testbench were still moving 0.49 mV at the end of the
+first level's 40 us of chopping, from a frozen-A level 3.1 mV above the target on sample 1. A first
+level frozen 12 us longer gave the same 0.49 mV, so its chopping time is short, not its start. Both
+are windows of the testbenches at points outside CI's corners, and the gain case stays open in
+``signoff/pending``.
+
 Loop model
 ----------
 

@@ -56,26 +56,26 @@ gap with both switches off).
      - PMOS overlap
      - PMOS skew
    * - tt
-     - 1.49 ns
-     - 0.56 ns
-     - -0.08 ns
-     - 0.52 ns
+     - 1.54 ns
+     - 0.58 ns
+     - -0.09 ns
+     - 0.55 ns
    * - slow_cold
-     - 1.52 ns
-     - 0.54 ns
-     - -0.12 ns
-     - 0.50 ns
-   * - fast_hot
-     - 1.48 ns
+     - 1.59 ns
      - 0.57 ns
-     - -0.03 ns
+     - -0.14 ns
      - 0.54 ns
+   * - fast_hot
+     - 1.53 ns
+     - 0.59 ns
+     - -0.04 ns
+     - 0.56 ns
 
 These come from the nominal runs of ``signoff run signoff/narrow_null.toml`` in the ``.ci/run`` of
-aa2ab3b, with the core extracted. On the 39 mismatch samples of the same run at both gains the NMOS
-overlap stays within 1.47 to 1.53 ns and its skew under 0.61 ns. The crossings run (``make crossings``) gives the longest NMOS overlap at ss,
-100 C, 3.0 V (2.19 ns, with a PMOS gap of 0.39 ns) and the largest skew at ff, 100 C, 3.0 V (0.85 ns).
-The budget's two chopper terms grow there to about 1.2 and 2.6 uV.
+b865bfc, with the core and the level shifters extracted. On the 39 mismatch samples of the same run
+at both gains the NMOS overlap stays within 1.51 to 1.62 ns and its skew under 0.62 ns. The crossings run of b865bfc (``make crossings``) gives the longest NMOS overlap at
+ss, 100 C, 3.0 V (2.29 ns, with a PMOS gap of 0.43 ns) and the largest skew at ff, 100 C, 3.0 V
+(0.88 ns). The budget's two chopper terms grow there to about 1.2 and 2.6 uV.
 
 The NMOS pair overlaps for about 1.5 ns at each of the two changes, so the cascodes share a node for
 about 3 ns in every 2 us. With a 3 sigma cascode mismatch of 0.66 mV (7 mV um over 128 x 16 um, for
@@ -85,8 +85,8 @@ inversion) and Gm of 96 uS at fast_hot, the term is 0.66 mV x 75 uS x 3 ns / (2 
 in which the PMOS sources' 3 uA charges P1 and P2 alone, equally at both changes. At ff, -40 C it
 overlaps by 0.07 ns, which adds far less than the NMOS pair's term.
 
-The skew of at most 0.61 ns makes one half of the chop period longer than the other by that much. A raw
-offset of 6 mV (the plan's design value, 4 sigma) then leaves 6 mV x 0.61 ns / 2 us, about 1.8 uV.
+The skew of at most 0.62 ns makes one half of the chop period longer than the other by that much. A raw
+offset of 6 mV (the plan's design value, 4 sigma) then leaves 6 mV x 0.62 ns / 2 us, about 1.9 uV.
 
 Gain taps
 ---------
@@ -99,5 +99,5 @@ the switch adds 0.2 kOhm to each. The charge term grows by that fraction at gain
 inside its 6 uV) and is about half as large at gain 20, where the source impedance is half. The tap
 switches change state only when GAIN changes or the hold ends, so their own channel charge gives one
 step at FB that the loop settles, and no offset. The ``offset20`` row holds the result at 25 mV in
-on 3 samples at every corner: 3.0, 3.4 and 3.2 uV on the worst sample at tt, slow_cold and fast_hot
-in the ``.ci/run`` of aa2ab3b, and 2.7 uV at ss, 100 C, 3.0 V (the chop testbench alone at that crossing).
+on 3 samples at every corner: 5.7, 4.3 and 7.0 uV on the worst sample at tt, slow_cold and fast_hot
+in the ``.ci/run`` of b865bfc, and 6.6 uV at ss, 100 C, 3.0 V (``make crossings`` of the same commit).

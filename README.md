@@ -60,11 +60,11 @@ shift sit inside the loop, so the OTA's DC gain divides them.
 The input chopper breaks before it makes: a gap of one clock tick (125 ns) separates phases A and B,
 and the pair gates hold their charge over it. The output and source choppers run from a third phase,
 PHC, which changes in the middle of each gap. Its complementary pair C/CB crosses at 1.3 to 2.1 V,
-so the two NMOS switches of the output chopper both conduct for about 1.5 ns at each change (2.2 ns
+so the two NMOS switches of the output chopper both conduct for about 1.5 ns at each change (2.3 ns
 at the slowest crossing), and the two NMOS cascodes share a source node only then. The PMOS pair of
-the source chopper leaves a gap of up to 0.39 ns, except at ff, -40 C, where it overlaps by 0.07 ns.
+the source chopper leaves a gap of up to 0.43 ns, except at ff, -40 C, where it overlaps by 0.07 ns.
 The chop testbench measures both at every corner, and `doc/offset_budget.rst` turns them into
-offset: about 0.8 uV from the overlap and 1.8 uV from the skew of up to 0.61 ns between the two
+offset: about 0.8 uV from the overlap and 1.9 uV from the skew of up to 0.62 ns between the two
 changes at the three corners. Were the pairs joined for the whole gap, the cascodes' V_T mismatch
 would reach the output unchopped (150 uV at the input for 1 mV of mismatch).
 
@@ -238,38 +238,40 @@ extraction: A_OTA is 115.5, 116.9 and 111.8 dB at tt, slow_cold and fast_hot (li
 ### Crossings
 
 `make crossings` ran each block's shortest testbench once at the crossings of the ranges that the
-three corners leave out, with the circuit and testbenches of commit 0b32458 (nominal devices, nn_core
-extracted), on 2026-12-25 after the CI run above, and took 46 minutes on 8 cores. It also ran the chop
-testbench at ff, 100 C, 3.0 V with SENSE_N at -50 mV, the start at the bottom of the range (10 mV
-in, SENSE_N at -50 mV) at every crossing, the gain testbench at fast_hot on 10 mismatch samples, and
-the chop testbench on 10 mismatch samples at ss, 100 C, 3.0 V. Every row that these testbenches
-reach was met but one: at ss, 100 C, 3.0 V the offset at gain 20 gave no figure on mismatch sample 3
-of 3. That case was mended and run again with the testbenches of aa2ab3b (below). The figures
-closest to a limit or a budget:
+three corners leave out, with the circuit and testbenches of commit b865bfc (nominal devices;
+nn_core, nn_gain, nn_integrator and both shifters extracted), on 2026-12-26 after the CI run above.
+It also ran the chop testbench at ff, 100 C, 3.0 V with SENSE_N at -50 mV, the start at the bottom
+of the range (10 mV in, SENSE_N at -50 mV) at every crossing, the gain testbench at fast_hot on 10
+mismatch samples, and the chop testbench on 10 mismatch samples at ss, 100 C, 3.0 V (3 at gain 20).
+Every row that these testbenches reach was met but two, both for want of testbench time rather than
+a missed limit (below). The figures closest to a limit or a budget:
 
 | Crossing | Closest figures |
 |---|---|
-| ss, 100 C, 3.0 V, wcs | filter GBW 4.43 MHz (budget 5 MHz), filter tail 0.34 V, A_OTA in the VI window 94.0 dB, chopper overlap 2.19 ns, offset 6.3 uV (8.2 uV at VDDA 3.6 V); start at the bottom of the range 73.5 us, wake 65.8 us |
-| ff, 100 C, 3.0 V, bcs | fold margin 625 mV, chopper skew 0.85 ns, offset 5.2 uV; with SENSE_N at -50 mV, offset 4.8 uV and output error 0.009 %; start at the bottom 63.2 us |
-| ff, -40 C, VDDA 3.6 V, wcs | offset 9.3 uV, output error 0.018 %, loop phase margin 63.1 deg (65.4 deg at gain 20) |
-| ff, -40 C, VDDA 3.6 V, bcs | ripple 0.013 mV pp, filter amplifier phase margin 50.1 deg (limit 45), loop crossover 25.2 kHz (23.2 kHz at gain 20) |
-| tt, bcs | offset 4.8 uV, filter amplifier phase margin 52.6 deg |
-| tt, wcs | offset 7.4 uV, loop phase margin 66.5 deg; start at the bottom 61.5 us |
+| ss, 100 C, 3.0 V, wcs | filter GBW 4.42 MHz (budget 5 MHz), filter tail 0.34 V, A_OTA in the VI window 94.0 dB, chopper overlap 2.29 ns, offset 6.7 uV (8.8 uV at VDDA 3.6 V); loop crossover 14.0 kHz at gain 20 |
+| ff, 100 C, 3.0 V, bcs | fold margin 625 mV, chopper skew 0.88 ns, offset 5.6 uV; with SENSE_N at -50 mV, offset 5.1 uV and output error 0.010 %; start at the bottom 75.5 us, wake 55.7 us |
+| ff, -40 C, VDDA 3.6 V, wcs | offset 9.6 uV, output error 0.019 %, loop phase margin 63.2 deg (65.6 deg at gain 20) |
+| ff, -40 C, VDDA 3.6 V, bcs | filter amplifier phase margin 50.1 deg (limit 45), loop crossover 25.0 kHz (23.0 kHz at gain 20), PMOS chopper overlap 0.07 ns |
+| tt, bcs | offset 5.0 uV, filter amplifier phase margin 52.5 deg |
+| tt, wcs | offset 7.7 uV (9.2 uV at VDDA 3.6 V), loop phase margin 66.6 deg; start at the bottom 73.4 us, wake 54.4 us |
 
-The start at the bottom of the range took 43.8 to 73.5 us from the supply ramp at the six
-crossings, and the wake 36.6 to 65.8 us, so the dead zone below the filter's window shows at none
-of them. The gain row's worst point, fast_hot with SENSE_N at -50 mV, read 0.029 to 0.287 % on 10
-mismatch samples (limit 1 %), against 0.066 % on the nominal circuit. At ss, 100 C, 3.0 V, where 2 of
-10 samples once started too late for the chop testbench, all 10 samples gave figures: offset 0.23 to
-12.3 uV, output error 0.025 to 0.219 %, ripple up to 0.051 mV pp. At gain 20 there, samples 1 and 2
-read 1.0 and 1.5 uV, but on sample 3 the frozen phase left OUT 18.7 mV from its target when chopping
-began at 40 us, the loop has its slowest crossover there (14.1 kHz at gain 20), and the 2 us means
-still moved 0.100 mV over the last 20 us of the 110 us run, so the testbench gave no figure. The
-chop testbench now chops 20 us longer at gain 20. With the testbenches of aa2ab3b the chop
-testbench was run again at that crossing on the same samples (`signoff sim signoff/crossings.toml
-chop --corner ss_hot_3v0`): the offset at gain 20 read 1.1, 2.7 and 1.6 uV on samples 1 to 3, and
-at gain 10 0.34 to 12.7 uV on 10 samples. The other crossings have not been run again with those
-testbenches.
+At the bottom of the range the start took 58.2 to 75.5 us from the supply ramp at five of the six
+crossings, and the wake 37.1 to 55.7 us, with reset asserted in power-down and released 0.5 us
+after EN. At ss, 100 C, 3.0 V the start-up testbench gave no figure: OUT was within 1 % of its final
+value about 63 us after EN, but its 2 us means still moved 0.29 mV over the last 50 us of the
+230 us run. Run once to 300 us at that crossing (a copy of the testbench and the measurement with
+the stop moved, not committed) it read a start of 85.4 us and a wake of 66.4 us (limits 300 and
+100 us), so the dead zone below the filter's window shows at none of the crossings while the hold
+is served. The testbench in CI keeps 230 us, which its three corners need.
+
+The gain testbench at fast_hot with SENSE_N at -50 mV gave no figure on 8 of its 10 mismatch
+samples (`gain_mismatch`, a row of `signoff/crossings.toml` only). At the first level (10 mV in)
+sample 1 sat 3.1 mV above its target in frozen A, and after 40 us of chopping its 2 us means still
+moved 0.49 mV over the 25 us window. The nominal runs of the CI's gain rows settle within their
+windows (0.062 and 0.018 % at that corner). A first level frozen 12 us longer gave the same
+0.49 mV, so the shortfall is the chopping time of each level, not the start; it stays open in
+`signoff/pending` (`gain_samples_settling`). At ss, 100 C, 3.0 V, the ten chop samples read 4.2 to
+7.9 uV of offset and up to 0.033 mV pp of ripple, and the three at gain 20 read 3.9 to 6.6 uV.
 
 `make test` runs every sign-off after the Python and RTL tests: each drawn block's configuration,
 then the whole circuit. The `.ci/run` above printed "CI time: 2142 s wall, 12485 s user and 76 s
@@ -325,8 +327,9 @@ connection opened, because ngspice draws mismatch in netlist order.
 
 `signoff/pending`, which `make test` prints, holds the `tool:` row for the kit's LU.b, the row
 that says why the wide-line rules are not copied, and `ci_time`: the sign-off is over the 25
-minutes and 150 CPU minutes aimed at (see the design notes, "Sign-off time with the blocks drawn").
-Every row of the specification and every row of the modes is met.
+minutes and 150 CPU minutes aimed at (see the design notes, "Sign-off time with the blocks drawn"),
+and `gain_samples_settling`, the gain testbench's mismatch samples at one crossing (above). Every
+row of the specification and every row of the modes is met.
 
 ## Files
 
