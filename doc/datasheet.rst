@@ -227,7 +227,7 @@ and logic).
 - The VDDA current in power-down is at most 0.24 uA over the corners (fast_hot; 0.17 uA at tt),
   with the reference fed from a supply of its own (row ``pd_current``, limit 1 uA), and OUT stays
   within 0.63 mV of VSS (row ``pd_out``, limit 5 mV). Most of that current is nn_vddl_watch's
-  pull-up, 80 to 280 nA over the corners whenever VDDL is up.
+  pull-up, which draws whenever VDDL is up (the current read 13 to 32 nA before the watch).
 - The 5 uA reference current, if it stays on, flows through nn_bias's switch XNPD into VSS; the
   IBIAS pin then sits 3.1 to 4.1 mV above VSS (3.6 mV at tt).
 - SENSE_P carries only leakage, 0.08 nA at tt and up to 0.53 nA at fast_hot. SENSE_N carries the

@@ -221,15 +221,16 @@ start-up runs, which chop for about 180 us to show the start, the wake and a set
 **Sign-off time with the blocks drawn.** With the four leaf blocks extracted, the VDDL watch and
 the shifters' pull-downs, and the reset's hold counted in every testbench, the whole-circuit
 configuration took 2045 s of wall time and 12,424 s of CPU time on eight cores (``signoff run
-signoff/narrow_null.toml`` of 93070c3, while two helpers' block runs shared the machine at its
+signoff/narrow_null.toml`` of 2d5bf78, while other block runs shared the machine at its
 start), against 1194 s of wall time before the blocks were drawn (aa2ab3b). On the chop testbench at tt, nominal and at VDDA
 3.6 V, the extraction adds 16 % (gain divider 6.6 %, shifters 4.8 %, C_I none) and the watch and
-pull-downs 8 %. The clock's pulse source is the largest single cost: nothing analog loads it, but
+pull-downs 8 % of CPU time (``signoff sim signoff/narrow_null.toml chop --corner tt --samples 0``
+on copies with layout keys or devices taken out, run side by side). The clock's pulse source is the largest single cost: nothing analog loads it, but
 every corner of the pulse sets a breakpoint on the whole circuit. Three ways of taking it off the
 analog side were tried, and none held:
 
 - A ring of one NOR gate on the digital side, running while the testbench's CLK line is high, with
-  every step bounded at 50 ns. The whole-circuit configuration took 1207 s and 7,844 s (2d5bf78),
+  every step bounded at 50 ns. The whole-circuit configuration took 1207 s and 7,844 s (979995b),
   but 9 of its runs stopped with "timestep too small" within a few nanoseconds of a phase change
   (at PHC, PHA, TAP10, NOL or SENSE_P), and under the shared-tap fault two psrr runs gave no
   figure. d_cosim also printed "XSPICE time is behind vtime", where ngspice took back a step after
@@ -540,8 +541,9 @@ at IBIAS, whose clamp and sinks were both on. nn_vddl_watch now raises a line NO
 absent (an NMOS gated by VDDL against a 60 um long PMOS pull-up), and each shifter has a pull-down
 on either latch node, of which the top drives one from NOL and ties the other to VSS. Each line so
 falls to the level that power-down gives it: A on, B off, C high, PD high, HOLD_N, G10 and G20 low.
-The pull-up draws 80 to 280 nA over the corners whenever VDDL is up, which is now most of the
-power-down current (0.10 to 0.24 uA, against 13 to 32 nA before). With VDDL ramping 50 us after
+The pull-up draws whenever VDDL is up (80 to 280 nA over the corners in a DC simulation of the
+device alone, not kept), which is now most of the power-down current (0.10 to 0.24 uA, against 13
+to 32 nA before). With VDDL ramping 50 us after
 VDDA (``signoff sim signoff/narrow_null.toml vddl_late --corner tt,slow_cold,fast_hot --samples 0``)
 the VDDA current before VDDL was 1.1 to 7.9 nA, SENSE_P carried under 0.03 nA, and after reset OUT
 settled to 99.97, 99.98 and 100.05 mV at 10 mV in.

@@ -90,8 +90,8 @@ shifter also has a pull-down on either side of its latch for the case of VDDL ab
 overrides TEST and GAIN: nn_bias turns its sinks off, so every bias current of the IP stops,
 nn_filter pulls its output device's gate and OUT to VSS, and the logic stops in phase A with B off,
 VI's hold on and both taps open. When EN rises the logic keeps VI held for 96 more ticks (12 us)
-while the biases come back, then starts as from reset. While VI is held (during reset, and for
-those 96 ticks after power-down), nn_filter drives VI to about 1.44 times its level shift (OUT near
+while the biases come back, then starts as from reset. While VI is held (during reset and power-down,
+and for the 96 ticks after either), nn_filter drives VI to about 1.44 times its level shift (OUT near
 0.3 V) and nn_gain puts FB on SENSE_P, so the loop starts inside the filter's input window at every
 input. GAIN high moves FB to the tap one
 unit above SENSE_N, which halves the divider's feedback factor, and lets go of half of C_I, so Gm /
@@ -114,8 +114,8 @@ pins then behave as in power-down:
 | OUT above VSS | 0.34 mV | 0.21 mV | 0.61 mV | |
 | SENSE_N | the divider's current, as in power-down | | | |
 
-The watch's pull-up costs 80 to 280 nA from VDDA whenever VDDL is up, which is most of the
-power-down current.
+The watch's pull-up draws from VDDA whenever VDDL is up, and it is most of the power-down current,
+which rose from 13 to 32 nA (aa2ab3b) to 0.10 to 0.24 uA over the corners (b865bfc).
 
 ## Layout
 
