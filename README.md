@@ -276,7 +276,9 @@ windows (0.062 and 0.018 % at that corner). A first level frozen 12 us longer ga
 `make test` runs every sign-off after the Python and RTL tests: each drawn block's configuration,
 then the whole circuit. The `.ci/run` above printed "CI time: 2142 s wall, 12485 s user and 76 s
 system CPU" on 8 cores: 36 minutes and 209 minutes of CPU time, over the 25 minutes and 150 CPU
-minutes aimed at (listed as `ci_time` in `signoff/pending`). The whole circuit's rows took 1570 s
+minutes aimed at (listed as `ci_time` in `signoff/pending`). A second clean-clone run, of
+f210b02 (docs and the pending list only), was also green and printed 2192 s wall and 13,214 s of
+CPU time (220 minutes). The whole circuit's rows took 1570 s
 of wall time and its planted faults 416 s. Summed over the runs of each testbench (wall time, eight
 runs at once): chop 3500 s (43 runs), gain 2511 s (12), startup 2206 s (12), step 1473 s (6),
 psrr 775 s (6), testmode 176 s (9), level_shift 169 s (4), powerdown 158 s (6). Before the blocks
