@@ -341,8 +341,8 @@ one meander, so the top string, R19 with R20 and R20 alone all keep the array's 
 **Small metal under lone vias.** The divider's first DRC flagged M2.d and M3.d at the lone via
 stacks of R20's riser, TAP20 and the tie's rail vias, and M2.b where the tie's first Via1 sat
 0.3 um beyond its Metal2 strap. The stacks got landing pads, and the rail moved onto that via.
-The kit module's single-rail ``ptap`` and ``ntap`` also draw a 0.12 um2 Metal2 strap, under the
-0.144 um2 of M2.d, so nn_integrator lengthens each strap by 1 um.
+The kit module's ``ptap`` and ``ntap`` with a single rail also drew a 0.12 um2 Metal2 strap, under
+the 0.144 um2 of M2.d, so the tie row now draws a lone rail's strap at least 1 um long.
 
 **MIM area.** MIM.g allows at most 5625 um2 a device, and each 81.5 um square of C_I is 6642 um2.
 Every square is drawn as two 81.5 x 40.75 um units, and the schematic gives each square as two
@@ -361,7 +361,8 @@ whole-circuit testbenches do.
 thick oxide, and the two mirrored PMOS rows left a 0.24 um pSD gap at the cell's axis (pSD.b). The
 tie is set in by 0.65 um, and one pSD covers both rows. A configuration that lists only one of the
 two shifters cannot run ``benches/level_shift.sp``, which holds both (ngspice stops on the unknown
-subcircuit), so each shifter has a testbench of its own.
+subcircuit), so each shifter has a testbench of its own, both on one shared include
+(``benches/include/shift_rails.sp``).
 
 **Our LU.b check in a block's own configuration.** A command testbench in a kind analog
 configuration needs the cell that it measures, and signoff then refuses figures from a command that

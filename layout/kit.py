@@ -162,7 +162,8 @@ def tie_row(yc, x0, x1, rails):
     rect(METAL1, x0 + 0.1, yc - 0.18, x1 - 0.1, yc + 0.18)
     for k in range(int((x1 - x0 - 1) / 4) + 1):
         via1(x0 + 0.5 + k * 4, yc)
-    hline(yc, min(rails), max(rails))
+    # a lone rail still gets a strap long enough for M2.d
+    hline(yc, min(rails), max(max(rails), min(rails) + 1.0))
     for x in rails:
         via2(x, yc)
 

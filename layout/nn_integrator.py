@@ -69,10 +69,8 @@ label(METAL2, "G20", DEVICE_X - 1.5, pmos.head_y("t"))
 
 # substrate tie under the NMOS, n-well and its tie over the PMOS
 ptap(NMOS_Y - 3.0, VSS_X - 0.5, VSS_X + 4.0, (VSS_X,))
-hline(NMOS_Y - 2.7, VSS_X, VSS_X + 1.0)
 rect(NWELL, DEVICE_X - 4.0, PMOS_Y - 2.0, DEVICE_X + 6.0, PMOS_Y + 14.5)
 ntap(PMOS_Y + 12.0, VDDA_X - 0.5, VDDA_X + 4.0, (VDDA_X,))
-hline(PMOS_Y + 12.5, VDDA_X, VDDA_X + 1.0)
 rect(THICKOX, HALF_X - 2.0, NMOS_Y - 5.0, VI_X - 2.0, PMOS_Y + 16.0)
 
 # switch risers: VI up to its bus, half over to the spine
