@@ -9,9 +9,6 @@ PITCH_X = WIDTH + 3.0
 PITCH_Y = LENGTH + 3.0
 ROWS, COLUMNS = 4, 10
 
-# extra length drawn below a half's body, by (row, column)
-STRETCH = {}
-
 cell = begin("nn_gain")
 pads = {}
 
@@ -27,8 +24,7 @@ def middle(row, column, side):
 def half(row, column):
     """One half with a Metal2 strap over each pad, alike for every half and dummy."""
     x = x_of(column)
-    stretch = STRETCH.get((row, column), 0.0)
-    bottom, top = rhigh(x, row * PITCH_Y - stretch, WIDTH, LENGTH + stretch)
+    bottom, top = rhigh(x, row * PITCH_Y, WIDTH, LENGTH)
     pads[row, column] = {"b": bottom, "t": top}
     for y0, y1 in (bottom, top):
         rect(METAL2, x, y0, x + WIDTH, y1)
