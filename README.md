@@ -350,5 +350,5 @@ row of the specification and every row of the modes is met.
 | `narrow_null/fingers.py` | merges the extracted core's parallel fingers |
 | `tools/` | gm/ID sweeps (`gmid.py`), the sizing scripts of each block, the plots of the main job, the layout, the spectrum and the datasheet, and the datasheet's table |
 | `tests/` | tests of the Python code and of the logic testbenches; `cases/` holds their inputs, `faults/` the planted faults |
-| `signoff/` | the sign-off configurations (`narrow_null`, `nn_core`, `nn_gain`, `nn_integrator`, `nn_level_shift`, `nn_level_shift_static`, `crossings`), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`narrow_null`, `nn_core`, `nn_gain`, `nn_integrator`, `nn_level_shift`, `nn_level_shift_static`, `crossings`), the corners that the drawn blocks' configurations share (`drawn_blocks.toml`), the locked limits and the pending list |
 | `doc/` | datasheet and its generated table and curves, design review, design notes, offset budget, layout pictures |
