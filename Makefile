@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/narrow_null.toml
 RUN := build/signoff/narrow_null.sim.chop/spec/chop/tt
 
-.PHONY: all setup rtl gds extracted layout_png gmid main blocks crossings model spectrum datasheet test pytest signoff pending flow clean
+.PHONY: all setup rtl gds extracted drawn layout_png gmid main blocks crossings model spectrum datasheet test pytest signoff pending flow clean
 
 all: rtl gds
 
@@ -41,6 +41,9 @@ build/gds/nn_level_shift.gds build/gds/nn_level_shift_static.gds: layout/shifter
 # the core's extraction, with its fingers merged for the whole-circuit runs
 extracted: build/extracted/nn_core_merged.spice
 
+# what every whole-circuit run needs: each drawn block's GDS and the core's merged extraction
+drawn: gds extracted
+
 build/extracted/nn_core.spice: build/gds/nn_core.gds spice/nn_core.sp
 	$(SIGNOFF) extract signoff/nn_core.toml nn_core
 
@@ -56,26 +59,27 @@ gmid: setup
 	$(PYTHON) tools/gmid.py
 
 # main job: the chop testbench at typical, its figures and a plot of OUT
-main: setup rtl extracted
+main: setup rtl drawn
 	$(SIGNOFF) sim $(CONFIG) chop --corner tt --samples 0
 	$(PYTHON) tools/plot_chop.py $(RUN)/chop.dat build/chop_tt.png
 
 # block testbenches at typical
-blocks: setup extracted
+blocks: setup drawn
 	for bench in bias level_shift core filter; do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-# outside CI: each block's shortest testbench at the crossings of the ranges, the chop testbench at
-# ff, 100 C, 3.0 V with SENSE_N at -50 mV, the start at the bottom of the range at every crossing,
-# and the mismatch samples of the gain row's worst point and of the slow start at ss, 100 C, 3.0 V
+# outside CI: each block's shortest testbench at the crossings of the ranges (the VDDL watch's
+# through no_vddl and sag), the chop testbench at ff, 100 C, 3.0 V with SENSE_N at -50 mV, the start
+# and VDDA's late arrival at the bottom of the range at every crossing, and the mismatch samples of
+# the gain row's worst point and of the slow start at ss, 100 C, 3.0 V
 CROSSINGS := ss_hot_3v0,ff_hot_3v0,ff_cold_wcs,ff_cold_bcs,tt_bcs,tt_wcs
 
-crossings: setup rtl extracted
+crossings: setup rtl drawn
 	mkdir -p build/crossings
-	-$(SIGNOFF) sim signoff/crossings.toml bias core filter level_shift stb chop --corner $(CROSSINGS) \
+	-$(SIGNOFF) sim signoff/crossings.toml bias core filter level_shift stb chop no_vddl sag --corner $(CROSSINGS) \
 	    --samples 0 --out build/crossings/blocks > build/crossings/blocks.log 2>&1
 	-$(SIGNOFF) sim signoff/crossings.toml chop --corner ff_hot_3v0 --samples 0 --at vsn=-0.05 \
 	    --out build/crossings/low > build/crossings/low.log 2>&1
-	-$(SIGNOFF) sim signoff/crossings.toml startup --corner $(CROSSINGS) --samples 0 --at vsn=-0.05 --at vin=0.01 \
+	-$(SIGNOFF) sim signoff/crossings.toml startup vdda_late --corner $(CROSSINGS) --samples 0 --at vsn=-0.05 --at vin=0.01 \
 	    --out build/crossings/start > build/crossings/start.log 2>&1
 	-$(SIGNOFF) sim signoff/crossings.toml gain --corner fast_hot --out build/crossings/gain \
 	    > build/crossings/gain.log 2>&1
@@ -87,13 +91,13 @@ crossings: setup rtl extracted
 # the loop model against the transistors at typical, nominal and on the row's two samples
 MODEL_RUN := build/signoff/narrow_null.sim.model/spec/model
 
-model: setup rtl extracted
+model: setup rtl drawn
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 # outside CI: the model's 20 ms output spectrum at 50 mV in, from the parameters of the nominal
 # typical run, into the datasheet
-spectrum: setup rtl extracted
+spectrum: setup rtl drawn
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/spectrum/signoff
 	$(PYTHON) tools/spectrum.py build/spectrum/signoff/spec/model/tt/model_parameters.json doc/spectrum.png \
 	    --dir build/spectrum/model
@@ -115,7 +119,7 @@ pytest: setup rtl
 # each drawn block on its own, then the whole circuit
 BLOCK_CONFIGS := $(DRAWN:%=signoff/%.toml)
 
-signoff: setup rtl gds extracted
+signoff: setup rtl drawn
 	for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
