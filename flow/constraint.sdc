@@ -21,16 +21,17 @@ set_load 0.08 [all_outputs]
 # edge to reach them. PHC then changes near the middle of the gap and no change comes within 50 ns
 # of the next one.
 set budget 12.5
-set_output_delay -clock CLK -max [expr {$clk_period - $budget}] [get_ports {PHA PHB PD HOLD_N G10 G20}]
-set_output_delay -clock CLK -min 0.0 [get_ports {PHA PHB PD HOLD_N G10 G20}]
+set_output_delay -clock CLK -max [expr {$clk_period - $budget}] [get_ports {PHA PHB PD HOLD_N G10 G20 READY}]
+set_output_delay -clock CLK -min 0.0 [get_ports {PHA PHB PD HOLD_N G10 G20 READY}]
 # PHC comes from the falling-edge register, so its budget counts from the falling edge.
 set_output_delay -clock CLK -clock_fall -max [expr {$clk_period - $budget}] [get_ports PHC]
 set_output_delay -clock CLK -clock_fall -min 0.0 [get_ports PHC]
 
 # asynchronous inputs
-# TEST comes from the tester, EN and GAIN from the chip, and RST_N is asserted asynchronously, so
-# all change at any time and their hold and removal checks are false. Two-flop synchronisers take
-# them in. A bound of 5 ns keeps the routes from the pins short, so the bits of each input reach
-# their flops within a small part of a tick of each other.
-set_max_delay 5.0 -ignore_clock_latency -from [get_ports {TEST[*] EN GAIN RST_N}]
-set_false_path -hold -from [get_ports {TEST[*] EN GAIN RST_N}]
+# TEST comes from the tester, EN and GAIN from the chip, VDDA_OK and VDDL_OK from the analog
+# detectors, and RST_N is asserted asynchronously, so all change at any time and their hold and
+# removal checks are false. Two-flop synchronisers take them in. A bound of 5 ns keeps the routes
+# from the pins short, so the bits of each input reach their flops within a small part of a tick of
+# each other.
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports {TEST[*] EN GAIN VDDA_OK VDDL_OK RST_N}]
+set_false_path -hold -from [get_ports {TEST[*] EN GAIN VDDA_OK VDDL_OK RST_N}]

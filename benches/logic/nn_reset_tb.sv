@@ -1,11 +1,14 @@
-// Reset test of nn_clock in every TEST mode, at both gains and in power-down
+// Reset test of nn_clock in every TEST mode, at both gains, in power-down, with VDDA_OK low and in
+// the order of a power-down
 `timescale 1ns / 1ps
 
 // one copy of nn_clock held in one mode, with its own monitors and counts
 module nn_reset_watch #(
     parameter logic [1:0] MODE = 2'b00,
     parameter bit         GAIN = 1'b0,
-    parameter bit         EN = 1'b1
+    parameter bit         EN = 1'b1,
+    parameter bit         VDDA_OK = 1'b1,
+    parameter bit         VDDL_OK = 1'b1
 ) (
     input logic clk,
     input logic rst_n
@@ -13,24 +16,29 @@ module nn_reset_watch #(
 
     localparam real TICK = 125.0;
     localparam int  HOLD_TICKS = 96;
+    localparam int  SETTLE_TICKS = 512;
+    localparam bit  POWERED = EN && VDDL_OK;
+    localparam bit  AWAKE = POWERED && VDDA_OK;
 
-    logic pha, phb, phc, pd, hold_n, g10, g20;
+    logic pha, phb, phc, pd, hold_n, g10, g20, ready;
 
     int checks = 0;
     int failures = 0;
     int unknowns = 0;
-    int a_rises = 0, b_rises = 0;
+    int a_rises = 0, b_rises = 0, ready_resets = 0;
+    bit ready_before = 1'b0;
 
-    nn_clock dut (.CLK(clk), .RST_N(rst_n), .TEST(MODE), .EN(EN), .GAIN(GAIN), .PHA(pha), .PHB(phb), .PHC(phc),
-                  .PD(pd), .HOLD_N(hold_n), .G10(g10), .G20(g20));
+    nn_clock dut (.CLK(clk), .RST_N(rst_n), .TEST(MODE), .EN(EN), .GAIN(GAIN), .VDDA_OK(VDDA_OK), .VDDL_OK(VDDL_OK),
+                  .PHA(pha), .PHB(phb), .PHC(phc), .PD(pd), .HOLD_N(hold_n), .G10(g10), .G20(g20), .READY(ready));
 
     task automatic check(input bit condition, input string what);
         checks++;
         if (!condition) begin
             failures++;
             if (failures <= 10)
-                $display("FAIL at %0.1f ns, TEST=%b GAIN=%b EN=%b: %s (A=%b B=%b C=%b PD=%b HOLD_N=%b G10=%b G20=%b)",
-                         $realtime, MODE, GAIN, EN, what, pha, phb, phc, pd, hold_n, g10, g20);
+                $display({"FAIL at %0.1f ns, TEST=%b GAIN=%b EN=%b VDDA_OK=%b VDDL_OK=%b: %s ",
+                          "(A=%b B=%b C=%b PD=%b HOLD_N=%b G10=%b G20=%b READY=%b)"}, $realtime, MODE, GAIN, EN,
+                         VDDA_OK, VDDL_OK, what, pha, phb, phc, pd, hold_n, g10, g20, ready);
         end
     endtask
 
@@ -60,27 +68,40 @@ module nn_reset_watch #(
         if (pha === 1'b1) check(phc === 1'b1, "PHC low in phase A");
         if (phb === 1'b1) check(phc === 1'b0, "PHC high in phase B");
         check(!(g10 === 1'b1 && g20 === 1'b1), "G10 and G20 both on");
+        if (hold_n === 1'b0) check(g10 === 1'b0 && g20 === 1'b0, "a tap on while VI is held");
+        if (!AWAKE) check(ready !== 1'b1, "READY high while the loop is stopped");
+        if (ready === 1'b1) check(hold_n === 1'b1 && pd === 1'b0, "READY high while VI is held");
     end
+
+    always @(posedge clk) ready_before <= (ready === 1'b1);
 
     // unknown outputs once reset is released
     function automatic int unknown(input logic value);
         return (value !== 1'b0 && value !== 1'b1) ? 1 : 0;
     endfunction
 
-    always @(clk or pha or phb or phc or pd or hold_n or g10 or g20)
+    always @(clk or pha or phb or phc or pd or hold_n or g10 or g20 or ready)
         if (rst_n === 1'b1)
             unknowns += unknown(pha) + unknown(phb) + unknown(phc) + unknown(pd) + unknown(hold_n) + unknown(g10)
-                      + unknown(g20);
+                      + unknown(g20) + unknown(ready);
 
     function automatic bit powered_down();
         return pha === 1'b1 && phb === 1'b0 && phc === 1'b1 && pd === 1'b1 && hold_n === 1'b0 && g10 === 1'b0
-               && g20 === 1'b0;
+               && g20 === 1'b0 && ready === 1'b0;
     endfunction
 
-    // in reset: B, the taps and the hold switch's HOLD_N fall at once, A is on after a gap
+    // VDDA_OK low: VI held as in power-down, with PD low
+    function automatic bit held_with_vdda_low();
+        return pha === 1'b1 && phb === 1'b0 && phc === 1'b1 && pd === 1'b0 && hold_n === 1'b0 && g10 === 1'b0
+               && g20 === 1'b0 && ready === 1'b0;
+    endfunction
+
+    // in reset: B, the taps, the hold switch's HOLD_N and READY fall at once, A is on after a gap
     always @(negedge rst_n) begin
+        if (ready_before) ready_resets++;
         #0.5 check(phb === 1'b0, "B did not fall at once on reset");
         check(hold_n === 1'b0 && g10 === 1'b0 && g20 === 1'b0, "VI not held at once on reset");
+        check(ready === 1'b0, "READY did not fall at once on reset");
         repeat (3) @(posedge clk);
         #1 check(pha === 1'b1 && phb === 1'b0, "A not on during reset");
     end
@@ -98,8 +119,10 @@ module nn_reset_watch #(
         b_before = b_rises;
         repeat (32) begin
             @(posedge clk) #1;
-            if (!EN) begin
-                check(powered_down(), "not powered down after reset with EN low");
+            if (!POWERED) begin
+                check(powered_down(), "not powered down after reset with EN or VDDL_OK low");
+            end else if (!VDDA_OK) begin
+                check(held_with_vdda_low(), "VI not held after reset with VDDA_OK low");
             end else begin
                 check(pd === 1'b0 && hold_n === 1'b1, "VI still held after reset");
                 check(GAIN ? (g20 === 1'b1 && g10 === 1'b0) : (g10 === 1'b1 && g20 === 1'b0), "wrong tap after reset");
@@ -107,8 +130,262 @@ module nn_reset_watch #(
                 if (MODE == 2'b10) check(pha === 1'b0 && phb === 1'b1, "not frozen in B after reset");
             end
         end
-        if (EN && (MODE == 2'b00 || MODE == 2'b11))
+        if (AWAKE && (MODE == 2'b00 || MODE == 2'b11))
             check(a_rises - a_before == 2 && b_rises - b_before == 2, "not chopping after reset");
+    end
+
+    // after the release: READY rises SETTLE_TICKS after the hold opens, or never with the loop stopped
+    always @(posedge rst_n) begin
+        int hold_opened, ready_rose;
+        hold_opened = -1;
+        ready_rose = -1;
+        for (int count = 0; count < HOLD_TICKS + SETTLE_TICKS + 40 && rst_n === 1'b1; count++) begin
+            @(posedge clk) #1;
+            if (hold_opened < 0 && hold_n === 1'b1) hold_opened = count;
+            if (ready_rose < 0 && ready === 1'b1) ready_rose = count;
+        end
+        if (AWAKE)
+            check(hold_opened >= 0 && ready_rose - hold_opened == SETTLE_TICKS,
+                  "READY did not rise SETTLE_TICKS after the hold opened");
+        else
+            check(ready_rose < 0, "READY rose with the loop stopped");
+    end
+
+endmodule
+
+// one copy of nn_clock taken down from a running loop, with reset asserted and EN raised again at
+// each edge of the power-down's order, and taken down while it does not run
+module nn_power_down_watch (
+    input logic clk
+);
+
+    localparam real TICK = 125.0;
+    localparam int  HOLD_TICKS = 96;
+    localparam int  TAIL_TICKS = 16;
+    // from the edge that takes EN in to the one after the hold switch closes
+    localparam int  ORDER = 2 + TAIL_TICKS + 2;
+
+    logic rst_n = 1'b0, en = 1'b1, gain = 1'b0, vdda_ok = 1'b1;
+    logic pha, phb, phc, pd, hold_n, g10, g20, ready;
+
+    int checks = 0;
+    int failures = 0;
+    int unknowns = 0;
+    bit finished = 1'b0;
+
+    nn_clock dut (.CLK(clk), .RST_N(rst_n), .TEST(2'b00), .EN(en), .GAIN(gain), .VDDA_OK(vdda_ok), .VDDL_OK(1'b1),
+                  .PHA(pha), .PHB(phb), .PHC(phc), .PD(pd), .HOLD_N(hold_n), .G10(g10), .G20(g20), .READY(ready));
+
+    task automatic check(input bit condition, input string what);
+        checks++;
+        if (!condition) begin
+            failures++;
+            if (failures <= 10)
+                $display("FAIL at %0.1f ns, power-down order: %s (A=%b B=%b C=%b PD=%b HOLD_N=%b G10=%b G20=%b READY=%b EN=%b RST_N=%b)",
+                         $realtime, what, pha, phb, phc, pd, hold_n, g10, g20, ready, en, rst_n);
+        end
+    endtask
+
+    // overlap, gaps, PHC and the taps
+    realtime a_fell = -1e9, b_fell = -1e9, a_rose, b_rose;
+
+    always @(pha or phb) check(!(pha === 1'b1 && phb === 1'b1), "phases overlap");
+
+    always @(posedge pha) begin
+        a_rose = $realtime;
+        #0.001 check(a_rose - b_fell >= TICK - 0.01, "A rose less than a tick after B fell");
+    end
+    always @(posedge phb) begin
+        b_rose = $realtime;
+        #0.001 check(b_rose - a_fell >= TICK - 0.01, "B rose less than a tick after A fell");
+    end
+    always @(negedge pha) a_fell = $realtime;
+    always @(negedge phb) b_fell = $realtime;
+
+    always @(phc) check(pha !== 1'b1 && phb !== 1'b1, "PHC changed while a phase was on");
+
+    always @(clk) begin
+        if (pha === 1'b1) check(phc === 1'b1, "PHC low in phase A");
+        if (phb === 1'b1) check(phc === 1'b0, "PHC high in phase B");
+        check(!(g10 === 1'b1 && g20 === 1'b1), "G10 and G20 both on");
+        if (hold_n === 1'b0) check(g10 === 1'b0 && g20 === 1'b0, "a tap on while VI is held");
+    end
+
+    function automatic int unknown(input logic value);
+        return (value !== 1'b0 && value !== 1'b1) ? 1 : 0;
+    endfunction
+
+    always @(clk or pha or phb or phc or pd or hold_n or g10 or g20 or ready)
+        if (rst_n === 1'b1)
+            unknowns += unknown(pha) + unknown(phb) + unknown(phc) + unknown(pd) + unknown(hold_n) + unknown(g10)
+                      + unknown(g20) + unknown(ready);
+
+    function automatic bit powered_down();
+        return pha === 1'b1 && phb === 1'b0 && phc === 1'b1 && pd === 1'b1 && hold_n === 1'b0 && g10 === 1'b0
+               && g20 === 1'b0 && ready === 1'b0;
+    endfunction
+
+    // the power-down's order at every clock edge, with EN through two flops as in nn_clock
+    // A power-down taken in while nn_clock's running flag is high (no port shows it) keeps PD low
+    // until A is on, two edges later after a gap, or one edge later if the loop is taken down on the
+    // edge it starts, still in A and before its tap joins. The tap stays on TAIL_TICKS more and the
+    // hold switch closes a tick after it. A wake in that order drops PD at once, the tap on the next
+    // edge and VI's hold on the one after.
+    logic       powered_meta = 1'b1, powered_seen = 1'b1, powered_last = 1'b1;
+    bit         leaving = 1'b0;
+    int         edges = 0, entered = 0, pd_edge = 0, woke = -100;
+    logic [1:0] taps_kept = 2'b00;
+
+    always @(posedge clk) begin
+        powered_meta <= en;
+        powered_seen <= powered_meta;
+    end
+
+    always @(posedge clk) begin
+        #1;
+        edges++;
+        if (rst_n !== 1'b1) begin
+            leaving = 1'b0;
+        end else if (powered_seen === 1'b1) begin
+            if (leaving)
+                woke = edges;
+            leaving = 1'b0;
+        end else if (powered_last === 1'b1 && dut.running === 1'b1) begin
+            leaving = 1'b1;
+            entered = edges;
+            taps_kept = {g20, g10};
+            pd_edge = edges + (taps_kept == 2'b00 ? 1 : 2);
+        end
+
+        if (leaving) begin
+            check(phb === 1'b0 && ready === 1'b0, "B or READY on after the power-down was taken in");
+            if (edges == entered + 1 && taps_kept == 2'b00) begin
+                taps_kept = {g20, g10};
+                check(taps_kept != 2'b00, "no tap joined FB in a power-down taken in as the loop started");
+            end
+            if (edges == entered + 1 && pd_edge == entered + 2)
+                check(pha === 1'b0, "no gap before A in the power-down");
+            if (edges >= pd_edge)
+                check(pha === 1'b1, "A off after PD rose");
+            if (edges < pd_edge + TAIL_TICKS)
+                check({g20, g10} === taps_kept, "the tap moved before TAIL_TICKS after PD");
+            else
+                check(g10 === 1'b0 && g20 === 1'b0, "the tap did not leave TAIL_TICKS after PD");
+            check(hold_n === (edges <= pd_edge + TAIL_TICKS), "the hold switch did not close a tick after the tap left");
+            if (edges > pd_edge + TAIL_TICKS)
+                leaving = 1'b0;
+        end
+        if (edges == woke + 1)
+            check(g10 === 1'b0 && g20 === 1'b0, "the tap still on a tick after a wake in the power-down");
+        if (edges == woke + 2)
+            check(hold_n === 1'b0, "VI not held two ticks after a wake in the power-down");
+        // nn_clock's own synchroniser is unknown until EN has passed it
+        if (edges > 2)
+            check(pd === (powered_seen === 1'b0 && !(leaving && edges < pd_edge)), "PD out of order with EN");
+        powered_last = powered_seen;
+    end
+
+    // EN has just risen: PD low from the edge that takes it in, the tap off and VI held first, the
+    // hold open 96 ticks later and the tap a tick after it, with B off until then
+    task automatic expect_restart(input string what);
+        int taken = -1, tap_left = -1, hold_closed = -1, hold_opened = -1, tap_joined = -1;
+        bit pd_after = 1'b0, b_on = 1'b0;
+        for (int count = 0; count < HOLD_TICKS + 8 && tap_joined < 0; count++) begin
+            @(posedge clk) #1;
+            if (taken < 0 && powered_seen === 1'b1) taken = count;
+            if (taken >= 0 && pd === 1'b1) pd_after = 1'b1;
+            if (tap_left < 0 && g10 === 1'b0 && g20 === 1'b0) tap_left = count;
+            if (hold_closed < 0 && hold_n === 1'b0) hold_closed = count;
+            if (hold_closed >= 0 && hold_opened < 0 && hold_n === 1'b1) hold_opened = count;
+            if (hold_opened < 0 && phb === 1'b1) b_on = 1'b1;
+            if (hold_opened >= 0 && tap_joined < 0 && (g10 === 1'b1 || g20 === 1'b1)) tap_joined = count;
+        end
+        check(taken >= 0 && !pd_after, {"PD not low from the edge that took in ", what});
+        check(tap_left >= 0 && tap_left <= taken + 1 && hold_closed >= 0 && hold_closed <= tap_left + 1,
+              {"the tap not off and VI not held first in ", what});
+        check(hold_opened - taken >= 96 && hold_opened - taken <= 98 && tap_joined == hold_opened + 1,
+              {"VI not held for 96 ticks in ", what});
+        check(!b_on, {"B on before the hold opened in ", what});
+    endtask
+
+    // EN falls with the loop not running: PD on the edge that takes it in
+    task automatic expect_at_once(input string what);
+        @(posedge clk) #10 en = 1'b0;
+        repeat (2) @(posedge clk);
+        #1 check(powered_seen === 1'b0 && pd === 1'b1, {"PD not at once with EN low ", what});
+        repeat (4) @(posedge clk);
+        #1 check(powered_down(), {"not powered down with EN low ", what});
+    endtask
+
+    initial begin
+        // power-up in reset
+        repeat (8) @(posedge clk);
+        #20 rst_n = 1'b1;
+        expect_restart("the first release");
+
+        // reset at each edge of the order, with CLK high and with CLK low, released with EN low
+        for (int half = 0; half < 2; half++)
+            for (int into = 0; into <= ORDER; into++) begin
+                repeat (into % 16) @(posedge clk);
+                @(posedge clk) #10 en = 1'b0;
+                repeat (2 + into) @(posedge clk);
+                #(half == 0 ? 30.0 : 90.0) rst_n = 1'b0;
+                #0.5 check(phb === 1'b0 && g10 === 1'b0 && g20 === 1'b0 && hold_n === 1'b0 && ready === 1'b0,
+                           "B, the taps and VI's hold not at once on reset in the power-down");
+                check(pd === 1'b1, "PD low on reset in the power-down");
+                repeat (3) @(posedge clk);
+                #1 check(pha === 1'b1 && phb === 1'b0 && pd === 1'b1, "A not on with PD in reset");
+                #20 rst_n = 1'b1;
+                repeat (8) begin
+                    @(posedge clk) #1;
+                    check(powered_down(), "not powered down after the reset's release with EN low");
+                end
+                gain = !gain;
+                @(posedge clk) #10 en = 1'b1;
+                expect_restart($sformatf("the wake after a reset %0d edges into the power-down", into));
+            end
+
+        // EN low for 1 to ORDER ticks, so the wake is taken in at each edge of the order
+        for (int low = 1; low <= ORDER; low++) begin
+            repeat (low % 16) @(posedge clk);
+            @(posedge clk) #10 en = 1'b0;
+            repeat (low) @(posedge clk);
+            #10 en = 1'b1;
+            gain = !gain;
+            expect_restart($sformatf("a wake %0d edges into the power-down", low));
+        end
+
+        // EN falls in reset, in the hold count after a reset and after a wake, and with VDDA_OK low
+        repeat (5) @(posedge clk);
+        #10 rst_n = 1'b0;
+        expect_at_once("in reset");
+        #20 rst_n = 1'b1;
+        repeat (8) @(posedge clk);
+        #1 check(powered_down(), "not powered down after the reset's release with EN low");
+        @(posedge clk) #10 en = 1'b1;
+        expect_restart("the wake after EN fell in reset");
+
+        #10 rst_n = 1'b0;
+        #20 rst_n = 1'b1;
+        repeat (40) @(posedge clk);
+        expect_at_once("in the hold after a reset");
+        @(posedge clk) #10 en = 1'b1;
+        repeat (40) @(posedge clk);
+        expect_at_once("in the hold after a wake");
+        @(posedge clk) #10 en = 1'b1;
+        expect_restart("the wake after EN fell in the hold");
+
+        @(posedge clk) #10 vdda_ok = 1'b0;
+        repeat (6) @(posedge clk);
+        expect_at_once("with VDDA_OK low");
+        @(posedge clk) #10 en = 1'b1;
+        repeat (4) @(posedge clk);
+        #1 check(pd === 1'b0 && hold_n === 1'b0, "PD high or VI not held with VDDA_OK low after the wake");
+        @(posedge clk) #10 vdda_ok = 1'b1;
+        repeat (HOLD_TICKS + 8) @(posedge clk);
+        #1 check(hold_n === 1'b1 && (g10 === 1'b1 || g20 === 1'b1), "the loop did not start after VDDA_OK rose");
+
+        finished = 1'b1;
     end
 
 endmodule
@@ -117,24 +394,29 @@ module nn_reset_tb;
 
     localparam real TICK = 125.0;
     localparam int  HOLD_TICKS = 96;
-    localparam real LIMIT = 2e6;
+    localparam int  SETTLE_TICKS = 512;
+    localparam real LIMIT = 5e6;
 
     logic clk = 1'b0;
     logic rst_n;
 
-    int   checks = 0, failures = 0, unknowns = 0;
+    int   checks = 0, failures = 0, unknowns = 0, ready_resets = 0;
     event done;
 
-    // every TEST mode at both gains with EN high, and the same with EN low
-    for (genvar index = 0; index < 16; index++) begin : watch
-        nn_reset_watch #(.MODE(index % 4), .GAIN(index / 4 % 2), .EN(index < 8)) watcher (.clk(clk), .rst_n(rst_n));
+    // every TEST mode at both gains with all lines high, then with EN, VDDA_OK and VDDL_OK low in turn
+    for (genvar index = 0; index < 32; index++) begin : watch
+        nn_reset_watch #(.MODE(index % 4), .GAIN(index / 4 % 2), .EN(index / 8 != 1), .VDDA_OK(index / 8 != 2),
+                         .VDDL_OK(index / 8 != 3)) watcher (.clk(clk), .rst_n(rst_n));
 
         always @(done) begin
             checks += watcher.checks;
             failures += watcher.failures;
             unknowns += watcher.unknowns;
+            ready_resets += watcher.ready_resets;
         end
     end
+
+    nn_power_down_watch power_down (.clk(clk));
 
     always #(TICK / 2) clk = ~clk;
 
@@ -152,7 +434,7 @@ module nn_reset_tb;
         rst_n = 1'b0;
         repeat (8) @(posedge clk);
         #20 rst_n = 1'b1;
-        repeat (64 + HOLD_TICKS) @(posedge clk);
+        repeat (64 + HOLD_TICKS + SETTLE_TICKS) @(posedge clk);
 
         // Reset is asserted at each tick, with CLK high and with CLK low, and released in the other half.
         for (int half = 0; half < 2; half++)
@@ -164,11 +446,20 @@ module nn_reset_tb;
                 #(assert_at) rst_n = 1'b0;
                 repeat (4) @(posedge clk);
                 #(release_at) rst_n = 1'b1;
-                repeat (64 + HOLD_TICKS) @(posedge clk);
+                repeat (64 + HOLD_TICKS + SETTLE_TICKS) @(posedge clk);
             end
 
+        wait (power_down.finished);
         -> done;
-        #1 $display("nn_reset_tb: checks = %0d, failures = %0d, unknown_outputs = %0d", checks, failures, unknowns);
+        // every reset but the first comes with READY high in each of the 8 watchers with all lines high
+        #1 if (ready_resets != 32 * 8) begin
+            failures++;
+            $display("FAIL: READY was high at %0d resets, %0d expected", ready_resets, 32 * 8);
+        end
+        checks += power_down.checks;
+        failures += power_down.failures;
+        unknowns += power_down.unknowns;
+        $display("nn_reset_tb: checks = %0d, failures = %0d, unknown_outputs = %0d", checks, failures, unknowns);
         $finish;
     end
 

@@ -50,14 +50,14 @@ module nn_model_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic [1:0] test = 2'b01;
-    logic pha, phb, phc, pd, hold_n, g10, g20;
+    logic pha, phb, phc, pd, hold_n, g10, g20, ready;
     real sense_p = VSENSE_P;
     real sense_n = VSENSE_N;
     real out, vi;
     integer file;
 
-    nn_clock clock (.CLK(clk), .RST_N(rst_n), .TEST(test), .EN(1'b1), .GAIN(GAIN), .PHA(pha), .PHB(phb),
-                    .PHC(phc), .PD(pd), .HOLD_N(hold_n), .G10(g10), .G20(g20));
+    nn_clock clock (.CLK(clk), .RST_N(rst_n), .TEST(test), .EN(1'b1), .GAIN(GAIN), .VDDA_OK(1'b1), .VDDL_OK(1'b1),
+                    .PHA(pha), .PHB(phb), .PHC(phc), .PD(pd), .HOLD_N(hold_n), .G10(g10), .G20(g20), .READY(ready));
 
     nn_model #(
         .GM(GM), .ROUT(ROUT), .VI0(VI0), .VOS_RAW(VOS_RAW), .VOS_RES(VOS_RES), .C_I(C_I), .C_I_20(C_I_20),
