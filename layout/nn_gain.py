@@ -46,7 +46,12 @@ for row in range(ROWS):
 # R1 to R18 as a meander from OUT, at the bottom left, to TAP10
 # The four halves of R19 and R20 sit at the corners of the two middle columns, each unit's pair
 # point-symmetric about the centre. The meander fills the rest, which is symmetric as a whole, so
-# the top string, R19 + R20 and R20 alone share the array's centroid.
+# the top string, R19 + R20 and R20 alone share the array's centroid and a linear gradient cancels.
+# A quadratic gradient does not. The rows lie 0.5 and 1.5 pitches from the centre, so the tap
+# halves, all in the outer rows, see 2.25 pitches squared against the array's mean of 1.25, and
+# the middle columns see 0.25 against 8.25. With a sheet resistance of r0 (1 + ky y^2 + kx x^2),
+# y and x in pitches, both gains read low by ky and high by 8 kx. Two halves a unit cannot cancel
+# a quadratic term in either direction: that needs halves 1.118 row pitches from the centre.
 STRING = [(0, 0), (1, 0), (2, 0), (3, 0), (3, 1), (2, 1), (1, 1), (0, 1), (0, 2), (1, 2), (2, 2), (3, 2),
           (3, 3), (2, 3), (2, 4), (2, 5), (2, 6), (3, 6), (3, 7), (2, 7), (1, 7), (1, 8), (2, 8), (3, 8),
           (3, 9), (2, 9), (1, 9), (0, 9), (0, 8), (0, 7), (0, 6), (1, 6), (1, 5), (1, 4), (1, 3), (0, 3)]
