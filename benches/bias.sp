@@ -3,7 +3,8 @@ Vdd VDDA 0 {vdd}
 Iref VDDA IBIAS 5u
 Vcore IPCORE 0 {vdd-0.9}
 Vfilt IPFILT 0 {vdd-0.9}
-X1 VDDA 0 IBIAS IPCORE IPFILT 0 VDDA nn_bias
+Vgood IPGOOD 0 {vdd-2.4}
+X1 VDDA 0 IBIAS IPCORE IPFILT IPGOOD 0 VDDA nn_bias
 
 .control
 set num_threads=1
@@ -13,10 +14,12 @@ op
 let vdda = v(vdda)
 let ipcore_ua = -i(vcore)*1e6
 let ipfilt_ua = -i(vfilt)*1e6
+let ipgood_ua = -i(vgood)*1e6
 let vibias_v = v(ibias)
 let idd_ua = -i(vdd)*1e6
 echo "ipcore_ua = $&ipcore_ua"
 echo "ipfilt_ua = $&ipfilt_ua"
+echo "ipgood_ua = $&ipgood_ua"
 echo "vibias_v = $&vibias_v"
 echo "idd_ua = $&idd_ua"
 

@@ -8,7 +8,7 @@ VDDR VDDR 0 dc {vdd}
 VI VI 0 dc 0.95 ac 1
 VSN SENSE_N 0 dc 0
 IREF VDDR IBIAS 5u
-XBIAS VDDR 0 IBIAS IPCORE IPB 0 VDDR nn_bias
+XBIAS VDDR 0 IBIAS IPCORE IPB VDDR 0 VDDR nn_bias
 RCORE VDDR IPCORE 200k
 ILOAD OUT 0 0
 X1 VDDA 0 VI OUT OUT IPB 0 0 VDDA nn_filter

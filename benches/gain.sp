@@ -1,5 +1,6 @@
 narrow-null gain: input at 10, 35, 60, 85 and 110 mV (half at gain 20), each settled frozen in A and read chopping; incremental gain error
 .include include/nn_bench.sp
+xdut VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT CLK RST_N TEST1 TEST0 EN GAIN READY nn_system
 .param vsn=0 g20=0
 
 Vdda VDDA 0 {vdd}

@@ -1,5 +1,6 @@
 narrow-null powerdown: chopping from 16 us, EN low from 30 us; VDDA current, OUT, the sense pins' currents and IBIAS over the last 5 us of power-down
 .include include/nn_bench.sp
+xdut VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT CLK RST_N TEST1 TEST0 EN GAIN READY nn_system
 .param vsn=0 vin=0.05 g20=0
 
 Vdda VDDA 0 {vdd}
@@ -10,8 +11,8 @@ Iref ref_supply IBIAS 5u
 Vsp sp_src 0 {vsn + vin}
 Vsn sn_src 0 {vsn}
 
-* The clock stops once the logic has taken EN in.
-xclk clk_src 0 nn_clock_burst from=0 to=32u
+* The clock stops once the logic has taken EN in and walked its lines to power-down.
+xclk clk_src 0 nn_clock_burst from=0 to=34u
 Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddl})
 Vtest1 test1_src 0 0
 Vtest0 test0_src 0 0

@@ -1,5 +1,6 @@
 narrow-null psrr: 20 mV pp at 10 kHz on VDDA, 50 mV in, chopping; input-referred rejection
 .include include/nn_bench.sp
+xdut VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT CLK RST_N TEST1 TEST0 EN GAIN READY nn_system
 .param vsn=0 vin=0.05 g20=0
 
 * The start from reset settles frozen in A with the clock stopped, and chopping starts at 80 us.

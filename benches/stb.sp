@@ -28,7 +28,8 @@ xbuf_g10 g10 g10_l VDDL 0 sg13g2_buf_2
 xbuf_g20 g20 g20_l VDDL 0 sg13g2_buf_2
 
 * the blocks as narrow_null wires them, with both loops brought out
-xbias VDDA 0 IBIAS ipcore ipfilt off on nn_bias
+* The VDDA detector's sink draws from VDDA directly; the detector is not on the loop.
+xbias VDDA 0 IBIAS ipcore ipfilt VDDA off on nn_bias
 xshift_a VDDA VDDL 0 pha a ab 0 0 nn_level_shift
 xshift_b VDDA VDDL 0 phb b bb 0 0 nn_level_shift
 xshift_c VDDA VDDL 0 phc c cb 0 0 nn_level_shift

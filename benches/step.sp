@@ -1,5 +1,6 @@
 narrow-null step: frozen A from reset, chopping from 60 us, 50 to 60 mV (half at gain 20) at 110 us and back at 210 us; settling of the chop-period mean to 1 %
 .include include/nn_bench.sp
+xdut VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT CLK RST_N TEST1 TEST0 EN GAIN READY nn_system
 .param vsn=0 g20=0
 
 Vdda VDDA 0 {vdd}

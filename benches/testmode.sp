@@ -1,5 +1,6 @@
 narrow-null testmode: frozen A from reset, B at 60 us, A again at 210 us, 50 mV in; settling to 0.5 mV
 .include include/nn_bench.sp
+xdut VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT CLK RST_N TEST1 TEST0 EN GAIN READY nn_system
 .param vsn=0 vin=0.05 g20=0
 
 Vdda VDDA 0 {vdd}

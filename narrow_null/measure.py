@@ -31,16 +31,29 @@ STEP_FINAL = 40e-6
 PSRR_START = 110e-6
 TEST_CHANGES = [60e-6, 210e-6]
 TEST_STOP = 360e-6
-# start-up testbench: EN low from POWER_DOWN to WAKE
-POWER_DOWN = 90e-6
-WAKE = 105e-6
-STARTUP_STOP = 230e-6
+# start-up testbench: reset released at RELEASE, EN low from POWER_DOWN to WAKE
+RELEASE = 20e-6
+POWER_DOWN = 105e-6
+WAKE = 120e-6
+STARTUP_STOP = 245e-6
 STARTUP_FINAL = 50e-6
+# VDDA-late testbench: VDDA ramps from VDDA_LATE with VDDL up and reset released, then EN alone is
+# low from POWER_DOWN to WAKE
+VDDA_LATE = 15e-6
 # power-down testbench: EN low from PD_START; the figures over the last PD_WINDOW
 PD_START = 30e-6
 PD_STOP = 54e-6
 PD_WINDOW = 5e-6
-NO_VDDL_WINDOW = (40e-6, 50e-6)
+# sag testbench: VDDL falls from SAG_START to SAG_END while chopping; the run ends at SAG_STOP
+SAG_START = 20e-6
+SAG_END = 120e-6
+SAG_STOP = 130e-6
+# VDDL testbench: the two VDDA ramps in one run, the settled window after each, the VDDA bins in
+# which the ramps are compared, and the largest VDDL that counts as absent
+NO_VDDL_RAMPS = {"fast": 10e-6, "slow": 1e-3}
+NO_VDDL_AFTER = (30e-6, 40e-6)
+NO_VDDL_BIN = 0.1
+VDDL_ABSENT = 1e-3
 
 
 class MeasureError(Exception):
@@ -337,11 +350,52 @@ def require_powered_down(time, down, start, stop, level):
         raise MeasureError(f"the logic's PD line was not high from {start * 1e6:g} to {stop * 1e6:g} us")
 
 
-def startup(waves, level, power_down=POWER_DOWN, wake=WAKE, stop=STARTUP_STOP):
-    """Start-up from the supply ramp and wake from power-down, each to 1 % of the final value.
+def high_intervals(time, value, level):
+    """(rise, fall) of every interval in which value is above level; a fall at the end of the run
+    when it is still high there."""
+    above = value > level
+    if not np.any(above):
+        return []
+    rises = list(rising_edges(time, value, level))
+    falls = list(rising_edges(time, -value, -level))
+    if above[0]:
+        rises.insert(0, float(time[0]))
+    if above[-1]:
+        falls.append(float(time[-1]))
+    if len(rises) != len(falls) or any(fall < rise for rise, fall in zip(rises, falls)):
+        raise MeasureError("the rises and falls of a line do not pair up")
+    return list(zip(rises, falls))
 
-    The final value is taken at the end of the run, after the wake. Start-up must stay within its
-    band from its settling time until power-down begins.
+
+def ready_figures(time, out, ready, level, final, events):
+    """READY's rise after each (event time, end) and OUT's largest error while READY is high.
+
+    ready_time_us is the longest delay from an event to READY's first rise before that event's end;
+    ready_error_pct is the largest distance of OUT from final, over every interval in which READY is
+    high, in percent of final.
+    """
+    intervals = high_intervals(time, ready, level)
+    delays = []
+    for event, end in events:
+        rises = [rise for rise, _ in intervals if event <= rise < end]
+        if not rises:
+            raise MeasureError(f"READY did not rise between {event * 1e6:g} and {end * 1e6:g} us")
+        delays.append(rises[0] - event)
+    error = 0.0
+    for rise, fall in intervals:
+        inside = (time >= rise) & (time <= fall)
+        values = np.concatenate([np.interp([rise, fall], time, out), out[inside]])
+        error = max(error, float(np.max(np.abs(values - final))) / abs(final) * 100)
+    return {"ready_time_us": max(delays) * 1e6, "ready_error_pct": error}
+
+
+def startup(waves, level, start=0.0, release=RELEASE, power_down=POWER_DOWN, wake=WAKE, stop=STARTUP_STOP):
+    """Start and wake from power-down, each to 1 % of the final value, READY's timing and OUT's error
+    while READY is high, and OUT's largest overshoot over the final value.
+
+    The start counts from `start` and READY's first rise from `release`; the wake and its READY both
+    count from `wake`. The final value is taken at the end of the run, after the wake. Start-up must
+    stay within its band from its settling time until power-down begins.
     """
     time, out = column(waves, "time"), column(waves, "vo")
     require_chopping(time, column(waves, "pha"), stop - 100e-6, stop, level)
@@ -349,9 +403,65 @@ def startup(waves, level, power_down=POWER_DOWN, wake=WAKE, stop=STARTUP_STOP):
     require_powered_down(time, column(waves, "pd"), power_down + 1e-6, wake, level)
     final = settled_value(time, out, stop, final=STARTUP_FINAL, check=STARTUP_FINAL)
     band = 0.01 * abs(final)
-    return {
-        "settle_us": settle_time(time, out, 0.0, power_down, final, band, CHOP_PERIOD) * 1e6,
+    figures = {
+        "settle_us": settle_time(time, out, start, power_down, final, band, CHOP_PERIOD) * 1e6,
         "wake_us": settle_time(time, out, wake, stop, final, band, CHOP_PERIOD) * 1e6,
+    }
+    figures.update(ready_figures(time, out, column(waves, "ready"), level, final,
+                                 [(release, power_down), (wake, stop)]))
+    running = ((time >= release) & (time <= power_down)) | (time >= wake)
+    figures["overshoot_mv"] = (float(np.max(out[running])) - final) * 1e3
+    return figures
+
+
+def overlap_time(first, second):
+    """Total time in which an interval of `first` and one of `second` both hold."""
+    return sum(max(0.0, min(stop_one, stop_two) - max(start_one, start_two))
+               for start_one, stop_one in first for start_two, stop_two in second)
+
+
+def first_crossing(time, value, reference, after, falling=True):
+    """First time after `after` at which value falls below (or rises above) reference, which may move."""
+    difference = (reference - value) if falling else (value - reference)
+    edges = rising_edges(time, difference, 0.0)
+    edges = edges[edges > after]
+    if len(edges) == 0:
+        raise MeasureError(f"the line never {'fell below' if falling else 'rose above'} its reference after "
+                           f"{after * 1e6:g} us")
+    return float(edges[0])
+
+
+def sag(waves, level, start=SAG_START, end=SAG_END, stop=SAG_STOP):
+    """VDDL sagging to 0 V while chopping: the worst chop-period mean of the current out of SENSE_P
+    from the start of the sag, the time in which an A switch and a B switch of the input chopper both
+    conduct, VDDL where VDDL_OK fell and where the watch's force rose, and the VDDA current over the
+    last 5 us, with VDDL at 0 V.
+
+    A switch conducts while its NMOS gate stands more than SWITCH_ON above SENSE_P, or its PMOS gate
+    more than SWITCH_ON below it.
+    """
+    time, sense = column(waves, "time"), column(waves, "sense_p")
+    if time[-1] < stop - 1e-9:
+        raise MeasureError(f"the run ends at {time[-1] * 1e6:.1f} us, before {stop * 1e6:.0f} us")
+    require_chopping(time, column(waves, "pha"), start - 6e-6, start, level)
+    supply = column(waves, "vddl")
+    if np.max(np.abs(supply[time >= end])) > VDDL_ABSENT:
+        raise MeasureError(f"VDDL is not at 0 V after {end * 1e6:g} us")
+
+    def conducting(nmos, pmos):
+        drive = np.maximum(column(waves, nmos) - sense, sense - column(waves, pmos)) - SWITCH_ON
+        return high_intervals(time, drive, 0.0)
+
+    trip = first_crossing(time, column(waves, "vddl_ok"), supply / 2, start)
+    force_line = column(waves, "nold")
+    force = first_crossing(time, force_line, np.max(force_line) / 2, trip, falling=False)
+    return {
+        "sense_na": float(np.max(np.abs(period_means(time, column(waves, "isp"), start, stop)))) * 1e9,
+        "overlap_ns": overlap_time(conducting("gate_a", "gate_ab"), conducting("gate_b", "gate_bb")) * 1e9,
+        "trip_v": float(np.interp(trip, time, supply)),
+        "force_v": float(np.interp(force, time, supply)),
+        "force_delay_us": (force - trip) * 1e6,
+        "idd_ua": abs(window_mean(time, column(waves, "idd"), stop - 5e-6, stop)) * 1e6,
     }
 
 
@@ -370,23 +480,82 @@ def powerdown(waves, level, start=PD_START, stop=PD_STOP, window=PD_WINDOW):
             "sense_p_na": mean("isp") * 1e9, "sense_n_ua": mean("isn") * 1e6, "ibias_mv": mean("ibias") * 1e3}
 
 
-def no_vddl(waves, window=NO_VDDL_WINDOW):
-    """With VDDA up and VDDL absent: VDDA current and the current out of SENSE_P (magnitudes of their
-    means), OUT's largest distance from VSS, and the level of the VDDL watch's output."""
+def crossing_times(time, value, levels):
+    """First time at which a rising value reaches each level, interpolated between time points."""
+    times = []
+    for level in levels:
+        above = np.nonzero(value >= level)[0]
+        if len(above) == 0:
+            raise MeasureError(f"the waveform never reaches {level:g}")
+        index = above[0]
+        if index == 0:
+            times.append(float(time[0]))
+            continue
+        fraction = (level - value[index - 1]) / (value[index] - value[index - 1])
+        times.append(float(time[index - 1] + fraction * (time[index] - time[index - 1])))
+    return np.array(times)
+
+
+def ramp_charge(waves, ramp, name, low, high):
+    """Charge of a current, and time taken, while VDDA rises from `low` to `high` during its ramp."""
+    time, supply = column(waves, "time"), column(waves, "vdda")
+    rising = time <= ramp * (1 + 1e-9)
+    start, stop = crossing_times(time[rising], supply[rising], [low, high])
+    if stop <= start:
+        raise MeasureError(f"VDDA does not rise from {low:g} to {high:g} V in its ramp")
+    return window_mean(time, column(waves, name), start, stop) * (stop - start), stop - start
+
+
+def worst_window(waves, name, stop, window=CHOP_PERIOD):
+    """Largest magnitude of the means over windows of `window` seconds, half a window apart, up to stop."""
     time = column(waves, "time")
-    start, stop = window
-    if time[-1] < stop - 1e-9:
-        raise MeasureError(f"the run ends at {time[-1] * 1e6:.1f} us, before {stop * 1e6:.0f} us")
-    inside = (time >= start) & (time <= stop)
-    if np.max(np.abs(column(waves, "vddl")[inside])) > 1e-3:
-        raise MeasureError("VDDL is not at 0 V in the window")
+    starts = np.arange(time[0], stop - window + 1e-12, window / 2)
+    if len(starts) == 0:
+        raise MeasureError(f"the run holds no {window * 1e6:g} us window before {stop * 1e6:g} us")
+    return max(abs(window_mean(time, column(waves, name), start, start + window)) for start in starts)
 
-    def mean(name):
-        return window_mean(time, column(waves, name), start, stop)
 
-    return {"idd_ua": abs(mean("idd")) * 1e6, "sense_p_na": abs(mean("isp")) * 1e9,
-            "sense_n_na": abs(mean("isn")) * 1e9,
-            "out_mv": float(np.max(np.abs(column(waves, "out")[inside]))) * 1e3, "nol_v": mean("nol")}
+def no_vddl(fast, slow, ramps=NO_VDDL_RAMPS, after=NO_VDDL_AFTER):
+    """With VDDL absent, through a fast and a slow VDDA ramp and after each: the VDDA current and the
+    current out of SENSE_P (magnitudes), the worst of the means after each ramp and of the slow
+    ramp's 2 us means; the highest gate drive of B's NMOS and of either tap switch over SENSE_P in
+    both runs; the rest for the datasheet.
+
+    While VDDA rises, SENSE_P also charges the input pair's gates, about 1.4 pF a volt. On the slow
+    ramp that charging current is small, so its 2 us means are judged whole. On the fast ramp it
+    is ten times the row's limit and says nothing of a conducting switch, so that ramp is judged by
+    its switches' gate drive and by its settled state; its own worst means are printed beside, as
+    is the pin's charge per volt from 1.2 V to the top of the fast ramp.
+    """
+    runs = {"fast": fast, "slow": slow}
+    settled, drives, tops = {}, [], []
+    for name, waves in runs.items():
+        time = column(waves, "time")
+        start, stop = ramps[name] + after[0], ramps[name] + after[1]
+        if time[-1] < stop - 1e-9:
+            raise MeasureError(f"the {name} run ends at {time[-1] * 1e6:.1f} us, before {stop * 1e6:.0f} us")
+        if np.max(np.abs(column(waves, "vddl"))) > VDDL_ABSENT:
+            raise MeasureError(f"VDDL is not at 0 V in the {name} run")
+        inside = (time >= start) & (time <= stop)
+        settled[name] = {key: abs(window_mean(time, column(waves, key), start, stop)) for key in ("idd", "isp", "isn")}
+        settled[name]["out"] = float(np.max(np.abs(column(waves, "out")[inside])))
+        gates = np.maximum.reduce([column(waves, key) for key in ("gate_b", "gate_tap10", "gate_tap20")])
+        drives.append(float(np.max(gates - column(waves, "sense_p"))))
+        tops.append(float(column(waves, "vdda")[time <= ramps[name] * (1 + 1e-9)].max()))
+
+    slow_stop = ramps["slow"] + after[1]
+    fast_stop = ramps["fast"] + after[1]
+    charge, _ = ramp_charge(fast, ramps["fast"], "isp", 1.2, tops[0] - 0.01)
+    return {
+        "idd_ua": max(settled["fast"]["idd"], settled["slow"]["idd"], worst_window(slow, "idd", slow_stop)) * 1e6,
+        "sense_p_na": max(settled["fast"]["isp"], settled["slow"]["isp"], worst_window(slow, "isp", slow_stop)) * 1e9,
+        "sense_n_na": max(run["isn"] for run in settled.values()) * 1e9,
+        "out_mv": max(run["out"] for run in settled.values()) * 1e3,
+        "switch_v": max(drives),
+        "fast_idd_ua": worst_window(fast, "idd", fast_stop) * 1e6,
+        "fast_sense_p_na": worst_window(fast, "isp", fast_stop) * 1e9,
+        "sense_p_pf": abs(charge) / (tops[0] - 0.01 - 1.2) * 1e12,
+    }
 
 
 # noise testbench: the OTA's top-level instances, and how chopping treats each
@@ -532,7 +701,8 @@ def chopped_noise(waves, chop_frequency, frequency, harmonics=99):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["chop", "gain", "step", "psrr", "testmode", "startup", "powerdown", "no_vddl", "noise"])
+    parser.add_argument("bench", choices=["chop", "gain", "step", "psrr", "testmode", "startup", "vdda_late", "powerdown", "no_vddl",
+                                          "sag", "noise"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--vddl", type=float, default=float(os.environ.get("SIGNOFF_VDDL", "1.2")))
     args = parser.parse_args(argv)
@@ -541,7 +711,10 @@ def main(argv=None):
         return 2
     try:
         scale = "frequency" if args.bench == "noise" else "time"
-        waves = read_waveforms(Path(args.dir) / f"{args.bench}.dat", scale)
+        if args.bench == "no_vddl":
+            waves = {name: read_waveforms(Path(args.dir) / f"no_vddl_{name}.dat") for name in NO_VDDL_RAMPS}
+        else:
+            waves = read_waveforms(Path(args.dir) / f"{args.bench}.dat", scale)
         level = args.vddl / 2
         figures = {
             "chop": lambda: chop(waves, *chop_windows(waves, level), level),
@@ -550,8 +723,10 @@ def main(argv=None):
             "psrr": lambda: psrr(waves, 10e3, PSRR_START, 1, 10e-3, level),
             "testmode": lambda: testmode(waves, TEST_CHANGES, TEST_STOP, level),
             "startup": lambda: startup(waves, level),
+            "vdda_late": lambda: startup(waves, level, start=VDDA_LATE, release=VDDA_LATE),
             "powerdown": lambda: powerdown(waves, level),
-            "no_vddl": lambda: no_vddl(waves),
+            "no_vddl": lambda: no_vddl(waves["fast"], waves["slow"]),
+            "sag": lambda: sag(waves, level),
             "noise": lambda: chopped_noise(noise_spectra(waves, args.dir), 1 / CHOP_PERIOD, 10e3),
         }[args.bench]()
     except MeasureError as error:

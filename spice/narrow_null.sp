@@ -1,20 +1,22 @@
 * narrow_null: chopper current-sense amplifier, top level
 
-.subckt narrow_null VDDA VDDL VSS IBIAS SENSE_P SENSE_N OUT PHA PHB PHC PD HOLD_N G10 G20
-xbias VDDA VSS IBIAS ipcore ipfilt off on nn_bias
+.subckt narrow_null VDDA VDDL VSS IBIAS SENSE_P SENSE_N OUT PHA PHB PHC PD HOLD_N G10 G20 VDDA_OK VDDL_OK
+xbias VDDA VSS IBIAS ipcore ipfilt ipgood off on nn_bias
 
 * chop phases and modes to VDDA levels
-* With VDDL absent, nol rises and sets each shifter to the level that power-down gives its line
-* (A on, B off, C high, PD high, HOLD_N, G10 and G20 low), so no tap or hold switch joins SENSE_P
-* to the divider and the bias lines go to their off rails.
-xwatch VDDA VDDL VSS nol nn_vddl_watch
-xshift_a VDDA VDDL VSS PHA a ab VSS nol nn_level_shift
-xshift_b VDDA VDDL VSS PHB b bb nol VSS nn_level_shift
-xshift_c VDDA VDDL VSS PHC c cb VSS nol nn_level_shift
-xshift_pd VDDA VDDL VSS PD off on VSS nol nn_level_shift_static
-xshift_hold VDDA VDDL VSS HOLD_N run hold nol VSS nn_level_shift_static
-xshift_g10 VDDA VDDL VSS G10 tap10 tap10b nol VSS nn_level_shift_static
-xshift_g20 VDDA VDDL VSS G20 tap20 tap20b nol VSS nn_level_shift_static
+* While VDDL is below the shifters' working range, or absent, the watch tells the logic (VDDL_OK)
+* and, once the logic has closed the hold, raises nold, which sets each shifter to the level that
+* power-down gives its line (A on,
+* B off, C high, PD high, HOLD_N, G10 and G20 low), so no tap or hold switch joins SENSE_P to the
+* divider and the bias lines go to their off rails.
+xwatch VDDA VDDL VSS off hold nold VDDL_OK nn_vddl_watch
+xshift_a VDDA VDDL VSS PHA a ab VSS nold nn_level_shift
+xshift_b VDDA VDDL VSS PHB b bb nold VSS nn_level_shift
+xshift_c VDDA VDDL VSS PHC c cb VSS nold nn_level_shift
+xshift_pd VDDA VDDL VSS PD off on VSS nold nn_level_shift_static
+xshift_hold VDDA VDDL VSS HOLD_N run hold nold VSS nn_level_shift_static
+xshift_g10 VDDA VDDL VSS G10 tap10 tap10b nold VSS nn_level_shift_static
+xshift_g20 VDDA VDDL VSS G20 tap20 tap20b nold VSS nn_level_shift_static
 
 xcore VDDA VSS SENSE_P fb vi a ab b bb c cb ipcore nn_core
 
@@ -22,6 +24,9 @@ xint VDDA VSS vi tap20 tap20b nn_integrator
 
 xfilter VDDA VSS vi OUT OUT ipfilt off hold run nn_filter
 xgain OUT fb SENSE_P SENSE_N VSS tap10 tap20 hold nn_gain
+
+* VDDA good, to the logic
+xgood VDDA VDDL VSS ipgood off VDDA_OK nn_vdda_good
 
 * wire load estimates: phase lines run across the core, mode lines to their blocks
 cwa a VSS 30f

@@ -283,23 +283,28 @@ def test_testmode_raw_offset_of_known_frozen_outputs():
         assert measure.testmode(waves, [100e-6, 450e-6], 800e-6, 0.6)["raw_offset_uv"] == pytest.approx(expected / 2, abs=0.05)
 
 
-def startup_waves(taus, final=0.1):
-    """Start from 0 at 20 us, power-down from 90 to 105 us (OUT at VSS, no chopping), wake at 105 us,
-    to the end of the start-up testbench."""
+def startup_waves(taus, final=0.1, ready_delays=(76e-6, 77e-6), overshoot=0.0):
+    """Start from 0 at the reset's release, power-down (OUT at VSS, no chopping) and a wake, to the end
+    of the start-up testbench; READY rises ready_delays after the release and after the wake, and
+    OUT's start passes final by `overshoot` for a microsecond at 80 us."""
+    release, down_at, wake = measure.RELEASE, measure.POWER_DOWN, measure.WAKE
     time = np.arange(0, measure.STARTUP_STOP + STEP, 10e-9)
-    out = settling(time, [20e-6], [0.0, final], taus[:1])
-    awake = time >= 105e-6
-    out[awake] = final * (1 - np.exp(-(time[awake] - 105e-6) / taus[1]))
-    down = (time > 90.2e-6) & (time < 105.1e-6)
+    out = settling(time, [release], [0.0, final], taus[:1])
+    out[(time > 80e-6) & (time < 81e-6)] += overshoot
+    awake = time >= wake
+    out[awake] = final * (1 - np.exp(-(time[awake] - wake) / taus[1]))
+    down = (time > down_at + 0.2e-6) & (time < wake + 0.1e-6)
     out[down & ~awake] = 0.0
-    return {"time": time, "vo": out, "pha": np.where(down, 1.2, square(time)), "pd": np.where(down, 1.2, 0.0)}
+    ready = ((time > release + ready_delays[0]) & (time < down_at + 0.1e-6)) | (time > wake + ready_delays[1])
+    return {"time": time, "vo": out, "pha": np.where(down, 1.2, square(time)), "pd": np.where(down, 1.2, 0.0),
+            "ready": np.where(ready, 1.2, 0.0)}
 
 
 def test_startup_and_wake_in_either_order():
     for taus in ((8e-6, 5e-6), (5e-6, 8e-6)):
         figures = measure.startup(startup_waves(taus), 0.6)
         # tau times ln(100), plus about half the 2 us averaging window
-        assert figures["settle_us"] == pytest.approx(20 + taus[0] * 1e6 * math.log(100) + 1, abs=0.6)
+        assert figures["settle_us"] == pytest.approx(measure.RELEASE * 1e6 + taus[0] * 1e6 * math.log(100) + 1, abs=0.6)
         assert figures["wake_us"] == pytest.approx(taus[1] * 1e6 * math.log(100) + 1, abs=0.6)
 
 
@@ -310,7 +315,167 @@ def test_startup_refuses_a_missing_power_down_or_a_late_start():
         measure.startup(waves, 0.6)
     # a start that is still out of its band when power-down begins
     with pytest.raises(MeasureError, match="never settled"):
-        measure.startup(startup_waves((20e-6, 5e-6)), 0.6)
+        measure.startup(startup_waves((30e-6, 5e-6)), 0.6)
+
+
+def test_ready_takes_the_later_rise_in_either_order():
+    for delays in ((76e-6, 77e-6), (77e-6, 76e-6)):
+        figures = measure.startup(startup_waves((8e-6, 5e-6), ready_delays=delays), 0.6)
+        assert figures["ready_time_us"] == pytest.approx(77, abs=0.02)
+        # both waves are within 5e-5 of final by then
+        assert figures["ready_error_pct"] < 0.01
+
+
+def test_ready_error_while_out_is_still_moving():
+    # READY 20 us after the wake, where a 10 us time constant leaves exp(-2) of the step
+    figures = measure.startup(startup_waves((8e-6, 10e-6), ready_delays=(76e-6, 20e-6)), 0.6)
+    assert figures["ready_error_pct"] == pytest.approx(100 * math.exp(-2), rel=5e-3)
+
+
+def test_startup_prints_the_overshoot():
+    figures = measure.startup(startup_waves((8e-6, 5e-6), overshoot=0.4), 0.6)
+    assert figures["overshoot_mv"] == pytest.approx(400, abs=0.5)
+
+
+def test_ready_refuses_a_run_where_it_never_rose():
+    waves = startup_waves((8e-6, 5e-6))
+    waves["ready"][waves["time"] > measure.WAKE] = 0.0
+    with pytest.raises(MeasureError, match="READY did not rise"):
+        measure.startup(waves, 0.6)
+    del waves["ready"]
+    with pytest.raises(MeasureError, match="ready was not written"):
+        measure.startup(waves, 0.6)
+
+
+def test_vdda_late_counts_from_the_ramp():
+    # the same waves, with the start counted from VDDA's ramp at VDDA_LATE in place of 0
+    figures = measure.startup(startup_waves((8e-6, 5e-6)), 0.6, start=measure.VDDA_LATE, release=measure.VDDA_LATE)
+    assert figures["settle_us"] == pytest.approx((measure.RELEASE - measure.VDDA_LATE) * 1e6 + 8 * math.log(100) + 1,
+                                                 abs=0.6)
+    assert figures["ready_time_us"] == pytest.approx((measure.RELEASE - measure.VDDA_LATE) * 1e6 + 76, abs=0.02)
+
+
+def test_overlap_of_known_intervals_in_either_order():
+    first = [(0.0, 1.0), (2.0, 3.0)]
+    second = [(0.5, 2.5)]
+    assert measure.overlap_time(first, second) == pytest.approx(1.0)
+    assert measure.overlap_time(second, first) == pytest.approx(1.0)
+    assert measure.overlap_time(first, [(1.0, 2.0)]) == 0.0
+
+
+def test_high_intervals_at_the_edges_of_a_run():
+    time = np.linspace(0, 10, 1001)
+    value = np.where((time < 2) | (time > 8), 1.0, 0.0)
+    intervals = measure.high_intervals(time, value, 0.5)
+    assert len(intervals) == 2
+    assert intervals[0][0] == 0.0 and intervals[0][1] == pytest.approx(2.0, abs=0.011)
+    assert intervals[1][0] == pytest.approx(8.0, abs=0.011) and intervals[1][1] == 10.0
+    assert measure.high_intervals(time, np.zeros_like(time), 0.5) == []
+
+
+def sag_waves(overlap=0.0, sense=20e-9, vddl=1.08, trip=0.95):
+    """Chopping until the watch trips as VDDL falls through `trip`, then A on and B off. B's NMOS gate
+    stays high for `overlap` seconds after A turns on. SENSE_P carries `sense` from the sag's start."""
+    time = np.arange(0, measure.SAG_STOP + STEP, 5e-9)
+    start, end = measure.SAG_START, measure.SAG_END
+    supply = np.interp(time, [0, start, end, measure.SAG_STOP], [vddl, vddl, 0, 0])
+    tripped = time[np.argmax(supply < trip)]
+    phase = square(time, high=1.0) > 0.5
+    gap = (time % 1e-6) < 125e-9
+    gate_a = np.where(time < tripped, np.where(phase & ~gap, 3.3, 0.0), 3.3)
+    gate_b = np.where(time < tripped + overlap, np.where(~phase & ~gap, 3.3, 0.0), 0.0)
+    return {"time": time, "sense_p": np.full_like(time, 0.05), "vddl": supply,
+            "isp": np.where(time > start, sense, 0.0), "idd": np.where(time > tripped, 5e-9, 120e-6),
+            "gate_a": gate_a, "gate_ab": 3.3 - gate_a, "gate_b": gate_b, "gate_bb": 3.3 - gate_b,
+            "vddl_ok": np.where(time < tripped, supply, 0.0),
+            "nold": np.where(time > tripped + 2e-6, 3.3, 0.0), "pha": np.where(time < tripped, square(time), supply)}
+
+
+def test_sag_of_a_clean_trip():
+    figures = measure.sag(sag_waves(), 0.54)
+    assert figures["overlap_ns"] == 0.0
+    assert figures["sense_na"] == pytest.approx(20, rel=1e-3)
+    assert figures["trip_v"] == pytest.approx(0.95, abs=0.002)
+    assert figures["force_delay_us"] == pytest.approx(2.0, abs=0.01)
+    assert figures["idd_ua"] == pytest.approx(0.005, rel=1e-6)
+
+
+def test_sag_counts_an_overlap_and_the_current_in_either_sign():
+    # the trip at 0.934 V falls in a phase B of the synthetic clock
+    waves = sag_waves(overlap=300e-9, sense=-60e-9, trip=0.934)
+    figures = measure.sag(waves, 0.54)
+    assert figures["overlap_ns"] == pytest.approx(300, abs=5)
+    assert figures["sense_na"] == pytest.approx(60, rel=1e-3)
+
+
+def test_sag_refuses_a_run_without_chopping_or_a_trip():
+    waves = sag_waves()
+    waves["pha"][:] = 0.0
+    with pytest.raises(MeasureError, match="chopping stopped"):
+        measure.sag(waves, 0.54)
+    waves = sag_waves()
+    waves["vddl_ok"] = waves["vddl"].copy()
+    with pytest.raises(MeasureError, match="never fell"):
+        measure.sag(waves, 0.54)
+
+
+def no_vddl_waves(ramp, conduct=0.0, at=(1.0, 2.0), capacitance=1.4e-12, top=3.0, switch=0.2):
+    """VDDA ramps to `top` in `ramp`; SENSE_P takes capacitance times the slope and `conduct` while
+    VDDA lies within `at`, and VDDA's current is ten times SENSE_P's."""
+    time = np.linspace(0, ramp + measure.NO_VDDL_AFTER[1] + 1e-6, 20001)
+    supply = np.interp(time, [0, ramp], [0, top])
+    slope = np.where(time < ramp, top / ramp, 0.0)
+    sense = -capacitance * slope + np.where((supply > at[0]) & (supply < at[1]), conduct, 0.0) + 1e-12
+    return {"time": time, "vdda": supply, "vddl": np.zeros_like(time), "out": np.full_like(time, 3e-4),
+            "sense_p": np.full_like(time, 0.05), "gate_b": np.where(time < ramp / 2, 0.05 + switch, 0.0),
+            "gate_tap10": np.zeros_like(time), "gate_tap20": np.zeros_like(time),
+            "idd": 10 * sense, "isp": sense, "isn": np.full_like(time, -1e-6)}
+
+
+def test_no_vddl_judges_the_slow_ramp_whole_and_the_fast_one_settled():
+    fast, slow = no_vddl_waves(measure.NO_VDDL_RAMPS["fast"]), no_vddl_waves(measure.NO_VDDL_RAMPS["slow"])
+    figures = measure.no_vddl(fast, slow)
+    # 1.4 pF at 3 V/ms on the slow ramp; the fast ramp's 420 nA of charging current is printed only
+    assert figures["sense_p_na"] == pytest.approx(4.2, rel=1e-3)
+    assert figures["fast_sense_p_na"] == pytest.approx(420, rel=1e-2)
+    assert figures["sense_p_pf"] == pytest.approx(1.4, rel=1e-2)
+    assert figures["idd_ua"] == pytest.approx(0.042, rel=1e-3)
+    assert figures["sense_n_na"] == pytest.approx(1000, rel=1e-6)
+    assert figures["switch_v"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_no_vddl_finds_a_path_that_conducts_on_the_slow_ramp():
+    fast = no_vddl_waves(measure.NO_VDDL_RAMPS["fast"], conduct=10e-6)
+    slow = no_vddl_waves(measure.NO_VDDL_RAMPS["slow"], conduct=10e-6)
+    figures = measure.no_vddl(fast, slow)
+    assert figures["sense_p_na"] == pytest.approx(10000 - 4.2, rel=1e-3)
+
+
+def test_no_vddl_takes_the_higher_switch_drive_in_either_run():
+    for first, second in ((0.2, 0.35), (0.35, 0.2)):
+        fast = no_vddl_waves(measure.NO_VDDL_RAMPS["fast"], switch=first)
+        slow = no_vddl_waves(measure.NO_VDDL_RAMPS["slow"], switch=second)
+        assert measure.no_vddl(fast, slow)["switch_v"] == pytest.approx(0.35, rel=1e-6)
+
+
+def test_no_vddl_refuses_vddl_present_or_a_short_run():
+    fast, slow = no_vddl_waves(measure.NO_VDDL_RAMPS["fast"]), no_vddl_waves(measure.NO_VDDL_RAMPS["slow"])
+    slow["vddl"][:] = 1.2
+    with pytest.raises(MeasureError, match="VDDL is not at 0 V"):
+        measure.no_vddl(fast, slow)
+    slow = no_vddl_waves(measure.NO_VDDL_RAMPS["slow"])
+    short = {name: values[:10000] for name, values in fast.items()}
+    with pytest.raises(MeasureError, match="ends at"):
+        measure.no_vddl(short, slow)
+
+
+def test_no_vddl_command_line_reads_both_ramps(tmp_path, capsys):
+    write(tmp_path / "no_vddl_fast.dat", no_vddl_waves(measure.NO_VDDL_RAMPS["fast"]))
+    assert measure.main(["no_vddl", "--dir", str(tmp_path)]) == 1
+    write(tmp_path / "no_vddl_slow.dat", no_vddl_waves(measure.NO_VDDL_RAMPS["slow"]))
+    assert measure.main(["no_vddl", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["sense_p_na"]) == pytest.approx(4.2, rel=1e-3)
 
 
 def powerdown_waves(current, out_low):

@@ -227,7 +227,9 @@ def plot_startup(run, corners, rows):
             figures = measure.startup(waves, half_vddl[where.split()[0]])
             deck = Path(run) / "startup" / folder_name(where) / "run.sp"
             ramp, reset = pwl_times(deck, "Vdda")[-1], pwl_times(deck, "Vrst")[-1]
-            curves.append((name, where, measure.column(waves, "time"), measure.column(waves, "vo"), figures, ramp, reset))
+            time = measure.column(waves, "time")
+            ready = measure.high_intervals(time, measure.column(waves, "ready"), half_vddl[where.split()[0]])
+            curves.append((name, where, time, measure.column(waves, "vo"), figures, ready, ramp, reset))
     if len({(ramp, reset) for *_, ramp, reset in curves}) != 1:
         raise DatasheetError("the startup decks ramp the supplies or release reset at different times")
     ramp, reset = curves[0][-2:]
@@ -237,16 +239,20 @@ def plot_startup(run, corners, rows):
         axes.axvspan(0, ramp * 1e6, color="grey", alpha=0.2, linewidth=0, label=f"supplies ramp to {ramp * 1e6:g} us")
         axes.axvline(reset * 1e6, color="grey", linestyle="--", linewidth=0.8, label=f"RST_N released, {reset * 1e6:.0f} us")
         axes.axvspan(POWER_DOWN * 1e6, WAKE * 1e6, color="tab:purple", alpha=0.12, linewidth=0, label="EN low")
-        for row_name, where, time, out, figures, _, _ in curves:
+        for row_name, where, time, out, figures, ready, _, _ in curves:
             if row_name != name:
                 continue
             axes.plot(time * 1e6, out * 1e3, color=colour(where.split()[0]), linewidth=0.9,
                       label=f"{where}: start {figures['settle_us']:.1f} us, wake {figures['wake_us']:.1f} us")
+            # READY's rises, marked on the curve
+            rises = np.array([rise for rise, _ in ready])
+            axes.plot(rises * 1e6, np.interp(rises, time, out) * 1e3, linestyle="none", marker="v", markersize=4,
+                      color=colour(where.split()[0]))
         axes.set_ylabel("OUT - SENSE_N (mV)")
         axes.legend(fontsize=6.5, loc="upper right")
         axes.grid(True, linewidth=0.3)
         axes.tick_params(labelsize=8)
-    axes_pair[0].set_title("Start-up from the supply ramp, power-down and wake; 50 mV in", fontsize=10)
+    axes_pair[0].set_title("Start-up from the supply ramp, power-down and wake; 50 mV in (v: READY rises)", fontsize=10)
     axes_pair[1].set_title("the same at 10 mV in with SENSE_N at -50 mV (mismatch sample 1)", fontsize=10)
     axes_pair[1].set_xlabel("time from the supply ramp (us)")
     axes_pair[1].set_xlim(0, STARTUP_STOP * 1e6)

@@ -1,4 +1,5 @@
-* what every transient testbench shares: Kelvin lines, clock, control lines, load
+* what every transient testbench shares: Kelvin lines, clock, control lines, load; each testbench
+* places xdut, the IP with its logic (nn_system, or nn_system_buffered where VDDL moves)
 .include ../../spice/narrow_null.sp
 .include nn_system.sp
 
@@ -17,7 +18,6 @@ Rtest0 test0_src TEST0 1k
 Ren en_src EN 1k
 Rgain gain_src GAIN 1k
 
-xdut VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT CLK RST_N TEST1 TEST0 EN GAIN nn_system
 Cadc OUT 0 5p
 
 * reltol 1e-3 halves the run time; at tt it moved the offset by 0.65 uV against 1e-4. Trapezoidal

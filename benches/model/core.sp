@@ -32,7 +32,7 @@ xbuf_a pha pha_l VDDL 0 sg13g2_buf_2
 xbuf_b phb phb_l VDDL 0 sg13g2_buf_2
 xbuf_c phc phc_l VDDL 0 sg13g2_buf_2
 
-xdut VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT pha phb phc pd hold_n g10 g20 vi narrow_null_core
+xdut VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT pha phb phc pd hold_n g10 g20 vdda_ok vddl_ok vi narrow_null_core
 
 .options method=gear reltol=1e-4 abstol=1e-14 rshunt=1e12
 

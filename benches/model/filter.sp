@@ -26,7 +26,7 @@ xbuf_a pha pha_l VDDL 0 sg13g2_buf_2
 xbuf_b phb phb_l VDDL 0 sg13g2_buf_2
 xbuf_c phc phc_l VDDL 0 sg13g2_buf_2
 
-xdut VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT pha phb phc pd hold_n g10 g20 vi_in narrow_null_filter
+xdut VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT pha phb phc pd hold_n g10 g20 vdda_ok vddl_ok vi_in narrow_null_filter
 Cadc OUT 0 5p
 
 * 10 fC into OUT at 1 us, a 2 ns triangle
