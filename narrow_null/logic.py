@@ -12,8 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 GAIN = 10.0
 
 BENCHES = {
-    "nn_logic_tb": ["rtl/nn_clock.sv", "model/nn_model.sv", "benches/logic/nn_logic_tb.sv"],
-    "nn_reset_tb": ["rtl/nn_clock.sv", "benches/logic/nn_reset_tb.sv"],
+    "nn_logic_tb": ["rtl/nn_clock.sv", "model/nn_model.sv", "benches/logic/nn_clock_checks.sv",
+                    "benches/logic/nn_logic_tb.sv"],
+    "nn_reset_tb": ["rtl/nn_clock.sv", "benches/logic/nn_clock_checks.sv", "benches/logic/nn_reset_tb.sv"],
 }
 PRINTED = {
     "nn_logic_tb": {"vos_raw", "frozen_a", "frozen_b", "settle_gain_20_us", "settle_gain_10_us", "checks", "failures"},

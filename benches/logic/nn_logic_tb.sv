@@ -68,33 +68,8 @@ module nn_logic_tb;
         return value < 0.0 ? -value : value;
     endfunction
 
-    // monitors: overlap, gaps, PHC, taps, unknowns
-    realtime a_fell = -1e9, b_fell = -1e9, a_rose = -1e9, b_rose = -1e9;
-
-    always @(pha or phb) if (armed) check(!(pha === 1'b1 && phb === 1'b1), "phases overlap");
-
-    // Each rise is judged a picosecond late, so that a fall of the other phase in the same time
-    // step has been recorded whichever order the simulator runs them in.
-    always @(posedge pha) begin
-        a_rose = $realtime;
-        #0.001 if (armed) check(a_rose - b_fell >= TICK - 0.01, "A rose less than a tick after B fell");
-    end
-    always @(posedge phb) begin
-        b_rose = $realtime;
-        #0.001 if (armed) check(b_rose - a_fell >= TICK - 0.01, "B rose less than a tick after A fell");
-    end
-    always @(negedge pha) a_fell = $realtime;
-    always @(negedge phb) b_fell = $realtime;
-
-    always @(phc) if (armed) check(pha === 1'b0 && phb === 1'b0, "PHC changed while a phase was on");
-
-    always @(clk) if (armed) begin
-        check((^{pha, phb, phc, pd, hold_n, g10, g20, ready}) !== 1'bx, "unknown output");
-        if (pha === 1'b1) check(phc === 1'b1, "PHC low in phase A");
-        if (phb === 1'b1) check(phc === 1'b0, "PHC high in phase B");
-        check(!(g10 === 1'b1 && g20 === 1'b1), "G10 and G20 both on");
-        if (hold_n === 1'b0) check(g10 === 1'b0 && g20 === 1'b0, "a tap on while VI is held");
-    end
+    // unknowns at every clock edge
+    always @(clk) if (armed) check((^{pha, phb, phc, pd, hold_n, g10, g20, ready}) !== 1'bx, "unknown output");
 
     // A gain change swaps G10 and G20 on one clock edge, in the middle of a gap of at least two ticks.
     logic [1:0] taps_before = 2'b00;
@@ -117,58 +92,10 @@ module nn_logic_tb;
     logic [1:0] test_meta, test_seen, test_taken;
     logic       gain_meta, gain_seen, gain_taken, powered_meta, powered_seen, vdda_meta, vdda_seen;
     logic [1:0] taps_last = 2'b00;
-    logic       hold_last = 1'b0, powered_last = 1'b0;
+    logic       hold_last = 1'b0;
     bit         awaiting = 1'b0, stopped = 1'b1;
     int         edges = 0, restarted = 0, ready_rises = 0;
     realtime    clock_edge = 0.0;
-
-    // A power-down taken in while nn_clock's running flag is high (no port shows it) keeps PD low
-    // until A is on, two edges later after a gap, or one edge later if the loop is taken down on the
-    // edge it starts, still in A and before its tap joins. The tap stays on TAIL_TICKS more and the
-    // hold switch closes a tick after it. A wake in that order drops PD at once, the tap on the next
-    // edge and VI's hold on the one after.
-    bit         leaving = 1'b0;
-    int         entered = 0, pd_edge = 0, woke = -100;
-    logic [1:0] taps_kept = 2'b00;
-
-    task automatic follow_power_down;
-        if (rst_n !== 1'b1) begin
-            leaving = 1'b0;
-        end else if (powered_seen === 1'b1) begin
-            if (leaving)
-                woke = edges;
-            leaving = 1'b0;
-        end else if (powered_last === 1'b1 && dut.running === 1'b1) begin
-            leaving = 1'b1;
-            entered = edges;
-            taps_kept = {g20, g10};
-            pd_edge = edges + (taps_kept == 2'b00 ? 1 : 2);
-        end
-
-        if (leaving) begin
-            check(phb === 1'b0, "B on after the power-down was taken in");
-            if (edges == entered + 1 && taps_kept == 2'b00) begin
-                taps_kept = {g20, g10};
-                check(taps_kept != 2'b00, "no tap joined FB in a power-down taken in as the loop started");
-            end
-            if (edges == entered + 1 && pd_edge == entered + 2)
-                check(pha === 1'b0, "no gap before A in the power-down");
-            if (edges >= pd_edge)
-                check(pha === 1'b1, "A off after PD rose");
-            if (edges < pd_edge + TAIL_TICKS)
-                check({g20, g10} === taps_kept, "the tap moved before TAIL_TICKS after PD");
-            else
-                check(g10 === 1'b0 && g20 === 1'b0, "the tap did not leave TAIL_TICKS after PD");
-            check(hold_n === (edges <= pd_edge + TAIL_TICKS), "the hold switch did not close a tick after the tap left");
-            if (edges > pd_edge + TAIL_TICKS)
-                leaving = 1'b0;
-        end
-        if (edges == woke + 1)
-            check(g10 === 1'b0 && g20 === 1'b0, "the tap still on a tick after a wake in the power-down");
-        if (edges == woke + 2)
-            check(hold_n === 1'b0, "VI not held two ticks after a wake in the power-down");
-        check(pd === (powered_seen === 1'b0 && !(leaving && edges < pd_edge)), "PD out of order with EN and VDDL_OK");
-    endtask
 
     always @(posedge clk) begin
         test_meta <= test;
@@ -180,6 +107,12 @@ module nn_logic_tb;
         vdda_meta <= vdda_ok;
         vdda_seen <= vdda_meta;
     end
+
+    // phase and tap monitors, and the power-down's order
+    nn_clock_checks #(.ORDER(1'b1), .ORDER_LINES("EN and VDDL_OK")) monitor (
+        .clk(clk), .armed(armed), .rst_n(rst_n), .test(test), .gain(gain), .en(en), .vdda_ok(vdda_ok), .vddl_ok(vddl_ok),
+        .pha(pha), .phb(phb), .phc(phc), .pd(pd), .hold_n(hold_n), .g10(g10), .g20(g20), .ready(ready),
+        .running(dut.running), .powered_seen(powered_seen));
 
     always @(posedge clk) begin
         bit changed, pending, expected;
@@ -207,14 +140,12 @@ module nn_logic_tb;
         expected = rst_n === 1'b1 && powered_seen === 1'b1 && vdda_seen === 1'b1 && hold_n === 1'b1 && !stopped
                    && !changed && !awaiting && !pending && edges - restarted >= SETTLE_TICKS;
         if (armed) begin
-            follow_power_down();
             check(ready === expected, expected ? "READY low" : "READY high");
             if (ready === 1'b1 && edges - restarted == SETTLE_TICKS)
                 ready_rises++;
         end
         hold_last = hold_n;
         taps_last = {g20, g10};
-        powered_last = powered_seen;
     end
 
     always @(ready) begin
@@ -360,7 +291,7 @@ module nn_logic_tb;
         @(posedge phb);
         check($realtime - first_rise > 999.9 && $realtime - first_rise < 1000.1, "B does not rise half a period after A");
         @(negedge phb);
-        check($realtime - b_rose > 874.9 && $realtime - b_rose < 875.1, "B high time is not 875 ns");
+        check($realtime - monitor.b_rose > 874.9 && $realtime - monitor.b_rose < 875.1, "B high time is not 875 ns");
         @(posedge pha);
         check($realtime - first_rise > 1999.9 && $realtime - first_rise < 2000.1, "chop period is not 2 us");
     endtask
@@ -499,22 +430,26 @@ module nn_logic_tb;
         check(gain ? (g20 === 1'b1 && g10 === 1'b0) : (g10 === 1'b1 && g20 === 1'b0), "wrong tap after the wake");
     endtask
 
-    // a wake by a line, then the mode, the output and OUT while READY is high
-    task automatic expect_wake(input int line, input real signal);
+    // the mode, the output and OUT while READY is high, once the loop is back
+    task automatic expect_running(input real signal, input string what);
         real measured;
-        string what = $sformatf("wake by %s at gain %0d", line_name(line), gain ? 20 : 10);
-        start_tracking();
-        @(posedge clk) #10 drive(line, 1'b1);
-        expect_restart(line, what);
         expect_mode(test);
         expect_output(signal, what, measured);
         judge_tracking(measured, what);
     endtask
 
+    // a wake by a line, then the mode, the output and OUT while READY is high
+    task automatic expect_wake(input int line, input real signal);
+        string what = $sformatf("wake by %s at gain %0d", line_name(line), gain ? 20 : 10);
+        start_tracking();
+        @(posedge clk) #10 drive(line, 1'b1);
+        expect_restart(line, what);
+        expect_running(signal, what);
+    endtask
+
     // EN falls with the loop running and rises again after `low` ticks, so the wake is taken in on
     // that edge of the power-down's order
     task automatic expect_early_wake(input int low, input real signal);
-        real measured;
         string what = $sformatf("wake %0d edges into the power-down", low);
         check(ready === 1'b1, {"READY low before the ", what});
         start_tracking();
@@ -522,16 +457,13 @@ module nn_logic_tb;
         repeat (low) @(posedge clk);
         #10 en = 1'b1;
         expect_restart(EN_LINE, what);
-        expect_mode(test);
-        expect_output(signal, what, measured);
-        judge_tracking(measured, what);
+        expect_running(signal, what);
     endtask
 
     // EN falls with the loop running, and reset is asserted between clock edges `into` edges after
     // the edge that took EN in: B, the taps and the hold switch fall at once, PD follows EN, and A
     // comes on after a gap. The reset is released in power-down and EN raised after it.
     task automatic expect_reset_in_power_down(input int into, input real signal);
-        real measured;
         string what = $sformatf("reset %0d edges into the power-down", into);
         check(ready === 1'b1, {"READY low before the ", what});
         @(posedge clk) #10 en = 1'b0;
@@ -547,9 +479,7 @@ module nn_logic_tb;
         start_tracking();
         @(posedge clk) #10 en = 1'b1;
         expect_restart(EN_LINE, {"wake after the ", what});
-        expect_mode(test);
-        expect_output(signal, what, measured);
-        judge_tracking(measured, what);
+        expect_running(signal, what);
     endtask
 
     // EN falls near the end of the hold after a wake, `offset` edges from the one on which the loop
@@ -585,7 +515,6 @@ module nn_logic_tb;
     // counted from the release
     task automatic expect_wake_with_reset(input real signal);
         int released = -1, hold_opened = -1, ready_rose = -1;
-        real measured;
         start_tracking();
         @(posedge clk) #10 en = 1'b1;
         #500 rst_n = 1'b1;
@@ -599,9 +528,7 @@ module nn_logic_tb;
                  hold_opened - released, ready_rose - hold_opened);
         check(hold_opened - released >= 96 && hold_opened - released <= 100, "HOLD_N not low for 96 ticks after reset");
         check(ready_rose - hold_opened == SETTLE_TICKS, "READY did not rise SETTLE_TICKS after the hold opened");
-        expect_mode(test);
-        expect_output(signal, "wake with reset", measured);
-        judge_tracking(measured, "wake with reset");
+        expect_running(signal, "wake with reset");
     endtask
 
     // a walk that makes every TEST change once
@@ -805,7 +732,7 @@ module nn_logic_tb;
 
         $display("READY rose %0d times, each SETTLE_TICKS after the hold or a mode change", ready_rises);
         check(ready_rises > 16 * 12 + 4 * 32, "READY rose too few times");
-        $display("nn_logic_tb: checks = %0d, failures = %0d", checks, failures);
+        $display("nn_logic_tb: checks = %0d, failures = %0d", checks + monitor.checks, failures + monitor.failures);
         $finish;
     end
 

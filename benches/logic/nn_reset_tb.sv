@@ -14,7 +14,6 @@ module nn_reset_watch #(
     input logic rst_n
 );
 
-    localparam real TICK = 125.0;
     localparam int  HOLD_TICKS = 96;
     localparam int  SETTLE_TICKS = 512;
     localparam bit  POWERED = EN && VDDL_OK;
@@ -24,12 +23,17 @@ module nn_reset_watch #(
 
     int checks = 0;
     int failures = 0;
-    int unknowns = 0;
-    int a_rises = 0, b_rises = 0, ready_resets = 0;
+    int ready_resets = 0;
     bit ready_before = 1'b0;
 
     nn_clock dut (.CLK(clk), .RST_N(rst_n), .TEST(MODE), .EN(EN), .GAIN(GAIN), .VDDA_OK(VDDA_OK), .VDDL_OK(VDDL_OK),
                   .PHA(pha), .PHB(phb), .PHC(phc), .PD(pd), .HOLD_N(hold_n), .G10(g10), .G20(g20), .READY(ready));
+
+    // phase and tap monitors
+    nn_clock_checks monitor (
+        .clk(clk), .armed(1'b1), .rst_n(rst_n), .test(MODE), .gain(GAIN), .en(EN), .vdda_ok(VDDA_OK), .vddl_ok(VDDL_OK),
+        .pha(pha), .phb(phb), .phc(phc), .pd(pd), .hold_n(hold_n), .g10(g10), .g20(g20), .ready(ready),
+        .running(dut.running), .powered_seen(POWERED));
 
     task automatic check(input bit condition, input string what);
         checks++;
@@ -42,53 +46,13 @@ module nn_reset_watch #(
         end
     endtask
 
-    // overlap, gaps and PHC
-    realtime a_fell = -1e9, b_fell = -1e9, a_rose, b_rose;
-
-    always @(pha or phb) check(!(pha === 1'b1 && phb === 1'b1), "phases overlap");
-
-    // Each rise is judged a picosecond late, so that a fall of the other phase in the same time
-    // step has been recorded whichever order the simulator runs them in.
-    always @(posedge pha) begin
-        a_rises++;
-        a_rose = $realtime;
-        #0.001 check(a_rose - b_fell >= TICK - 0.01, "A rose less than a tick after B fell");
-    end
-    always @(posedge phb) begin
-        b_rises++;
-        b_rose = $realtime;
-        #0.001 check(b_rose - a_fell >= TICK - 0.01, "B rose less than a tick after A fell");
-    end
-    always @(negedge pha) a_fell = $realtime;
-    always @(negedge phb) b_fell = $realtime;
-
-    always @(phc) check(pha !== 1'b1 && phb !== 1'b1, "PHC changed while a phase was on");
-
+    // READY against the lines and the hold
     always @(clk) begin
-        if (pha === 1'b1) check(phc === 1'b1, "PHC low in phase A");
-        if (phb === 1'b1) check(phc === 1'b0, "PHC high in phase B");
-        check(!(g10 === 1'b1 && g20 === 1'b1), "G10 and G20 both on");
-        if (hold_n === 1'b0) check(g10 === 1'b0 && g20 === 1'b0, "a tap on while VI is held");
         if (!AWAKE) check(ready !== 1'b1, "READY high while the loop is stopped");
         if (ready === 1'b1) check(hold_n === 1'b1 && pd === 1'b0, "READY high while VI is held");
     end
 
     always @(posedge clk) ready_before <= (ready === 1'b1);
-
-    // unknown outputs once reset is released
-    function automatic int unknown(input logic value);
-        return (value !== 1'b0 && value !== 1'b1) ? 1 : 0;
-    endfunction
-
-    always @(clk or pha or phb or phc or pd or hold_n or g10 or g20 or ready)
-        if (rst_n === 1'b1)
-            unknowns += unknown(pha) + unknown(phb) + unknown(phc) + unknown(pd) + unknown(hold_n) + unknown(g10)
-                      + unknown(g20) + unknown(ready);
-
-    function automatic bit powered_down();
-        return pha === 1'b1 && phb === 1'b0 && phc === 1'b1 && pd === 1'b1 && hold_n === 1'b0 && g10 === 1'b0
-               && g20 === 1'b0 && ready === 1'b0;
-    endfunction
 
     // VDDA_OK low: VI held as in power-down, with PD low
     function automatic bit held_with_vdda_low();
@@ -115,12 +79,12 @@ module nn_reset_watch #(
             check(hold_n === 1'b0 && g10 === 1'b0 && g20 === 1'b0, "VI not held after reset");
         end
         repeat (24) @(posedge clk);
-        a_before = a_rises;
-        b_before = b_rises;
+        a_before = monitor.a_rises;
+        b_before = monitor.b_rises;
         repeat (32) begin
             @(posedge clk) #1;
             if (!POWERED) begin
-                check(powered_down(), "not powered down after reset with EN or VDDL_OK low");
+                check(monitor.powered_down(), "not powered down after reset with EN or VDDL_OK low");
             end else if (!VDDA_OK) begin
                 check(held_with_vdda_low(), "VI not held after reset with VDDA_OK low");
             end else begin
@@ -131,7 +95,7 @@ module nn_reset_watch #(
             end
         end
         if (AWAKE && (MODE == 2'b00 || MODE == 2'b11))
-            check(a_rises - a_before == 2 && b_rises - b_before == 2, "not chopping after reset");
+            check(monitor.a_rises - a_before == 2 && monitor.b_rises - b_before == 2, "not chopping after reset");
     end
 
     // after the release: READY rises SETTLE_TICKS after the hold opens, or never with the loop stopped
@@ -159,7 +123,6 @@ module nn_power_down_watch (
     input logic clk
 );
 
-    localparam real TICK = 125.0;
     localparam int  HOLD_TICKS = 96;
     localparam int  TAIL_TICKS = 16;
     // from the edge that takes EN in to the one after the hold switch closes
@@ -170,7 +133,6 @@ module nn_power_down_watch (
 
     int checks = 0;
     int failures = 0;
-    int unknowns = 0;
     bit finished = 1'b0;
 
     nn_clock dut (.CLK(clk), .RST_N(rst_n), .TEST(2'b00), .EN(en), .GAIN(gain), .VDDA_OK(vdda_ok), .VDDL_OK(1'b1),
@@ -186,104 +148,18 @@ module nn_power_down_watch (
         end
     endtask
 
-    // overlap, gaps, PHC and the taps
-    realtime a_fell = -1e9, b_fell = -1e9, a_rose, b_rose;
-
-    always @(pha or phb) check(!(pha === 1'b1 && phb === 1'b1), "phases overlap");
-
-    always @(posedge pha) begin
-        a_rose = $realtime;
-        #0.001 check(a_rose - b_fell >= TICK - 0.01, "A rose less than a tick after B fell");
-    end
-    always @(posedge phb) begin
-        b_rose = $realtime;
-        #0.001 check(b_rose - a_fell >= TICK - 0.01, "B rose less than a tick after A fell");
-    end
-    always @(negedge pha) a_fell = $realtime;
-    always @(negedge phb) b_fell = $realtime;
-
-    always @(phc) check(pha !== 1'b1 && phb !== 1'b1, "PHC changed while a phase was on");
-
-    always @(clk) begin
-        if (pha === 1'b1) check(phc === 1'b1, "PHC low in phase A");
-        if (phb === 1'b1) check(phc === 1'b0, "PHC high in phase B");
-        check(!(g10 === 1'b1 && g20 === 1'b1), "G10 and G20 both on");
-        if (hold_n === 1'b0) check(g10 === 1'b0 && g20 === 1'b0, "a tap on while VI is held");
-    end
-
-    function automatic int unknown(input logic value);
-        return (value !== 1'b0 && value !== 1'b1) ? 1 : 0;
-    endfunction
-
-    always @(clk or pha or phb or phc or pd or hold_n or g10 or g20 or ready)
-        if (rst_n === 1'b1)
-            unknowns += unknown(pha) + unknown(phb) + unknown(phc) + unknown(pd) + unknown(hold_n) + unknown(g10)
-                      + unknown(g20) + unknown(ready);
-
-    function automatic bit powered_down();
-        return pha === 1'b1 && phb === 1'b0 && phc === 1'b1 && pd === 1'b1 && hold_n === 1'b0 && g10 === 1'b0
-               && g20 === 1'b0 && ready === 1'b0;
-    endfunction
-
-    // the power-down's order at every clock edge, with EN through two flops as in nn_clock
-    // A power-down taken in while nn_clock's running flag is high (no port shows it) keeps PD low
-    // until A is on, two edges later after a gap, or one edge later if the loop is taken down on the
-    // edge it starts, still in A and before its tap joins. The tap stays on TAIL_TICKS more and the
-    // hold switch closes a tick after it. A wake in that order drops PD at once, the tap on the next
-    // edge and VI's hold on the one after.
-    logic       powered_meta = 1'b1, powered_seen = 1'b1, powered_last = 1'b1;
-    bit         leaving = 1'b0;
-    int         edges = 0, entered = 0, pd_edge = 0, woke = -100;
-    logic [1:0] taps_kept = 2'b00;
+    // phase and tap monitors, and the power-down's order with EN through two flops as in nn_clock
+    logic powered_meta = 1'b1, powered_seen = 1'b1;
 
     always @(posedge clk) begin
         powered_meta <= en;
         powered_seen <= powered_meta;
     end
 
-    always @(posedge clk) begin
-        #1;
-        edges++;
-        if (rst_n !== 1'b1) begin
-            leaving = 1'b0;
-        end else if (powered_seen === 1'b1) begin
-            if (leaving)
-                woke = edges;
-            leaving = 1'b0;
-        end else if (powered_last === 1'b1 && dut.running === 1'b1) begin
-            leaving = 1'b1;
-            entered = edges;
-            taps_kept = {g20, g10};
-            pd_edge = edges + (taps_kept == 2'b00 ? 1 : 2);
-        end
-
-        if (leaving) begin
-            check(phb === 1'b0 && ready === 1'b0, "B or READY on after the power-down was taken in");
-            if (edges == entered + 1 && taps_kept == 2'b00) begin
-                taps_kept = {g20, g10};
-                check(taps_kept != 2'b00, "no tap joined FB in a power-down taken in as the loop started");
-            end
-            if (edges == entered + 1 && pd_edge == entered + 2)
-                check(pha === 1'b0, "no gap before A in the power-down");
-            if (edges >= pd_edge)
-                check(pha === 1'b1, "A off after PD rose");
-            if (edges < pd_edge + TAIL_TICKS)
-                check({g20, g10} === taps_kept, "the tap moved before TAIL_TICKS after PD");
-            else
-                check(g10 === 1'b0 && g20 === 1'b0, "the tap did not leave TAIL_TICKS after PD");
-            check(hold_n === (edges <= pd_edge + TAIL_TICKS), "the hold switch did not close a tick after the tap left");
-            if (edges > pd_edge + TAIL_TICKS)
-                leaving = 1'b0;
-        end
-        if (edges == woke + 1)
-            check(g10 === 1'b0 && g20 === 1'b0, "the tap still on a tick after a wake in the power-down");
-        if (edges == woke + 2)
-            check(hold_n === 1'b0, "VI not held two ticks after a wake in the power-down");
-        // nn_clock's own synchroniser is unknown until EN has passed it
-        if (edges > 2)
-            check(pd === (powered_seen === 1'b0 && !(leaving && edges < pd_edge)), "PD out of order with EN");
-        powered_last = powered_seen;
-    end
+    nn_clock_checks #(.ORDER(1'b1), .ORDER_READY(1'b1)) monitor (
+        .clk(clk), .armed(1'b1), .rst_n(rst_n), .test(2'b00), .gain(gain), .en(en), .vdda_ok(vdda_ok), .vddl_ok(1'b1),
+        .pha(pha), .phb(phb), .phc(phc), .pd(pd), .hold_n(hold_n), .g10(g10), .g20(g20), .ready(ready),
+        .running(dut.running), .powered_seen(powered_seen));
 
     // EN has just risen: PD low from the edge that takes it in, the tap off and VI held first, the
     // hold open 96 ticks later and the tap a tick after it, with B off until then
@@ -314,7 +190,7 @@ module nn_power_down_watch (
         repeat (2) @(posedge clk);
         #1 check(powered_seen === 1'b0 && pd === 1'b1, {"PD not at once with EN low ", what});
         repeat (4) @(posedge clk);
-        #1 check(powered_down(), {"not powered down with EN low ", what});
+        #1 check(monitor.powered_down(), {"not powered down with EN low ", what});
     endtask
 
     initial begin
@@ -338,7 +214,7 @@ module nn_power_down_watch (
                 #20 rst_n = 1'b1;
                 repeat (8) begin
                     @(posedge clk) #1;
-                    check(powered_down(), "not powered down after the reset's release with EN low");
+                    check(monitor.powered_down(), "not powered down after the reset's release with EN low");
                 end
                 gain = !gain;
                 @(posedge clk) #10 en = 1'b1;
@@ -361,7 +237,7 @@ module nn_power_down_watch (
         expect_at_once("in reset");
         #20 rst_n = 1'b1;
         repeat (8) @(posedge clk);
-        #1 check(powered_down(), "not powered down after the reset's release with EN low");
+        #1 check(monitor.powered_down(), "not powered down after the reset's release with EN low");
         @(posedge clk) #10 en = 1'b1;
         expect_restart("the wake after EN fell in reset");
 
@@ -409,9 +285,9 @@ module nn_reset_tb;
                          .VDDL_OK(index / 8 != 3)) watcher (.clk(clk), .rst_n(rst_n));
 
         always @(done) begin
-            checks += watcher.checks;
-            failures += watcher.failures;
-            unknowns += watcher.unknowns;
+            checks += watcher.checks + watcher.monitor.checks;
+            failures += watcher.failures + watcher.monitor.failures;
+            unknowns += watcher.monitor.unknowns;
             ready_resets += watcher.ready_resets;
         end
     end
@@ -456,9 +332,9 @@ module nn_reset_tb;
             failures++;
             $display("FAIL: READY was high at %0d resets, %0d expected", ready_resets, 32 * 8);
         end
-        checks += power_down.checks;
-        failures += power_down.failures;
-        unknowns += power_down.unknowns;
+        checks += power_down.checks + power_down.monitor.checks;
+        failures += power_down.failures + power_down.monitor.failures;
+        unknowns += power_down.monitor.unknowns;
         $display("nn_reset_tb: checks = %0d, failures = %0d, unknown_outputs = %0d", checks, failures, unknowns);
         $finish;
     end
