@@ -37,9 +37,12 @@ POWER_DOWN = 105e-6
 WAKE = 120e-6
 STARTUP_STOP = 245e-6
 STARTUP_FINAL = 50e-6
-# VDDA-late testbench: VDDA ramps from VDDA_LATE with VDDL up and reset released, then EN alone is
-# low from POWER_DOWN to WAKE
-VDDA_LATE = 15e-6
+# VDDA-late testbench: with VDDL up and reset released, VDDA rests below its good level and ramps
+# on from VDDA_LATE; then EN alone is low from LATE_POWER_DOWN to LATE_WAKE
+VDDA_LATE = 85e-6
+LATE_POWER_DOWN = 175e-6
+LATE_WAKE = 190e-6
+LATE_STOP = 315e-6
 # power-down testbench: EN low from PD_START; the figures over the last PD_WINDOW
 PD_START = 30e-6
 PD_STOP = 54e-6
@@ -370,14 +373,14 @@ def high_intervals(time, value, level):
 def ready_figures(time, out, ready, level, final, events):
     """READY's rise after each (event time, end) and OUT's largest error while READY is high.
 
-    ready_time_us is the longest delay from an event to READY's first rise before that event's end;
-    ready_error_pct is the largest distance of OUT from final, over every interval in which READY is
-    high, in percent of final.
+    ready_time_us is the longest delay from an event to READY's first rise before that event's end,
+    0 where READY is already high at the event; ready_error_pct is the largest distance of OUT from
+    final, over every interval in which READY is high, in percent of final.
     """
     intervals = high_intervals(time, ready, level)
     delays = []
     for event, end in events:
-        rises = [rise for rise, _ in intervals if event <= rise < end]
+        rises = [max(rise, event) for rise, fall in intervals if fall > event and rise < end]
         if not rises:
             raise MeasureError(f"READY did not rise between {event * 1e6:g} and {end * 1e6:g} us")
         delays.append(rises[0] - event)
@@ -389,16 +392,21 @@ def ready_figures(time, out, ready, level, final, events):
     return {"ready_time_us": max(delays) * 1e6, "ready_error_pct": error}
 
 
-def startup(waves, level, start=0.0, release=RELEASE, power_down=POWER_DOWN, wake=WAKE, stop=STARTUP_STOP):
+def startup(waves, level, start=0.0, release=RELEASE, power_down=POWER_DOWN, wake=WAKE, shortest=STARTUP_STOP):
     """Start and wake from power-down, each to 1 % of the final value, READY's timing and OUT's error
     while READY is high, and OUT's largest overshoot over the final value.
 
     The start counts from `start` and READY's first rise from `release`; the wake and its READY both
-    count from `wake`. The final value is taken at the end of the run, after the wake. Start-up must
-    stay within its band from its settling time until power-down begins.
+    count from `wake`. The final value is taken at the end of the run, after the wake, and a run
+    shorter than `shortest` is refused. Start-up must stay within its band from its settling time
+    until power-down begins.
     """
     time, out = column(waves, "time"), column(waves, "vo")
-    require_chopping(time, column(waves, "pha"), stop - 100e-6, stop, level)
+    stop = float(time[-1])
+    if stop < shortest - 1e-9:
+        raise MeasureError(f"the run ends at {stop * 1e6:.1f} us, before {shortest * 1e6:.0f} us")
+    # chopping from the end of the wake's hold (12 us and the synchroniser) to the end of the run
+    require_chopping(time, column(waves, "pha"), wake + 15e-6, stop, level)
     require_chopping(time, column(waves, "pha"), power_down - 30e-6, power_down, level)
     require_powered_down(time, column(waves, "pd"), power_down + 1e-6, wake, level)
     final = settled_value(time, out, stop, final=STARTUP_FINAL, check=STARTUP_FINAL)
@@ -723,7 +731,8 @@ def main(argv=None):
             "psrr": lambda: psrr(waves, 10e3, PSRR_START, 1, 10e-3, level),
             "testmode": lambda: testmode(waves, TEST_CHANGES, TEST_STOP, level),
             "startup": lambda: startup(waves, level),
-            "vdda_late": lambda: startup(waves, level, start=VDDA_LATE, release=VDDA_LATE),
+            "vdda_late": lambda: startup(waves, level, start=VDDA_LATE, release=VDDA_LATE, power_down=LATE_POWER_DOWN,
+                                         wake=LATE_WAKE, shortest=LATE_STOP),
             "powerdown": lambda: powerdown(waves, level),
             "no_vddl": lambda: no_vddl(waves["fast"], waves["slow"]),
             "sag": lambda: sag(waves, level),

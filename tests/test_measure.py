@@ -318,6 +318,19 @@ def test_startup_refuses_a_missing_power_down_or_a_late_start():
         measure.startup(startup_waves((30e-6, 5e-6)), 0.6)
 
 
+def test_startup_takes_its_final_value_at_the_end_of_a_longer_run():
+    waves = startup_waves((8e-6, 5e-6))
+    short = {name: values[:-3000] for name, values in waves.items()}
+    with pytest.raises(MeasureError, match="ends at"):
+        measure.startup(short, 0.6)
+    # 40 us more of the settled wake gives the same figures
+    extra = np.arange(1, 4001) * 10e-9 + waves["time"][-1]
+    longer = {name: np.concatenate([values, np.full(extra.size, values[-1])]) for name, values in waves.items()}
+    longer["time"] = np.concatenate([waves["time"], extra])
+    longer["pha"] = square(longer["time"])
+    assert measure.startup(longer, 0.6)["wake_us"] == pytest.approx(measure.startup(waves, 0.6)["wake_us"], abs=0.02)
+
+
 def test_ready_takes_the_later_rise_in_either_order():
     for delays in ((76e-6, 77e-6), (77e-6, 76e-6)):
         figures = measure.startup(startup_waves((8e-6, 5e-6), ready_delays=delays), 0.6)
@@ -347,12 +360,20 @@ def test_ready_refuses_a_run_where_it_never_rose():
         measure.startup(waves, 0.6)
 
 
-def test_vdda_late_counts_from_the_ramp():
-    # the same waves, with the start counted from VDDA's ramp at VDDA_LATE in place of 0
-    figures = measure.startup(startup_waves((8e-6, 5e-6)), 0.6, start=measure.VDDA_LATE, release=measure.VDDA_LATE)
-    assert figures["settle_us"] == pytest.approx((measure.RELEASE - measure.VDDA_LATE) * 1e6 + 8 * math.log(100) + 1,
-                                                 abs=0.6)
-    assert figures["ready_time_us"] == pytest.approx((measure.RELEASE - measure.VDDA_LATE) * 1e6 + 76, abs=0.02)
+def test_start_and_ready_count_from_their_event():
+    # the same waves, with the start and READY counted from 15 us in place of 0 and the release
+    figures = measure.startup(startup_waves((8e-6, 5e-6)), 0.6, start=15e-6, release=15e-6)
+    assert figures["settle_us"] == pytest.approx((measure.RELEASE - 15e-6) * 1e6 + 8 * math.log(100) + 1, abs=0.6)
+    assert figures["ready_time_us"] == pytest.approx((measure.RELEASE - 15e-6) * 1e6 + 76, abs=0.02)
+
+
+def test_ready_already_high_at_its_event_counts_its_error():
+    # READY high from 5 us, before the start at 20 us, while OUT is still at 0
+    waves = startup_waves((8e-6, 5e-6))
+    waves["ready"][(waves["time"] > 5e-6) & (waves["time"] < measure.POWER_DOWN)] = 1.2
+    figures = measure.startup(waves, 0.6)
+    assert figures["ready_error_pct"] == pytest.approx(100, rel=1e-6)
+    assert figures["ready_time_us"] == pytest.approx(77, abs=0.02)
 
 
 def test_overlap_of_known_intervals_in_either_order():
