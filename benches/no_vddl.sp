@@ -19,7 +19,9 @@ Rsn sn_src SENSE_N 2
 xdut VDDA VDDL 0 IBIAS SENSE_P SENSE_N OUT 0 0 0 0 0 0 0 vdda_ok vddl_ok narrow_null
 Cadc OUT 0 5p
 
-.options method=trap reltol=1e-3 abstol=1e-13 rshunt=1e12
+* Gear integration at reltol 1e-4, and the slow ramp's step bound to 1 us: with trapezoidal steps
+* of 5 us, a watch that flipped late stopped the run with "timestep too small" at IBIAS.
+.options method=gear reltol=1e-4 abstol=1e-13 rshunt=1e12
 
 .control
 set num_threads=1
@@ -29,7 +31,7 @@ save v(OUT) v(VDDA) v(VDDL) v(SENSE_P) v(xdut.nold) v(xdut.b) v(xdut.tap10) v(xd
 
 * Both ramps run in one deck: the charge that the pins' capacitance takes is the same on both,
 * so what differs between them is current that flows for as long as VDDA sits at a level.
-* Each step is bound to a two-hundredth of its ramp.
+* The fast ramp's step is bound to a two-hundredth of it, the slow ramp's to a microsecond.
 tran 50n 50u 0 50n
 let out = v(OUT)
 let vdda = v(VDDA)
@@ -46,7 +48,7 @@ wrdata no_vddl_fast.dat out vdda vddl nold sense_p gate_b gate_tap10 gate_tap20 
 
 alterparam ramp=1m
 reset
-tran 5u 1.04m 0 5u
+tran 1u 1.04m 0 1u
 let out = v(OUT)
 let vdda = v(VDDA)
 let vddl = v(VDDL)

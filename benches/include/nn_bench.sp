@@ -26,7 +26,11 @@ Cadc OUT 0 5p
 * The logic's outputs are all low at the operating point, so every input-chopper switch is off
 * and the pair gates have no DC path. rshunt puts 1 TOhm on every node, as junction leakage
 * would, and the operating point then converges; it moved the offset at tt by 0.23 uV.
-.options method=trap reltol=1e-3 abstol=1e-13 rshunt=1e12
+* VDDA_OK and VDDL_OK come back into the logic, so at the operating point ngspice alternates
+* between the analog solution and the events. Where gmin stepping failed, each transient fallback
+* moved those lines and began another round until ngspice gave up; noopalter solves the operating
+* point once and leaves the events to the transient's first step.
+.options method=trap reltol=1e-3 abstol=1e-13 rshunt=1e12 noopalter
 
 * clock burst from `from` to `to`, both on whole ticks of 125 ns
 * The clock reaches only the logic, so a testbench stops it while the phases are frozen: OUT is the
