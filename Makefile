@@ -69,8 +69,9 @@ blocks: setup drawn
 
 # outside CI: each block's shortest testbench at the crossings of the ranges (the VDDL watch's
 # through no_vddl and sag), the chop testbench at ff, 100 C, 3.0 V with SENSE_N at -50 mV, the start
-# and VDDA's late arrival at the bottom of the range at every crossing, and the mismatch samples of
-# the gain row's worst point and of the slow start at ss, 100 C, 3.0 V
+# and VDDA's late arrival at the bottom of the range at every crossing, each run 20 and 65 us longer
+# than in CI for the slow settling at ss, 100 C, 3.0 V, and the mismatch samples of the gain row's
+# worst point and of the chop testbench at ss, 100 C, 3.0 V
 CROSSINGS := ss_hot_3v0,ff_hot_3v0,ff_cold_wcs,ff_cold_bcs,tt_bcs,tt_wcs
 
 crossings: setup rtl drawn
@@ -79,14 +80,16 @@ crossings: setup rtl drawn
 	    --samples 0 --out build/crossings/blocks > build/crossings/blocks.log 2>&1
 	-$(SIGNOFF) sim signoff/crossings.toml chop --corner ff_hot_3v0 --samples 0 --at vsn=-0.05 \
 	    --out build/crossings/low > build/crossings/low.log 2>&1
-	-$(SIGNOFF) sim signoff/crossings.toml startup vdda_late --corner $(CROSSINGS) --samples 0 --at vsn=-0.05 --at vin=0.01 \
-	    --out build/crossings/start > build/crossings/start.log 2>&1
+	-$(SIGNOFF) sim signoff/crossings.toml startup --corner $(CROSSINGS) --samples 0 --at vsn=-0.05 --at vin=0.01 \
+	    --at stop=2.65e-4 --out build/crossings/start > build/crossings/start.log 2>&1
+	-$(SIGNOFF) sim signoff/crossings.toml vdda_late --corner $(CROSSINGS) --samples 0 --at vsn=-0.05 --at vin=0.01 \
+	    --at stop=3.8e-4 --out build/crossings/late > build/crossings/late.log 2>&1
 	-$(SIGNOFF) sim signoff/crossings.toml gain --corner fast_hot --out build/crossings/gain \
 	    > build/crossings/gain.log 2>&1
 	-$(SIGNOFF) sim signoff/crossings.toml chop --corner ss_hot_3v0 --out build/crossings/samples \
 	    > build/crossings/samples.log 2>&1
-	cat build/crossings/blocks.log build/crossings/low.log build/crossings/start.log build/crossings/gain.log \
-	    build/crossings/samples.log
+	cat build/crossings/blocks.log build/crossings/low.log build/crossings/start.log build/crossings/late.log \
+	    build/crossings/gain.log build/crossings/samples.log
 
 # the loop model against the transistors at typical, nominal and on the row's two samples
 MODEL_RUN := build/signoff/narrow_null.sim.model/spec/model

@@ -7,7 +7,8 @@ drives a 1.2 V ADC with 5 pF of load. It holds its input offset within 60 uV wit
 from the 3.3 V supply that it shares with the serializer's logic, and takes its 500 kHz chop
 clock from an 8 MHz logic clock. Two test pins freeze the chopper in either phase, so the
 production tester can read the amplifier's raw offset. EN powers it down for the chip's IDDQ test
-and its low-power states, and GAIN selects 20 V/V for a shunt that carries half the current.
+and its low-power states, GAIN selects 20 V/V for a shunt that carries half the current, and READY
+tells the chip's ADC when OUT is valid.
 
 Block diagram
 -------------
@@ -27,9 +28,11 @@ Block diagram
          2 units up (gain 10) or 1 unit up (gain 20), or on SENSE_P while VI is held
 
    CLK 8 MHz, RST_N, TEST[1:0], EN, GAIN ─ nn_clock ─ PHA, PHB, PHC ─ nn_level_shift x3 ─ A/AB, B/BB, C/CB
-                                                   └─ PD, HOLD_N, G10, G20 ─ nn_level_shift_static x4
-   IBIAS 5 uA ─ nn_bias ─ the core's and the filter's bias currents, off in power-down
-   VDDL absent ─ nn_vddl_watch ─ NOL ─ every shifter to its line's power-down level
+                    VDDA_OK, VDDL_OK ─┘   │  └─ PD, HOLD_N, G10, G20 ─ nn_level_shift_static x4
+                                          └─ READY
+   IBIAS 5 uA ─ nn_bias ─ the core's and the filter's bias currents and nn_vdda_good's, off in power-down
+   VDDA above 2.2 to 2.7 V ─ nn_vdda_good ─ VDDA_OK
+   VDDL low or absent ─ nn_vddl_watch ─ VDDL_OK low, then every shifter to its line's power-down level
 
 The integrator closes the loop with a very large DC gain, so the closed-loop gain is the divider's
 ratio, and the filter's own offset and level shift are divided by the OTA's gain. The input
@@ -85,12 +88,16 @@ Pins
    * - GAIN
      - VDDL levels
      - low: 10 V/V over 10 to 110 mV; high: 20 V/V over 5 to 55 mV
+   * - READY
+     - VDDL levels, output
+     - high once OUT is valid; low in reset, in power-down, while VDDA is not good, and for 64 us
+       after a start, a wake or a change of TEST or GAIN
 
 Supply and bias
 ---------------
 
 VDDA may be anywhere from 3.0 to 3.6 V and VDDL from 1.08 to 1.32 V, independently of each
-other, at junction temperatures of -40 to 100 C. The IP draws about 124 uA from VDDA at 3.3 V
+other, at junction temperatures of -40 to 100 C. The IP draws about 126 uA from VDDA at 3.3 V
 and 27 C, the 5 uA of IBIAS included. IBIAS must be a 5 uA current into the pin from a source
 that can sit at about 1.3 V. The chop clock is CLK divided by 16, so CLK must be 8 MHz for the
 500 kHz that the loop and the filter are designed for. The divider's current (up to 35 uA) returns
@@ -99,50 +106,137 @@ through SENSE_N, so SENSE_N must be a Kelvin connection to the shunt's low side.
 Power sequencing
 ----------------
 
-VDDA and VDDL may come up, and go down, in either order. While VDDA is up and VDDL is absent,
-nn_vddl_watch sets every level shifter to the level that power-down gives its line, so the IP sits
-in its power-down state whatever the unpowered logic's outputs do: the bias currents are off, OUT
-is pulled to VSS, the phases hold A, FB sits on SENSE_P through the hold switch, and neither tap
-switch conducts, so SENSE_P carries only leakage. Once VDDL is up, the logic must be reset, and
-the release of reset starts the same 96-tick hold as a wake. RST_N may be released at any time,
-also during or just after a wake.
+VDDA and VDDL may come up, and go down, in either order, and either may come up slowly. Three
+blocks see to it, and READY tells the chip when OUT can be used.
+
+- nn_vddl_watch holds VDDL_OK high while VDDL is above its trip, which lies above the VDDL at which
+  the level shifters stop switching in time, at every corner. Below the trip VDDL_OK falls, and the
+  logic powers down as for EN low. Once the logic has closed the hold, the watch also forces every
+  level shifter to the level that power-down gives its line, so the IP stays in its power-down
+  state while VDDL falls further or is gone. VDDL_OK rises again once VDDL is 35 to 55 mV above the
+  trip, and the logic then wakes as from power-down. Reset the logic whenever VDDL has left its
+  range, as a VDDL power-on reset would.
+- With VDDA up and VDDL absent, the watch forces the same power-down state from the first volt of a
+  VDDA ramp, whatever the unpowered logic's outputs do: the bias currents are off, OUT is pulled to
+  VSS, the phases hold A, FB sits on SENSE_P through the hold switch, and neither B nor a tap switch
+  conducts.
+- nn_vdda_good holds VDDA_OK low until VDDA passes 2.2 to 2.7 V (over the corners). While it is low
+  the logic holds the loop as in reset, with PD left to EN, and READY stays low. While VDDA is absent
+  VDDL_OK is low as well. When VDDA_OK rises, the loop gets the same 96-tick hold as a wake.
+- The release of reset, whenever it comes, also starts that hold. READY rises 512 ticks (64 us)
+  after the hold ends.
+
+The figures below come from the sign-off run named under the electrical characteristics.
 
 .. list-table::
    :header-rows: 1
 
-   * - VDDA up, VDDL at 0 V
+   * - VDDA ramping and up, VDDL at 0 V
      - tt
      - slow_cold
      - fast_hot
      - Limit
    * - VDDA current, reference fed apart (row ``pd_no_vddl``)
-     - 0.0013 uA
-     - 0.0011 uA
-     - 0.0080 uA
+     - 0.066 uA
+     - 0.088 uA
+     - 0.039 uA
      - at most 1 uA
    * - current out of SENSE_P, 50 mV in (row ``pd_no_vddl_sense``)
-     - 0.0009 nA
-     - 0.0071 nA
-     - 0.39 nA
+     - 61 nA
+     - 86 nA
+     - 31 nA
      - at most 100 nA
-   * - OUT
+   * - gate drive of B's NMOS and the tap switches over SENSE_P (row ``no_vddl_switch``)
+     - 0.16 V
+     - 0.20 V
+     - 0.22 V
+     - at most 0.3 V
+   * - OUT after the ramp
      - 0.34 mV
      - 0.21 mV
      - 0.61 mV
      -
 
-Both currents are means over 40 to 50 us of a transient in which VDDA ramps in 10 us, at SENSE_N = -50 and
-+50 mV, with the logic's outputs at 0 V as an unpowered nn_clock leaves them (testbench
-``no_vddl``). SENSE_N then carries the divider's current as in power-down. With VDDL ramping 50 us
-after VDDA and reset released 10 us after VDDL is up, OUT settled to 99.97, 99.98 and 100.06 mV at
-10 mV in at tt, slow_cold and fast_hot (testbench ``vddl_late``, run once outside CI).
+Testbench ``no_vddl`` ramps VDDA from 0 V in 10 us and then in 1 ms, at SENSE_N = -50 and +50 mV,
+with the logic's outputs at 0 V as an unpowered nn_clock leaves them. The currents are the worst of
+the 2 us means through the 1 ms ramp and of the means over 30 to 40 us after each ramp; most of
+what the 1 ms ramp shows is SENSE_P charging the input pair's gates, about 2 pC near
+VDDA = 0.7 V. On the 10 us ramp that charge alone makes 0.9 to 1.1 uA out of SENSE_P and 1.3 to
+1.4 uA from VDDA (1.4 pF a volt above 1.2 V), so that ramp is judged by the switches' gate drive
+and by the state after it. SENSE_N carries the divider's current, as in power-down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDDL falling from its level to 0 V over 100 us while chopping
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - VDDL at which VDDL_OK falls (``sag.trip_v``)
+     - 0.853 V
+     - 0.918 V
+     - 0.778 V
+     -
+   * - current out of SENSE_P, worst chop-period mean (row ``sag_sense``)
+     - 65 nA
+     - 58 nA
+     - 73 nA
+     - at most 100 nA
+   * - time in which an A switch and a B switch both conduct (row ``sag_overlap``)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - VDDA current with VDDL gone, reference fed apart
+     - 5.3 nA
+     - 3.6 nA
+     - 15 nA
+     -
+
+The worst chop period is the one in which the IP powers down: the input pair's gates follow its
+tail node as the tail stops, and gate 1 takes its charge from SENSE_P. The watch forced the shifters
+2.56 to 2.67 us after VDDL_OK fell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDDA late, 10 mV in, SENSE_N at -50 mV
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - from VDDA ramping on to its level to OUT within 1 % (row ``wake_vdda_late``)
+     - 56.9 us
+     - 51.1 us
+     - 59.9 us
+     - at most 100 us
+   * - from EN rising, with no reset, to OUT within 1 % (row ``wake_en``)
+     - 51.6 us
+     - 40.1 us
+     - 56.2 us
+     - at most 100 us
+   * - OUT's largest error while READY is high (row ``ready_late``)
+     - 0.014 %
+     - 0.003 %
+     - 0.049 %
+     - at most 1 %
+
+Testbench ``vdda_late`` has VDDL up and releases reset at 2 us. VDDA ramps to 1.5 V 13 us later and
+rests there for 60 us, as a slow ramp would, with VDDA_OK low and the logic holding; then it ramps
+on to its level in 10 us. EN then goes low for 15 us and rises again with no reset.
+
+With VDDL ramping 50 us after VDDA and reset released 10 us after VDDL is up, the VDDA current
+before VDDL was 1.1, 1.2 and 8.1 nA at slow_cold, tt and fast_hot, SENSE_P carried under 0.04 nA,
+and OUT settled to 99.98, 99.97 and 100.05 mV at 10 mV in (``signoff sim signoff/narrow_null.toml
+vddl_late --corner tt,slow_cold,fast_hot --samples 0``, commit c07e8f1, outside CI).
 
 Electrical characteristics
 --------------------------
 
 The table below is written by ``tools/datasheet_table.py`` (``make datasheet``) from the figures
 of the whole sign-off run, ``signoff run signoff/narrow_null.toml``, of the ``.ci/run`` on a fresh
-clone of commit b865bfc on 2026-12-26. It ended SIGNOFF PASS, with every row met and every planted
+clone of commit 1ccb366 on 2026-12-26. It ended SIGNOFF PASS, with every row met and every planted
 fault caught. Min and max are
 over every corner and mismatch sample that the row holds, and typical is the nominal tt value (the
 median where the row runs mismatch samples only).
@@ -151,12 +245,14 @@ median where the row runs mismatch samples only).
 
 The transient rows run the whole circuit at each corner, with nn_clock's RTL in d_cosim driving
 the phases' level shifters through kit buffers and the mode lines' shifters straight from the
-logic's output bridge, nn_core simulated from its drawn and extracted layout and
-the other blocks from their schematics with junction areas and wire-load estimates. The corners are
+logic's output bridge (every line through a kit buffer in the sag testbench), nn_core, nn_gain,
+nn_integrator and both level shifters simulated from their drawn and extracted layouts, and
+nn_bias, nn_filter, nn_vddl_watch, nn_vdda_good and the top level from their schematics with
+junction areas and wire-load estimates. The corners are
 those of the limits file, which the generated corners table above lists with their process,
 supplies, temperature and passives. Offset and ripple are given over 10 fixed-seed mismatch samples
-at each corner; the test modes, the start and the wake at the bottom of the range and the offset at
-gain 20 over 3. The noise row is an estimate, because ngspice has no periodic noise analysis: the
+at each corner; the test modes, the start, the wake and READY at the bottom of the range and the
+offset at gain 20 over 3. The noise row is an estimate, because ngspice has no periodic noise analysis: the
 OTA's own input-referred density from ``.noise`` in frozen phase A, folded at the odd harmonics of
 the chop frequency, added in power to the density of everything outside the OTA (the filter, its
 level shift and the bias), from a closed-loop ``.noise`` frozen in A at each corner's own VI and
@@ -185,7 +281,8 @@ The 10 mV step from 50 to 60 mV and back, with the 1 % band.
 
 .. image:: datasheet_step.png
 
-Start-up from both supplies ramping, with reset released at 20 us.
+Start-up from both supplies ramping, with reset released at 20 us, then power-down from 105 to
+120 us with a reset in it, and the wake. The triangles mark READY's rises.
 
 .. image:: datasheet_startup.png
 
@@ -213,8 +310,8 @@ Modes
 
 EN and GAIN pass two-flop synchronisers in nn_clock, as TEST does, and reach the analog side
 through static level shifters. EN low overrides TEST and GAIN. The figures of this section come
-from the sign-off run named under the electrical characteristics (testbenches powerdown, startup
-and logic).
+from the sign-off run named under the electrical characteristics (testbenches powerdown, startup,
+vdda_late and logic).
 
 **Power-down (EN low).** For the chip's IDDQ test and its low-power states.
 
@@ -224,10 +321,16 @@ and logic).
   opens both taps, so FB sits on SENSE_P. By design every bias line is driven to a rail. The
   power-down testbench reads the supply current, OUT, IBIAS and the sense pins' currents; no
   testbench checks the other nodes one by one.
-- The VDDA current in power-down is at most 0.24 uA over the corners (fast_hot; 0.17 uA at tt),
-  with the reference fed from a supply of its own (row ``pd_current``, limit 1 uA), and OUT stays
-  within 0.63 mV of VSS (row ``pd_out``, limit 5 mV). Most of that current is nn_vddl_watch's
-  pull-up, which draws whenever VDDL is up (the current read 13 to 32 nA before the watch).
+- A running loop powers down in order. On the edge that takes EN in, READY falls, B stops and the
+  phases go to A through a gap; PD rises with A on; 16 ticks (2 us) later the tap leaves FB, and a
+  tick after that the hold closes. When PD stops the input pair's tail, the pair's gates follow its
+  tail node, and with the tap still on the charge of FB's gate comes from the divider rather than
+  from SENSE_P. Taken in while the loop is held, in reset or in a wake's hold, EN low raises PD at
+  once.
+- The VDDA current in power-down is at most 29 nA over the corners (fast_hot; 16 nA at tt) and
+  13 nA at ff, -40 C, 3.6 V, with the reference fed from a supply of its own (rows ``pd_current``
+  and ``pd_current_cold``, limit 100 nA), and OUT stays within 0.64 mV of VSS (row ``pd_out``, limit
+  5 mV). nn_vddl_watch and nn_vdda_good draw only leakage in power-down.
 - The 5 uA reference current, if it stays on, flows through nn_bias's switch XNPD into VSS; the
   IBIAS pin then sits 3.1 to 4.1 mV above VSS (3.6 mV at tt).
 - SENSE_P carries only leakage, 0.08 nA at tt and up to 0.53 nA at fast_hot. SENSE_N carries the
@@ -241,11 +344,21 @@ and logic).
 - When EN rises the logic keeps VI held for 96 more ticks (12 us) while the biases come back, then
   starts as from reset: B off at once, A after a gap. A reset asserted in power-down and released
   after EN rises restarts the same 96 ticks from its release. From EN rising, with reset released
-  0.5 us later, OUT is within 1 % of its final value after at most 57.2 us (fast_hot; 52.5 us at
-  tt) at 10 mV in with SENSE_N at -50 mV, the slowest start (row ``wake``, limit 100 us). With
-  GAIN high the same wake took 48.1, 43.2 and 50.5 us at tt, slow_cold and fast_hot on the nominal
-  circuit (``signoff sim signoff/narrow_null.toml startup --corner tt,slow_cold,fast_hot --samples
-  0 --at g20=1 --at vin=0.01 --at vsn=-0.05``, run once outside CI).
+  0.5 us later, OUT is within 1 % of its final value after at most 56.1 us (fast_hot; 51.6 us at tt; row ``wake``, limit
+  100 us) at 10 mV in with SENSE_N at -50 mV, the slowest start; with EN alone and no reset, after
+  at most 56.2 us (row ``wake_en``). The start overshoots on its way there, by up to 444 mV over its final
+  value at the bottom of the range (slow_cold; 381 to 387 mV at tt; ``startup.overshoot_mv``), and
+  READY stays low through it.
+
+**READY.** READY rises 512 ticks (64 us) after the hold that follows a reset, a wake or VDDA_OK's
+rise, and 512 ticks after each change of TEST or GAIN is in force. It falls at once when RST_N is
+asserted, and on the clock edge that takes in EN low, VDDL_OK low, VDDA_OK low or a change of TEST
+or GAIN. READY rose 76.5 us after the release of reset and after EN rose at every corner, at both
+ends of the range (rows ``ready_time`` and ``ready_time_top``, limit 100 us), and while it was high
+OUT stayed within 0.060 % of its final value (rows ``ready_valid`` and ``ready_valid_top``,
+limit 1 %). The logic testbench checks READY's timing on every edge around the loop model, and that
+the model's OUT is within 1 % of its final value whenever READY is high, after each wake and each
+change of GAIN.
 
 **Gain 20 (GAIN high).** For lasers with a lower bias current on the same shunt: 20 V/V over 5 to
 55 mV. nn_gain moves FB from the tap two rhigh units above SENSE_N to the tap one unit above it,
@@ -254,7 +367,7 @@ their resistance (about 200 Ohm) stays out of the ratio; their charge is in the 
 Halving the feedback factor would halve the loop's crossover, so nn_integrator lets go of half of
 C_I at the same time and Gm / C_I doubles. A change of GAIN waits in a gap of the phases, where
 G10 falls and G20 rises (or the reverse) on one clock edge, while the hold switch stays open. After
-a change of GAIN while chopping, OUT settles within 0.5 mV of its new value in 37.6 us in the logic
+a change of GAIN while chopping, OUT settles within 0.5 mV of its new value in 37.4 us in the logic
 testbench (limit 300 us). That figure is the loop model's, driven by nn_clock's RTL, and has not
 been run on the transistors.
 
@@ -277,7 +390,7 @@ TEST passes a two-flop synchroniser, and every change of phase passes through a 
 (125 ns), so the input chopper never shorts SENSE_P to FB. In a frozen phase the amplifier works
 unchopped, and its output carries the raw offset of the pair and the mirror with the sign of the
 phase. After a mode change the output settles within 0.5 mV of its final value in at most
-300 us (22.5 us on the worst sample of the last run).
+300 us (21.3 us on the worst sample of the last run).
 
 The production tester derives the raw offset as follows:
 
@@ -304,26 +417,26 @@ the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5 % dera
      - Value
      - Limit
    * - worst setup slack, slow corner
-     - 4.168 ns
+     - 3.782 ns
      - at least 0
    * - worst setup slack, fast corner
-     - 4.681 ns
+     - 4.531 ns
      -
    * - worst hold slack, fast corner
-     - 0.110 ns
+     - 0.109 ns
      - at least 0
    * - worst hold slack, slow corner
-     - 0.351 ns
+     - 0.330 ns
      -
    * - detailed-route, antenna and DRC violations
      - 0
      - 0
    * - die
-     - 126.9 um square; core utilisation set to 25 %, 32 % after the flow (2564 um2 of cells)
+     - 166.7 um square; core utilisation set to 25 %, 30 % after the flow (5044 um2 of cells)
      -
 
-The worst setup slack is that of the 5 ns bound on the asynchronous inputs (RST_N into the reset
-synchroniser). The flow's DRC runs the kit's deck without its global density rules, which the
+The worst setup slack is that of the 5 ns bound on the asynchronous inputs (RST_N into the counter
+of the power-down order). The flow's DRC runs the kit's deck without its global density rules, which the
 block breaks with or without the flow's metal fill (15 and 13 markers on the 100.8 um block before
 the modes; not counted again since) and which apply to the whole chip after its fill. Every other
 rule of the deck reads 0.
@@ -337,9 +450,9 @@ output chopper, C_I, the Sallen-Key as a biquad with its feedthrough, the level 
 and the charge that each phase change injects into C_I and, through the divider, into OUT. Its
 parameters come from testbenches of the blocks in place, run at the same corner and on the same
 mismatch sample as the transistors. At typical, on mismatch samples 1 and 2, the model's ripple at
-OUT is 0.23 % and 1.6 % below that of the transistors (the row allows 25 %); on the nominal circuit
+OUT is 0.97 % below and 1.8 % above that of the transistors (the row allows 25 %); on the nominal circuit
 it was 21.8 % below at commit a247f1f (``make spectrum``), before the modes. The model's biquad,
-fitted to the filter testbench in place, reads f0 79.4 kHz and Q 0.75 at typical on sample 1. The
+fitted to the filter testbench in place, reads f0 79.3 kHz and Q 0.75 at typical on sample 1. The
 loop model also runs inside the logic testbench, where nn_clock's RTL drives it through every mode
 change.
 
@@ -351,15 +464,17 @@ remain:
 
 - The kit's LU.b, as the sign-off's DRC runs it, passes an N+ region when any part of it lies
   within 20 um of a substrate tie. Our own check of every part stands in and reads 0 on every drawn
-  block, and the sign-off's gap stays open as a ``tool:`` row in ``signoff/pending``.
+  block, and the sign-off's gap is stated in ``signoff/pending``.
 - The flow's DRC leaves out the kit's global density rules, as said above.
-- The ``.ci/run`` named above took 36 minutes on eight cores and 209 minutes of CPU
-  time, over the 25 and 150 minutes aimed at. The drawn blocks' extraction, the VDDL watch and the
-  reset's hold in every testbench added about a half to the time; three ways of taking the bench
-  clock off the analog side left runs that stopped with "timestep too small" and were not kept.
-- nn_filter, nn_bias, nn_vddl_watch and the top level are simulated from their schematics, with
-  estimated wire loads at the top level; they are not drawn yet.
-- The model's ripple is 0.2 to 1.6 % below the transistors' at typical.
+- The ``.ci/run`` named above took 57 minutes on eight cores and 326 minutes of CPU time,
+  over the 25 and 150 minutes aimed at. The power sequencing's testbenches and planted faults added
+  about half again to the time of the run before them.
+- nn_filter, nn_bias, nn_vddl_watch, nn_vdda_good and the top level are simulated from their
+  schematics, with estimated wire loads at the top level; they are not drawn yet.
+- The gain testbench cannot yet give a figure on every mismatch sample at fast_hot with SENSE_N at
+  -50 mV (8 of 10 gave none at the crossings); its rows run the nominal circuit.
 - The level shifters' own testbench starts its DC sweep from ngspice's transient fallback at
   slow_cold, where its latches are bistable; no figure depends on that start.
 - The noise figure is an estimate, as said above.
+- VDDA_OK's threshold comes from two PMOS diodes and a gate, so it spreads from 2.2 to 2.7 V over the
+  corners rather than sitting at one level.

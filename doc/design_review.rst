@@ -6,9 +6,12 @@ locked limits. They worked concrete cases by hand and ran no simulation. A secon
 plan and the specification, also without simulation, added three cases. Four rows come from a
 reading of the first cut's netlists, testbenches and waveforms after a clean CI run, and the last
 four before the last three from the same reading of the drawn core, the model and the logic, with
-the start-up testbench and the psrr testbench run again at the ends of the range. The last three
-come from a reading of the modes (RTL, netlists, testbenches and a clean CI run) and are not mended
-yet. Each row gives the failing case, how bad it was, what changed and what now shows it.
+the start-up testbench and the psrr testbench run again at the ends of the range. Three rows come
+from a reading of the modes (RTL, netlists, testbenches and a clean CI run). The last seven come
+from a reading of the drawn leaf blocks and the power sequencing, with the no_vddl testbench run
+again with a slow VDDA ramp and a falling VDDL; one of them, the gain testbench on mismatch samples,
+is not mended yet. Each row gives the failing case, how bad it was, what changed and what now shows
+it.
 
 .. list-table::
    :header-rows: 1
@@ -195,3 +198,64 @@ yet. Each row gives the failing case, how bad it was, what changed and what now 
      - listing
      - The fault is aimed at ``psrr_top``.
      - The faults check of ``signoff/narrow_null.toml``.
+   * - While VDDA ramps over 1 ms with VDDL absent, the shifters' switches conduct from about
+       VDDA = 0.8 V but the watch's diode-and-long-PMOS pull-up raises NOL only near 1.9 V: SENSE_P
+       sourced up to 11 uA and VDDA drew up to 7.9 uA at slow_cold, and the rows read only after the
+       ramp.
+     - misses a row's intent
+     - The watch is a latch that starts tripped (a capacitor and a PMOS with no diode lift NOL), and
+       its force on the shifters comes from a node that starts discharged, so it follows VDDA from
+       the first volt of a ramp.
+     - Rows ``pd_no_vddl`` and ``pd_no_vddl_sense`` over the 1 ms ramp's 2 us means and after both
+       ramps, and ``no_vddl_switch``, the gate drive of B and the tap switches through the 10 us
+       and the 1 ms ramp; the planted fault ``tests/faults/nn_vddl_watch_weak_pullup.patch``,
+       aimed at ``pd_no_vddl``.
+   * - VDDA arriving after the reset's release: nn_clock saw no VDDA, so its 96-tick hold ran out
+       before VDDA was there and the loop started with C_I empty.
+     - latent, power sequencing
+     - nn_vdda_good raises VDDA_OK once VDDA passes 2.2 to 2.7 V, and nn_clock holds the loop while
+       it is low, as while EN is low, with PD left to EN. The watch's VDDL_OK is low while VDDA is
+       absent, which holds the logic too.
+     - Rows ``wake_vdda_late`` and ``ready_late`` (testbench ``vdda_late``: VDDA 13 us after the
+       release, resting at 1.5 V for 60 us); the logic testbench's VDDA_OK checks (``logic_bench``);
+       the planted fault ``tests/faults/nn_vdda_good_tied_high.patch``, aimed at ``ready_late``.
+   * - VDDL sagging while chopping: at slow_cold with VDDA at 3.6 V the phase shifter's falling
+       delay reached half the gap at 0.88 V, but the watch tripped only at 0.70 V, so A and B could
+       stall separately and join SENSE_P to FB.
+     - latent, error case
+     - The watch compares VDDL against scaled copies of a shifter's input NMOS and latch PMOS and
+       trips 51 to 134 mV above the shifters' limit; it tells the logic through VDDL_OK, which
+       powers down as for EN low, and forces the shifters only once the logic has closed the hold.
+     - Rows ``sag_sense`` and ``sag_overlap`` (testbench ``sag``: VDDL from its level to 0 V over
+       100 us while chopping, every logic line through a kit buffer on VDDL); the trip levels
+       against the shifters' limits in the design notes.
+   * - The watch's pull-up drew 80 to 280 nA whenever VDDL was up, so the power-down current rose to
+       0.10 to 0.24 uA against 0.03 uA before it.
+     - margin
+     - The watch draws its seed current only while the IP is on, and leakage otherwise.
+     - Row ``pd_current``, tightened to 100 nA, and ``pd_current_cold`` at ff, -40 C, 3.6 V.
+   * - The gain testbench settles each level frozen in A and then chops for 40 us, which is too
+       short for a mismatch sample's raw offset: 8 of 10 samples at fast_hot with SENSE_N at -50 mV
+       gave no figure.
+     - testbench
+     - Not mended yet.
+     - Open in ``signoff/pending`` as ``gain_samples_settling``.
+   * - Start and wake at the bottom of the range: when the hold ended, OUT rose to about 0.5 V before
+       falling to its 100 mV target over about 40 us, and nothing told the chip's ADC when OUT was
+       valid.
+     - integration
+     - A READY output from nn_clock rises 512 ticks (64 us) after the hold and after each change of
+       TEST or GAIN is in force, falls at once at reset, and falls on the edge that takes in a
+       power-down, a low VDDA_OK or a change of mode.
+     - Rows ``ready_valid`` and ``ready_time`` at the bottom of the range on three samples at every
+       corner, ``ready_valid_top`` and ``ready_time_top`` at the top, with the overshoot printed beside
+       them (``startup.overshoot_mv``); the logic testbench's READY checks; the planted fault
+       ``tests/faults/nn_clock_ready_with_hold.patch``, aimed at ``ready_valid_top``.
+   * - The wake row always includes a reset, so a wake by EN alone was not run on transistors; and
+       in nn_gain the tap units' halves sit in the outer rows, where a quadratic gradient across the
+       rows does not cancel.
+     - lesser
+     - The vdda_late testbench ends with a wake by EN alone. The layout script says which
+       gradients the tap units leave uncancelled (two halves a unit cannot cancel a quadratic
+       term), and the units stay where they are.
+     - Row ``wake_en``; row ``ratio_error`` of ``signoff/nn_gain.toml``, unchanged.

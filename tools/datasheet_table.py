@@ -188,15 +188,14 @@ def summarize(row, values, corners, benches):
             number(max(numbers), whole), units.pop(), limit_text(row), source_text(row)]
 
 
-# what each bench simulates; every whole-circuit testbench runs nn_core's extraction
+# what each bench simulates; every transistor testbench runs the drawn blocks' extractions
 SOURCES = {
     "model": "model against transistors",
     "logic": "RTL in Icarus",
     "flow": "routed logic",
-    "latchup": "drawn nn_core",
-    "level_shift": "schematic",
+    "latchup": "every drawn block's GDS",
 }
-TRANSISTORS = "transistors, nn_core extracted"
+TRANSISTORS = "transistors, drawn blocks extracted"
 
 
 def source_text(row):

@@ -74,8 +74,8 @@ def spice_number(word):
     return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
 
 
-def pwl_times(deck, name):
-    """Time points of the pwl source `name` in a deck."""
+def pwl_points(deck, name):
+    """(time, value as written) of each point of the pwl source `name` in a deck."""
     deck = Path(deck)
     if not deck.is_file():
         raise DatasheetError(f"{deck}: no such deck")
@@ -84,8 +84,20 @@ def pwl_times(deck, name):
         if words and words[0].lower() == name.lower() and len(words) == 4:
             match = re.match(r"pwl\s*\((.*)\)", words[3].strip(), re.IGNORECASE)
             if match:
-                return [spice_number(word) for word in match.group(1).split()[0::2]]
+                fields = match.group(1).split()
+                return [(spice_number(time), value) for time, value in zip(fields[0::2], fields[1::2])]
     raise DatasheetError(f"{deck}: no pwl source {name}")
+
+
+def pwl_times(deck, name):
+    """Time points of the pwl source `name` in a deck."""
+    return [time for time, _ in pwl_points(deck, name)]
+
+
+def pwl_rises(deck, name):
+    """Times at which the pwl source `name` leaves 0 for another level."""
+    points = pwl_points(deck, name)
+    return tuple(time for (time, value), (_, before) in zip(points[1:], points) if before == "0" and value != "0")
 
 
 # plots
@@ -226,7 +238,7 @@ def plot_startup(run, corners, rows):
             waves = waveforms(run, "startup", where)
             figures = measure.startup(waves, half_vddl[where.split()[0]])
             deck = Path(run) / "startup" / folder_name(where) / "run.sp"
-            ramp, reset = pwl_times(deck, "Vdda")[-1], pwl_times(deck, "Vrst")[-1]
+            ramp, reset = pwl_times(deck, "Vdda")[-1], pwl_rises(deck, "Vrst")
             time = measure.column(waves, "time")
             ready = measure.high_intervals(time, measure.column(waves, "ready"), half_vddl[where.split()[0]])
             curves.append((name, where, time, measure.column(waves, "vo"), figures, ready, ramp, reset))
@@ -237,7 +249,10 @@ def plot_startup(run, corners, rows):
     figure, axes_pair = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.6), sharex=True)
     for axes, name in zip(axes_pair, ("startup", "startup_low")):
         axes.axvspan(0, ramp * 1e6, color="grey", alpha=0.2, linewidth=0, label=f"supplies ramp to {ramp * 1e6:g} us")
-        axes.axvline(reset * 1e6, color="grey", linestyle="--", linewidth=0.8, label=f"RST_N released, {reset * 1e6:.0f} us")
+        for number, release in enumerate(reset):
+            axes.axvline(release * 1e6, color="grey", linestyle="--", linewidth=0.8,
+                         label="RST_N released, " + " and ".join(f"{time * 1e6:.0f}" for time in reset) + " us"
+                         if number == 0 else None)
         axes.axvspan(POWER_DOWN * 1e6, WAKE * 1e6, color="tab:purple", alpha=0.12, linewidth=0, label="EN low")
         for row_name, where, time, out, figures, ready, _, _ in curves:
             if row_name != name:

@@ -44,10 +44,14 @@ datasheet is `doc/datasheet.rst`.
        FB switched to the tap 2 units up at gain 10 or 1 unit up at gain 20, or to SENSE_P while VI is held
 
  CLK 8 MHz, RST_N, TEST[1:0], EN, GAIN ─ nn_clock (VDDL) ─ PHA, PHB, PHC ─ nn_level_shift x3 ─ A/AB, B/BB, C/CB
-                                                       └─ PD, HOLD_N, G10, G20 ─ nn_level_shift_static x4
-                                                          ─ OFF/ON, RUN/HOLD, TAP10, TAP20/TAP20B
- IBIAS 5 uA ─ nn_bias (cascoded NMOS sinks, off in power-down) ─ one bias current each to nn_core and nn_filter
- VDDL absent ─ nn_vddl_watch ─ NOL ─ a pull-down in every shifter, each line to its power-down level
+                 VDDA_OK, VDDL_OK ─┘   │  └─ PD, HOLD_N, G10, G20 ─ nn_level_shift_static x4
+                                       │     ─ OFF/ON, RUN/HOLD, TAP10, TAP20/TAP20B
+                                       └─ READY (to the chip, VDDL levels)
+ IBIAS 5 uA ─ nn_bias (cascoded NMOS sinks, off in power-down) ─ one bias current each to nn_core and nn_filter,
+                                                                  1 uA to nn_vdda_good
+ VDDA above 2.2 to 2.7 V ─ nn_vdda_good ─ VDDA_OK
+ VDDL low or absent ─ nn_vddl_watch ─ VDDL_OK low, then NOLD ─ a pull-down in every shifter, each line to its
+                                                                power-down level
 ```
 
 The OTA's output chopper sits inside its NMOS low-voltage cascode mirror, between the mirror devices
@@ -82,15 +86,20 @@ would reach the output unchopped (150 uV at the input for 1 mV of mismatch).
 | TEST[1:0] | VDDL levels | 00 and 11 chopping, 01 frozen in phase A, 10 frozen in phase B |
 | EN | VDDL levels | high: on; low: power-down, which overrides TEST and GAIN |
 | GAIN | VDDL levels | low: 10 V/V over 10 to 110 mV; high: 20 V/V over 5 to 55 mV |
+| READY | VDDL levels, output | high once OUT is valid: 512 ticks (64 us) after the hold that follows a reset, a wake or VDDA's arrival, and after each change of TEST or GAIN; low in reset, in power-down and while VDDA_OK is low |
 
 EN, GAIN and TEST pass two-flop synchronisers in nn_clock and reach the analog side through level
 shifters: the phases through nn_level_shift, and PD, HOLD_N, G10 and G20 through
 nn_level_shift_static, a latch of four devices that draws no current once it has switched. Each
-shifter also has a pull-down on either side of its latch for the case of VDDL absent (below). EN low
-overrides TEST and GAIN: nn_bias turns its sinks off, so every bias current of the IP stops,
+shifter also has a pull-down on either side of its latch for the case of VDDL low or absent (below).
+EN low overrides TEST and GAIN: nn_bias turns its sinks off, so every bias current of the IP stops,
 nn_filter pulls its output device's gate and OUT to VSS, and the logic stops in phase A with B off,
-VI's hold on and both taps open. When EN rises the logic keeps VI held for 96 more ticks (12 us)
-while the biases come back, then starts as from reset. While VI is held (during reset and power-down,
+VI's hold on and both taps open. A running loop gets there in order: B stops at once and the phases
+go to A through a gap, PD rises only with A on, and the tap leaves FB 16 ticks later, a tick before
+the hold closes. When PD stops the input pair's tail, the pair's gates follow its tail node, and
+with the tap still on the charge of FB's gate comes from the divider, not from SENSE_P. When EN
+rises the logic keeps VI held for 96 more ticks (12 us) while the biases come back, then starts as
+from reset. While VI is held (during reset and power-down,
 and for the 96 ticks after either), nn_filter drives VI to about 1.44 times its level shift (OUT near
 0.3 V) and nn_gain puts FB on SENSE_P, so the loop starts inside the filter's input window at every
 input. GAIN high moves FB to the tap one
@@ -101,21 +110,27 @@ stays open. After reset and after power-down the hold switch opens a tick before
 A reset, whenever it is released, starts the same 96-tick hold as a wake, so the loop never starts
 with C_I empty and the biases still coming back.
 
-With VDDA up and VDDL absent (the chip's 1.2 V domain gated off, or VDDA ramping first), the
-unpowered logic leaves every line at 0 V, where the shifters' latches alone would let both sides
-rise. nn_vddl_watch then raises NOL, and every shifter falls to the level that power-down gives its
-line: the biases are off, OUT is at VSS, A holds, FB sits on SENSE_P and neither tap conducts. The
-pins then behave as in power-down:
+Two lines come back from the analog side at VDDL levels. nn_vdda_good raises VDDA_OK once VDDA lies
+above two PMOS diodes and a gate, 2.2 to 2.7 V over the corners, and pulls it low in power-down.
+While it is low nn_clock holds the loop as in reset, but leaves PD to EN, because the detector runs
+from nn_bias. nn_vddl_watch holds VDDL_OK high while VDDL is above its trip, and VDDL_OK low counts
+as EN low. Both pass synchronisers like EN. READY tells the chip's ADC when OUT is valid: it rises
+512 ticks (64 us) after the hold that follows a reset, a wake or VDDA's arrival, and 512 ticks after
+each change of TEST or GAIN is in force, and it falls at once at reset and on the edge that takes in
+a power-down, a low VDDA_OK or a change of mode. At the bottom of the range the start overshoots to
+about 0.5 V before it settles, and READY stays low through that.
 
-| Pin, VDDA up and VDDL at 0 V | tt | slow_cold | fast_hot | Row, limit |
-|---|---|---|---|---|
-| VDDA current, reference fed apart | 0.0013 uA | 0.0011 uA | 0.0080 uA | `pd_no_vddl`, at most 1 uA |
-| current out of SENSE_P, 50 mV in | 0.0009 nA | 0.0071 nA | 0.39 nA | `pd_no_vddl_sense`, at most 100 nA |
-| OUT above VSS | 0.34 mV | 0.21 mV | 0.61 mV | |
-| SENSE_N | the divider's current, as in power-down | | | |
-
-The watch's pull-up draws from VDDA whenever VDDL is up, and it is most of the power-down current,
-which rose from 13 to 32 nA (aa2ab3b) to 0.10 to 0.24 uA over the corners (b865bfc).
+nn_vddl_watch guards the level shifters. It compares VDDL against scaled copies of a shifter's input
+NMOS and latch PMOS, so it trips at a VDDL where the shifters still switch in time, 51 to 134 mV
+above the VDDL at which their falling delay reaches half a gap (design notes, "Power sequencing and
+READY"). When VDDL falls below the trip, VDDL_OK falls and the logic powers down in its own order;
+once the hold has closed, the watch forces every shifter to the level that power-down gives its
+line, and a latch keeps that state while VDDL falls further or is absent. With VDDA ramping while
+VDDL is absent (the chip's 1.2 V domain gated off, or VDDA first), the latch starts tripped and the
+force follows VDDA from its first volt, so the biases stay off, OUT stays at VSS, A holds, FB sits
+on SENSE_P and neither B nor a tap conducts. Its seed current flows only while the IP is on, so in
+power-down the watch draws leakage alone. The datasheet's "Power sequencing" gives every case and
+its figures.
 
 ## Layout
 
@@ -169,68 +184,92 @@ long. LVS does not compare resistor bodies, so it passes; the row `ratio_error` 
 
 ## Results
 
-All figures below come from one `.ci/run` on a fresh clone of commit b865bfc on 2026-12-26
+All figures below come from one `.ci/run` on a fresh clone of commit 1ccb366 on 2026-12-26
 (8 cores, an empty HOME). `signoff run` ended SIGNOFF PASS for every configuration: nn_core,
-nn_gain, nn_integrator, nn_level_shift, nn_level_shift_static and the whole circuit, with all 37 of
-its rows met and all 7 of its planted faults caught. nn_core, nn_gain, nn_integrator and both level
+nn_gain, nn_integrator, nn_level_shift, nn_level_shift_static and the whole circuit, with all 46 of
+its rows met and all 10 of its planted faults caught. nn_core, nn_gain, nn_integrator and both level
 shifters are simulated from their drawn layouts, extracted with capacitance (nn_core's fingers
-merged); nn_bias, nn_filter, nn_vddl_watch and the top level from their schematics with junction
-areas and the top level's wire-load estimates, and the clock logic runs in d_cosim. signoff
-therefore marks the rows "met on the schematic". Mismatch samples (10 for offset and ripple, 3 for
-the test modes, the start and wake at the bottom of the range and the offset at gain 20, 2 for the
-model, fixed seeds) are drawn at every corner that a row names. nn_vddl_watch sits ahead of the
-shifters in the top level's netlist, and ngspice draws mismatch in netlist order, so every sample
-differs from those of earlier runs (the worst offset read 14.0 uV before and 8.3 uV now).
+merged); nn_bias, nn_filter, nn_vddl_watch, nn_vdda_good and the top level from their schematics
+with junction areas and the top level's wire-load estimates, and the clock logic runs in d_cosim.
+signoff therefore marks the rows "met on the schematic". Mismatch samples (10 for offset and
+ripple, 3 for the test modes, the start, the wake and READY at the bottom of the range and the
+offset at gain 20, 2 for the model, fixed seeds) are drawn at every corner that a row names. The
+watch's new devices, nn_vdda_good and the bias sink that feeds it change the netlist's device order,
+and ngspice draws mismatch in netlist order, so every sample differs from those of earlier runs
+(the worst offset read 8.3 uV before and 12.1 uV now).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| function_typical: output error, 50 mV in, chopping | at most 1 % | 0.012 % | | | met |
+| function_typical: output error, 50 mV in, chopping | at most 1 % | 0.012 % |  |  | met |
 | function: the same at every corner | at most 1 % | 0.012 % | 0.011 % | 0.015 % | met |
-| offset, worst of 10 mismatch samples | at most 60 uV | 7.1 uV | 6.5 uV | 8.3 uV | met |
-| ripple at OUT, worst of 10 samples | at most 1.5 mV pp | 0.026 mV pp | 0.016 mV pp | 0.042 mV pp | met |
+| offset, worst of 10 mismatch samples | at most 60 uV | 11.0 uV | 9.8 uV | 12.1 uV | met |
+| ripple at OUT, worst of 10 samples | at most 1.5 mV pp | 0.031 mV pp | 0.020 mV pp | 0.048 mV pp | met |
 | gain error over 10 to 110 mV, SENSE_N at -50 / +50 mV | at most 1 % | 0.018 / 0.014 % | 0.016 / 0.013 % | 0.062 / 0.018 % | met |
 | settling of a 10 mV step to 1 % | at most 100 us | 32.6 us | 24.2 us | 36.4 us | met |
 | PSRR, 20 mV pp at 10 kHz on VDDA, 50 mV in | at least 60 dB | 75.5 dB | 71.8 dB | 80.3 dB | met |
-| test mode, frozen A / frozen B, worst of 3 samples | at most 300 us | 16.1 / 16.1 us | 14.4 / 14.4 us | 19.5 / 19.5 us | met |
-| supply current from VDDA, 3.3 V, 27 C | at most 260 uA | 124.0 uA | | | met |
+| test mode, frozen A / frozen B, worst of 3 samples | at most 300 us | 16.8 / 16.8 us | 21.2 / 21.3 us | 20.6 / 20.5 us | met |
+| supply current from VDDA, 3.3 V, 27 C | at most 260 uA | 125.9 uA |  |  | met |
 | loop phase margin, frozen A | at least 45 deg | 68.5 deg | 63.8 deg | 72.3 deg | met |
 | filter amplifier phase margin | at least 45 deg | 55.0 deg | 56.0 deg | 53.6 deg | met |
-| start-up from the supply ramp to 1 %, 50 mV in | at most 300 us | 58.4 us | 52.8 us | 62.1 us | met |
+| start-up from the supply ramp to 1 %, 50 mV in | at most 300 us | 58.4 us | 53.0 us | 62.1 us | met |
 | input noise at 10 kHz, estimate (stretch) | at most 40 nV/rtHz | 37.8 | 36.2 | 39.5 | stretch, met |
-| offset, worst sample (stretch) | at most 20 uV | 7.1 uV | 6.5 uV | 8.3 uV | stretch, met |
-| model_ripple: model's ripple against the transistors, samples 1 and 2 | at most 25 % | 0.23 / 1.6 % | | | met |
-| logic_bench: failed checks around the model | 0 | 0 | | | met |
-| logic_reset: outputs unknown after reset | 0 | 0 | | | met |
-| flow_setup, flow_hold: worst slack, slow and fast, 5 % derate | at least 0 ns | 4.169 / 0.114 ns | | | met |
-| flow_violations: routing, DRC and antenna | 0 | 0 | | | met |
-| level_shift_cross: phase shifter at ss, -40 C, VDDL 1.08 V, VDDA 3.6 V | reaches both rails | | 1 (yes) | | met (project row) |
+| offset, worst sample (stretch) | at most 20 uV | 11.0 uV | 9.8 uV | 12.1 uV | stretch, met |
+| model_ripple: model's ripple against the transistors, samples 1 and 2 | at most 25 % | 0.97 / 1.80 % |  |  | met |
+| logic_bench: failed checks around the model | 0 | 0 |  |  | met |
+| logic_reset: outputs unknown after reset | 0 | 0 |  |  | met |
+| flow_setup, flow_hold: worst slack, slow and fast, 5 % derate | at least 0 ns | 3.782 / 0.109 ns |  |  | met |
+| flow_violations: routing, DRC and antenna | 0 | 0 |  |  | met |
+| level_shift_cross: phase shifter at ss, -40 C, VDDL 1.08 V, VDDA 3.6 V | reaches both rails |  | 1 (yes) |  | met (project row) |
 | level_shift_static: mode-line shifter | reaches both rails | 1 | 1 | 1 | met (project row) |
-| level_shift_static_cross: the same at ss, -40 C, VDDL 1.08 V, VDDA 3.6 V | reaches both rails | | 1 (yes) | | met (project row) |
-| function_cross: output error at the same point | at most 1 % | | 0.016 % | | met (project row) |
-| latchup: N+ outside wells over 20 um from a tie, every drawn block | 0 | 0 | | | met (project row) |
-| pd_current: VDDA current in power-down, reference fed apart, SENSE_N at -50 and +50 mV | at most 1 uA | 0.17 uA | 0.10 uA | 0.24 uA | met (project row) |
-| pd_out: OUT above VSS in power-down | at most 5 mV | 0.38 mV | 0.26 mV | 0.63 mV | met (project row) |
-| pd_no_vddl: VDDA current with VDDL at 0 V, SENSE_N at -50 and +50 mV | at most 1 uA | 0.0013 uA | 0.0011 uA | 0.0080 uA | met (project row) |
-| pd_no_vddl_sense: current out of SENSE_P with VDDL at 0 V | at most 100 nA | 0.0009 nA | 0.0071 nA | 0.39 nA | met (project row) |
-| wake: EN rising to OUT within 1 %, reset released 0.5 us after EN, 10 mV in, SENSE_N -50 mV, worst of 3 | at most 100 us | 52.5 us | 42.1 us | 57.2 us | met (project row) |
-| startup_low: supply ramp to OUT within 1 %, 10 mV in, SENSE_N -50 mV, worst of 3 | at most 300 us | 72.2 us | 64.5 us | 76.9 us | met (project row) |
+| level_shift_static_cross: the same at ss, -40 C, VDDL 1.08 V, VDDA 3.6 V | reaches both rails |  | 1 (yes) |  | met (project row) |
+| function_cross: output error at the same point | at most 1 % |  | 0.016 % |  | met (project row) |
+| latchup: N+ outside wells over 20 um from a tie, every drawn block | 0 | 0 |  |  | met (project row) |
+| pd_current: VDDA current in power-down, reference fed apart, SENSE_N at -50 and +50 mV | at most 100 nA | 16 nA | 12 nA | 29 nA | met (project row) |
+| pd_current_cold: the same at ff, -40 C, 3.6 V | at most 100 nA |  |  | 13 nA | met (project row) |
+| pd_out: OUT above VSS in power-down | at most 5 mV | 0.40 mV | 0.29 mV | 0.64 mV | met (project row) |
+| pd_no_vddl: VDDA current with VDDL at 0 V, through a 1 ms VDDA ramp and after it and after a 10 us ramp | at most 1 uA | 0.066 uA | 0.088 uA | 0.039 uA | met (project row) |
+| pd_no_vddl_sense: current out of SENSE_P, the same | at most 100 nA | 61 nA | 86 nA | 31 nA | met (project row) |
+| no_vddl_switch: gate drive of B's NMOS and the tap switches over SENSE_P through both ramps | at most 0.3 V | 0.16 V | 0.20 V | 0.22 V | met (project row) |
+| sag_sense: SENSE_P's worst chop-period mean as VDDL falls to 0 V while chopping | at most 100 nA | 65 nA | 58 nA | 73 nA | met (project row) |
+| sag_overlap: time in which A and B switches both conduct, the same | 0 | 0 | 0 | 0 | met (project row) |
+| wake: EN rising to OUT within 1 %, reset released 0.5 us after EN, 10 mV in, SENSE_N -50 mV, worst of 3 | at most 100 us | 51.6 us | 40.6 us | 56.1 us | met (project row) |
+| wake_en: the same with EN alone, no reset | at most 100 us | 51.6 us | 40.1 us | 56.2 us | met (project row) |
+| wake_vdda_late: VDDA ramping on, after resting at 1.5 V, to OUT within 1 % | at most 100 us | 56.9 us | 51.1 us | 59.9 us | met (project row) |
+| startup_low: supply ramp to OUT within 1 %, 10 mV in, SENSE_N -50 mV, worst of 3 | at most 300 us | 71.2 us | 62.8 us | 75.8 us | met (project row) |
+| ready_valid: OUT's largest error while READY is high, 10 mV in, SENSE_N -50 mV, worst of 3 | at most 1 % | 0.022 % | 0.009 % | 0.060 % | met (project row) |
+| ready_time: READY's rise after reset's release and after EN, the same | at most 100 us | 76.5 us | 76.5 us | 76.5 us | met (project row) |
+| ready_valid_top, ready_time_top: the same at 110 mV in, SENSE_N +50 mV | at most 1 %, 100 us | 0.020 %, 76.5 us | 0.006 %, 76.5 us | 0.043 %, 76.5 us | met (project row) |
+| ready_late: OUT's largest error while READY is high, VDDA late and a wake by EN alone | at most 1 % | 0.014 % | 0.003 % | 0.049 % | met (project row) |
 | gain20: gain error over 5 to 55 mV at GAIN high, SENSE_N at -50 / +50 mV | at most 1 % | 0.036 / 0.028 % | 0.031 / 0.027 % | 0.123 / 0.037 % | met (project row) |
-| offset20: offset at gain 20, 25 mV in, worst of 3 | at most 60 uV | 5.7 uV | 4.3 uV | 7.0 uV | met (project row) |
+| offset20: offset at gain 20, 25 mV in, worst of 3 | at most 60 uV | 10.0 uV | 8.5 uV | 11.5 uV | met (project row) |
 | settling20: 5 mV step from 25 mV at gain 20, to 1 % | at most 100 us | 36.5 us | 30.1 us | 40.3 us | met (project row) |
-| loop_stability20: loop phase margin at gain 20, frozen A | at least 45 deg | 70.4 deg | 66.1 deg | 73.8 deg | met (project row) |
-| psrr_top: PSRR at 110 mV in, SENSE_N +50 mV | at least 60 dB | 75.7 dB | 71.7 dB | 80.7 dB | met (project row) |
+| loop_stability20: loop phase margin at gain 20, frozen A | at least 45 deg | 70.3 deg | 66.1 deg | 73.8 deg | met (project row) |
+| psrr_top: PSRR at 110 mV in, SENSE_N +50 mV | at least 60 dB | 75.6 dB | 71.7 dB | 80.7 dB | met (project row) |
 
-The test-mode rows see a step of 1.7 to 12.4 mV at OUT at each mode change on their samples
-(`testmode.step_b_mv`, `step_a_mv`), raw offsets of 87 to 619 uV in magnitude. The noise row is an estimate:
-the OTA's own input-referred density in frozen A, folded at the odd harmonics of the 500 kHz chop
-frequency, added in power to the density of everything outside the OTA (the filter, its level shift
-and the bias, which no chopper reaches) from a closed-loop `.noise` frozen in A at each corner's own
-VI. The two parts read 26.9 and 26.5 nV/rtHz at tt, 23.1 and 27.8 at slow_cold and 30.8 and
-24.6 at fast_hot (`noise.en_ota_nv`, `noise.en_filter_nv`); the OTA's frozen density at 10 kHz,
-flicker included, is 28.8, 24.7 and 33.0 nV/rtHz (`noise.en_frozen_nv`). After a change of GAIN
-while chopping, OUT settles within 0.5 mV of its new value in 37.6 us in the logic testbench
-(`logic.gain_settle_us`), a figure of the loop model that has not been run on the transistors. The chop testbench also prints how long the output chopper's two switches
-both conduct (about 1.5 ns, `chop.overlap_n_ns`), which `doc/offset_budget.rst` turns into offset.
+The test-mode rows see a step of 3.1 to 14.8 mV at OUT at each mode change on their samples
+(`testmode.step_b_mv`, `step_a_mv`), raw offsets of 155 to 739 uV in magnitude. The noise row is an
+estimate: the OTA's own input-referred density in frozen A, folded at the odd harmonics of the
+500 kHz chop frequency, added in power to the density of everything outside the OTA (the filter,
+its level shift and the bias, which no chopper reaches) from a closed-loop `.noise` frozen in A at
+each corner's own VI. The two parts read 26.9 and 26.5 nV/rtHz at tt, 23.1 and 27.8 at slow_cold and
+30.8 and 24.6 at fast_hot (`noise.en_ota_nv`, `noise.en_filter_nv`); the OTA's frozen density at
+10 kHz, flicker included, is 28.8, 24.7 and 33.0 nV/rtHz (`noise.en_frozen_nv`). After a change of
+GAIN while chopping, OUT settles within 0.5 mV of its new value in 37.4 us in the logic testbench
+(`logic.gain_settle_us`), a figure of the loop model that has not been run on the transistors. The
+chop testbench also prints how long the output chopper's two switches both conduct (1.53 to
+1.59 ns, `chop.overlap_n_ns`), which `doc/offset_budget.rst` turns into offset.
+
+At the bottom of the range the start overshoots its final value by 381 to 387 mV at tt, 443 to
+444 mV at slow_cold and 379 to 387 mV at fast_hot (`startup.overshoot_mv`, the samples of
+`ready_valid`), and READY stays low until 76.5 us after the reset's release or EN's rise, 64 us
+after the hold. After VDDA's late arrival READY rose 81.6, 84.3 and 80.0 us (tt, slow_cold, fast_hot) after VDDA
+left its rest at 1.5 V (`vdda_late.ready_time_us`). With VDDL at 0 V the 10 us ramp's own worst 2 us means
+read 0.90 to 1.07 uA out of SENSE_P and 1.29 to 1.41 uA from VDDA (`no_vddl.fast_sense_p_na`,
+`fast_idd_ua`), the input pair's gates charging at 1.39 to 1.44 pF a volt (`no_vddl.sense_p_pf`);
+the rows judge that ramp by `no_vddl_switch` and by its settled state. As VDDL falls, VDDL_OK fell
+at 0.853, 0.918 and 0.778 V (tt, slow_cold, fast_hot) and the watch forced the shifters 2.56 to 2.67 us later
+(`sag.trip_v`, `force_delay_us`), and with VDDL gone the IP drew 5.3, 3.6 and 15 nA from VDDA
+(`sag.idd_ua`).
 
 `signoff run signoff/nn_core.toml` in the same CI run passed DRC, LVS and the core_gain row on Magic's
 extraction: A_OTA is 115.5, 116.9 and 111.8 dB at tt, slow_cold and fast_hot (limit 100 dB).
@@ -262,7 +301,7 @@ value about 63 us after EN, but its 2 us means still moved 0.29 mV over the last
 230 us run. Run once to 300 us at that crossing (a copy of the testbench and the measurement with
 the stop moved, not committed) it read a start of 85.4 us and a wake of 66.4 us (limits 300 and
 100 us), so the dead zone below the filter's window shows at none of the crossings while the hold
-is served. The testbench in CI keeps 230 us, which its three corners need.
+is served. The testbench in CI then ran 230 us, which its three corners needed (it now runs 245 us).
 
 The gain testbench at fast_hot with SENSE_N at -50 mV gave no figure on 8 of its 10 mismatch
 samples (`gain_mismatch`, a row of `signoff/crossings.toml` only). At the first level (10 mV in)
@@ -273,20 +312,41 @@ windows (0.062 and 0.018 % at that corner). A first level frozen 12 us longer ga
 `signoff/pending` (`gain_samples_settling`). At ss, 100 C, 3.0 V, the ten chop samples read 4.2 to
 7.9 uV of offset and up to 0.033 mV pp of ripple, and the three at gain 20 read 3.9 to 6.6 uV.
 
-`make test` runs every sign-off after the Python and RTL tests: each drawn block's configuration,
-then the whole circuit. The `.ci/run` above printed "CI time: 2142 s wall, 12485 s user and 76 s
-system CPU" on 8 cores: 36 minutes and 209 minutes of CPU time, over the 25 minutes and 150 CPU
-minutes aimed at (listed as `ci_time` in `signoff/pending`). A second clean-clone run, of
-f210b02 (docs and the pending list only), was also green and printed 2192 s wall and 13,214 s of
-CPU time (220 minutes). The whole circuit's rows took 1570 s
-of wall time and its planted faults 416 s. Summed over the runs of each testbench (wall time, eight
-runs at once): chop 3500 s (43 runs), gain 2511 s (12), startup 2206 s (12), step 1473 s (6),
-psrr 775 s (6), testmode 176 s (9), level_shift 169 s (4), powerdown 158 s (6). Before the blocks
-were drawn (aa2ab3b) the same CI took 1275 s and 142 CPU minutes. The extraction of the drawn
-blocks, the VDDL watch with the shifters' pull-downs and the reset's 96-tick hold in every
-testbench account for the difference, and the attempts to win it back are in the design notes
-("Sign-off time with the blocks drawn"). On 2 cores 209 CPU minutes would come to about
-105 minutes (an estimate, not run), inside CI's 120 minutes with little to spare.
+With the VDDA good detector, READY and the new power-down order in the circuit, the power-sequencing
+testbenches and the start were run again at the six crossings, with the circuit and testbenches of
+commit 1ccb366 (nominal devices; the same blocks extracted, the VDDL watch and the VDDA good
+detector as schematics), on 2026-12-26 after the CI run above. Every row that they reach was met:
+
+| Testbench | Figures over the six crossings |
+|---|---|
+| VDDL absent, 10 us and 1 ms VDDA ramps, SENSE_N at -50 and +50 mV | VDDA current 0.030 to 0.083 uA (limit 1 uA; worst at ff, -40 C, 3.6 V), current out of SENSE_P 23 to 79 nA (limit 100 nA), highest switch gate drive over SENSE_P 0.055 to 0.218 V (limit 0.3 V; worst at ff, 100 C, 3.0 V) |
+| VDDL sagging to 0 V while chopping | VDDL_OK fell at VDDL 0.71 V (ff, 100 C, 3.0 V) to 0.90 V (ff, -40 C), the force 0.68 to 0.86 V; current out of SENSE_P 64 to 71 nA (limit 100 nA); no overlap of the input chopper's A and B switches |
+| VDDA late, bottom of the range | from VDDA ramping on to 1 %: 42.8 to 72.0 us, wake by EN alone 37.0 to 66.3 us (limits 100 us); READY at most 82.7 us after either; OUT's error while READY is high 0.0036 to 0.27 % (limit 1 %) |
+| Start, bottom of the range | start 58.2 to 85.4 us (limit 300 us), wake 37.0 to 66.2 us (limit 100 us), READY 76.5 us after the reset's release and the wake, OUT's error while READY is high 0.0037 to 0.26 % |
+
+At ss, 100 C, 3.0 V both the start and the late VDDA testbench gave no figure at their CI length
+(245 and 315 us): OUT's 2 us means still moved 0.28 mV over the last 50 us, the slow tail at the
+bottom of the range that the runs of b865bfc showed. Run 20 us longer (start) and 65 us longer (late
+VDDA) they settle and read the figures in the table; the largest errors while READY is high (0.26
+and 0.27 %) are from that crossing, where READY rises before the tail has ended. The late VDDA
+testbench ran 315 us at the other five crossings. `make crossings` now runs both at the longer
+stops. OUT's overshoot over its final value at the start was 361 to 444 mV.
+
+`.ci/run` runs the README's two commands: `make main`, then `make test`, which runs every
+sign-off after the Python and RTL tests: each drawn block's configuration, then the whole circuit.
+The `.ci/run` above printed "CI time: 3427 s wall, 19447 s user and 105 s system CPU" on 8 cores:
+57 minutes and 326 minutes of CPU time, over the 25 minutes and 150 CPU minutes aimed at (listed as
+`ci_time` in `signoff/pending`). The whole circuit's rows took 2173 s of wall time and its planted
+faults 943 s. Summed over the runs of each testbench (wall time, eight runs at once): chop 4690 s
+(43 runs), startup 3812 s (15), gain 2954 s (12), step 1635 s (6), vdda_late 884 s (3), psrr
+865 s (6), sag 335 s (3), powerdown 251 s (8), testmode 179 s (9), level_shift 157 s (4) and
+no_vddl 34 s (6); the planted faults' runs 3292 s, of which READY's took 1049 s and VDDA_OK's
+1214 s. The clean-clone run of b865bfc, before the power sequencing's testbenches, faults and
+blocks, took 2142 s and 209 CPU minutes; a run of a testbench that both have takes 11 % (step) to
+34 % (chop, 109 s against 81 s) longer now, and every run holds 23 more transistors (the watch, nn_vdda_good and the bias sink that feeds it). On 2 cores 326 CPU minutes would come to about 163 minutes (an
+estimate, not run), over CI's 120 minutes. A first clean-clone run of e45bc92 took 3410 s and
+19,063 s of CPU time and ended SIGNOFF FAIL; the design notes say why ("Operating point with the
+OK lines fed back", "The planted watch fault stopped the slow ramp").
 
 ## Clock logic, loop model and planted faults
 
@@ -297,17 +357,22 @@ give the model's raw offset through the production tester's formula (`narrow_nul
 and that every mode change passes a gap with the phases never overlapping. It checks the modes
 around the model too: 20 x the input at GAIN high, a change of GAIN at every tick in every mode,
 each made on one clock edge in the middle of a gap with the hold switch open, and OUT settling
-within 0.5 mV in at most 300 us (37.6 us in the run above, a figure of the loop model, not run on
+within 0.5 mV in at most 300 us (37.4 us in the run above, a figure of the loop model, not run on
 the transistors), and power-down, where the phases hold A, OUT sits at VSS, and the wake keeps VI
 held for 96 ticks before a tap joins FB, also when reset is asserted in power-down and released
-0.5 us after EN rises. The reset testbench asserts reset at each of the 16 ticks in every TEST
-mode, at both gains and in power-down, checks that VI stays held for 96 ticks after each release,
-and counts unknown outputs. `narrow_null/flow.py`
+0.5 us after EN rises. It checks the power-down order from a running loop at every tick and gain
+(B off, A through a gap, PD with A, the tap 16 ticks later, the hold a tick after), VDDA_OK low
+holding the loop with PD left to EN, VDDL_OK low powering down, and READY on every edge: its rise
+512 ticks after each hold and mode change, its falls, and OUT within 1 % of its final value in the
+loop model whenever READY is high. The reset testbench asserts reset at each of the 16 ticks in every
+TEST mode, at both gains and in power-down, and at every edge of the power-down order, checks that VI
+stays held for 96 ticks and READY low for 512 more after each release, and counts unknown outputs.
+Both testbenches share their phase, tap and power-down checks (`benches/logic/nn_clock_checks.sv`). `narrow_null/flow.py`
 takes nn_clock through the stock OpenROAD flow on sg13g2_stdcell (inputs in `flow/`) at the kit's
 slow and fast corners with a 5 % derate, and reads slack and violations from the flow's own reports.
 Its DRC runs the kit's deck without the global density rules, which are rules for the whole chip
 after its fill (the 100.8 um block before the modes showed 15 density markers without fill and 13
-with the flow's metal fill; they have not been counted again on the 126.9 um block of the modes).
+with the flow's metal fill; they have not been counted again on the 126.9 um block of the modes, nor on the 166.7 um block of READY and the supply lines).
 
 The loop model (`model/nn_model.sv`) takes its parameters from testbenches of the blocks in place
 (`benches/model/`, run by `narrow_null/model.py` as the command bench `model`), at the same corner
@@ -323,26 +388,29 @@ connection opened, because ngspice draws mismatch in netlist order.
 | a phase change into A that skips the gap, in nn_clock | `tests/faults/nn_clock_no_gap.patch` | row `logic_bench` |
 | one divider unit drawn 10 % long, in nn_gain's layout (its own configuration) | `tests/faults/nn_gain_long_unit.patch` | row `ratio_error` of `signoff/nn_gain.toml` (0.50 %, limit 0.1 %); LVS passes it |
 | a chopper drawn with its sources swapped, in nn_core | `tests/faults/nn_core_swapped_chopper.patch` | LVS of `signoff/nn_core.toml` |
-| the filter's output-device gate pulled up to VDDA in power-down, in nn_filter | `tests/faults/nn_filter_output_gate_high.patch` | row `pd_current` (147 to 234 uA over the corners) |
+| the filter's output-device gate pulled up to VDDA in power-down, in nn_filter | `tests/faults/nn_filter_output_gate_high.patch` | row `pd_current` (147 to 233 uA over the corners) |
 | the gain-10 tap switch on the node one unit above its tap, in nn_gain's schematic and layout | `tests/faults/nn_gain_tap10_wrong_node.patch` | row `function_typical` (33.3 % at tt) |
 | both tap switches on the gain-10 line, so both taps join FB, in nn_gain's schematic and layout | `tests/faults/nn_gain_shared_tap_gate.patch` | row `psrr_top` (29.4 to 56.9 dB, limit 60): the gain near 18 leaves OUT near 2 V at the top of the range |
+| the watch's latch pull-up drawn as the first watch's, a diode and a 60 um PMOS, with no power-up capacitor | `tests/faults/nn_vddl_watch_weak_pullup.patch` | row `pd_no_vddl` (6.9 to 89 uA over the corners, limit 1 uA): the latch starts untripped and the biases come on during the 1 ms ramp |
+| VDDA_OK strapped high in nn_vdda_good's output stage | `tests/faults/nn_vdda_good_tied_high.patch` | row `ready_late` (1.9 to 40.5 %, limit 1 %): READY rises while VDDA rests at 1.5 V |
+| READY set as the hold ends, with no settle count, in nn_clock | `tests/faults/nn_clock_ready_with_hold.patch` | row `ready_valid_top` (79.0 to 92.7 %, limit 1 %) |
 
-`signoff/pending`, which `make test` prints, holds the `tool:` row for the kit's LU.b, the row
-that says why the wide-line rules are not copied, and `ci_time`: the sign-off is over the 25
-minutes and 150 CPU minutes aimed at (see the design notes, "Sign-off time with the blocks drawn"),
-and `gain_samples_settling`, the gain testbench's mismatch samples at one crossing (above). Every
-row of the specification and every row of the modes is met.
+`signoff/pending`, which `make test` prints, holds the statement on the kit's LU.b under a bare key
+(our own latch-up row stands in for it), `ci_time`: the sign-off is over the 25 minutes and 150 CPU
+minutes aimed at (see the design notes, "Sign-off time with the blocks drawn"), and
+`gain_samples_settling`, the gain testbench's mismatch samples at one crossing (above). Every row
+of the specification and every row of the modes and the power sequencing is met.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block (nn_bias, nn_core, nn_gain, nn_integrator, nn_filter, nn_level_shift for the phases, nn_level_shift_static for the mode lines, nn_vddl_watch), and the top level `narrow_null` |
-| `rtl/nn_clock.sv` | chop clock, phases, and the decode of TEST, EN and GAIN |
+| `spice/` | one hand-written subcircuit a block (nn_bias, nn_core, nn_gain, nn_integrator, nn_filter, nn_level_shift for the phases, nn_level_shift_static for the mode lines, nn_vddl_watch, nn_vdda_good), and the top level `narrow_null` |
+| `rtl/nn_clock.sv` | chop clock, phases, the decode of TEST, EN and GAIN, the holds for VDDA_OK and VDDL_OK, and READY |
 | `model/nn_model.sv` | real-number model of the loop |
 | `layout/` | one gdstk script a drawn block (`nn_core.py`, `nn_gain.py`, `nn_integrator.py`, `nn_level_shift.py`, `nn_level_shift_static.py`), the shifters' shared half-cells (`shifter.py`) and the kit module (`kit.py`); `make gds` writes `build/gds/<block>.gds` |
 | `flow/` | the OpenROAD flow's configuration and constraints for nn_clock |
-| `benches/` | ngspice testbenches; `include/` holds what the whole-circuit transients share (with `nn_clock_cosim.v`, nn_clock's wrapper for d_cosim), `model/` the model's block testbenches and its Icarus testbench, `logic/` the logic testbenches |
+| `benches/` | ngspice testbenches; `include/` holds what the whole-circuit transients share (with `nn_clock_cosim.v`, nn_clock's wrapper for d_cosim), `model/` the model's block testbenches and its Icarus testbench, `logic/` the logic testbenches and their shared checks (`nn_clock_checks.sv`) |
 | `narrow_null/measure.py` | figures from the testbenches' waveforms (a post script of each transient bench) |
 | `narrow_null/raw_offset.py` | the production tester's raw offset from the two frozen phases |
 | `narrow_null/model.py`, `logic.py`, `flow.py` | the command benches of the model, the logic testbenches and the flow |
