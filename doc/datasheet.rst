@@ -4,9 +4,9 @@ narrow-null datasheet
 narrow-null is a chopper-stabilised current-sense amplifier IP on IHP SG13G2 (sg13_hv devices). It
 amplifies the drop across a low-side shunt by 10 V/V, referred to the Kelvin pin SENSE_N, and
 drives a 1.2 V ADC with 5 pF of load. It holds its input offset within 60 uV without trim, runs
-from the 3.3 V supply that it shares with the serializer's logic, and takes its 500 kHz chop
-clock from an 8 MHz logic clock. Two test pins freeze the chopper in either phase, so the
-production tester can read the amplifier's raw offset. EN powers it down for the chip's IDDQ test
+from a 3.3 V supply that it shares with logic that puts no ripple in step with CLK on it, and takes
+its 500 kHz chop clock from an 8 MHz logic clock. Two test pins freeze the chopper in either phase,
+so the production tester can read the amplifier's raw offset. EN powers it down for the chip's IDDQ test
 and its low-power states, GAIN selects 20 V/V for a shunt that carries half the current, and READY
 tells the chip's ADC when OUT is valid.
 
@@ -54,7 +54,8 @@ Pins
      - Function
    * - VDDA
      - 3.0 to 3.6 V
-     - analog supply, shared with the serializer's logic
+     - analog supply; logic that shares it must put no ripple in step with CLK on it (see Supply and
+       bias)
    * - VDDL
      - 1.08 to 1.32 V
      - logic supply of nn_clock and the level shifters' input side
@@ -63,7 +64,7 @@ Pins
      - ground and substrate
    * - IBIAS
      - 5 uA into the pin, pin at about 1.3 V
-     - reference current
+     - reference current, from a source of high output resistance to VDDA (see Supply and bias)
    * - SENSE_P
      - 10 to 110 mV above SENSE_N; 5 to 55 mV with GAIN high
      - shunt, high side
@@ -99,7 +100,13 @@ Supply and bias
 VDDA may be anywhere from 3.0 to 3.6 V and VDDL from 1.08 to 1.32 V, independently of each
 other, at junction temperatures of -40 to 100 C. The IP draws about 126 uA from VDDA at 3.3 V
 and 27 C, the 5 uA of IBIAS included. IBIAS must be a 5 uA current into the pin from a source
-that can sit at about 1.3 V. The chop clock is CLK divided by 16, so CLK must be 8 MHz for the
+that can sit at about 1.3 V. The supply rejection rows are met with an ideal reference current.
+Ripple that the source passes from VDDA reaches OUT through the filter's bias, which no chopper
+reaches, so the source needs a high output resistance to VDDA, as a cascoded mirror has; with an
+uncascoded mirror on VDDA the PSRR row fails at slow_cold. The offset rows hold on a VDDA with no
+ripple in step with CLK. Ripple at 8 MHz in step with CLK is turned into offset, and 20 mV pp of
+it takes the offset over its 60 uV limit at tt, so logic that shares VDDA must not put ripple in
+step with CLK on it. The chop clock is CLK divided by 16, so CLK must be 8 MHz for the
 500 kHz that the loop and the filter are designed for. The divider's current (up to 35 uA) returns
 through SENSE_N, so SENSE_N must be a Kelvin connection to the shunt's low side.
 
@@ -258,6 +265,9 @@ the chop frequency, added in power to the density of everything outside the OTA 
 level shift and the bias), from a closed-loop ``.noise`` frozen in A at each corner's own VI and
 referred to the input by the loop's gain. No chopper reaches that second part. The testbench prints
 the two parts beside the total (``noise.en_ota_nv``, ``noise.en_filter_nv``).
+
+The filter amplifier's phase margin (``amp_stability``) is read at 50 mV in, with OUT at 0.5 V. It
+is lower toward the top of the output range.
 
 Typical curves
 --------------

@@ -2,7 +2,8 @@
 
 narrow-null is a chopper current-sense amplifier IP on IHP SG13G2 (sg13_hv devices). It amplifies
 the drop across a low-side shunt by 10 V/V, referred to the Kelvin pin SENSE_N, for a 1.2 V ADC,
-and holds its input offset within 60 uV without trim while it shares a 3.3 V supply with logic.
+and holds its input offset within 60 uV without trim while it shares a 3.3 V supply with logic that
+puts no ripple in step with CLK on it.
 
 ```
 make main    # the chop testbench at typical: figures, and a plot of OUT in build/chop_tt.png
@@ -74,10 +75,10 @@ would reach the output unchopped (150 uV at the input for 1 mV of mismatch).
 
 | Pin | Range | Function |
 |---|---|---|
-| VDDA | 3.0 to 3.6 V | analog supply |
+| VDDA | 3.0 to 3.6 V | analog supply; no ripple in step with CLK: the offset rows hold without it, and 20 mV pp of it at 8 MHz takes the offset over 60 uV at tt |
 | VDDL | 1.08 to 1.32 V | logic supply (nn_clock, level shifters' input side) |
 | VSS | 0 V | ground and substrate |
-| IBIAS | 5 uA into the pin, pin at about 1.3 V | reference current |
+| IBIAS | 5 uA into the pin, pin at about 1.3 V | reference current; the PSRR rows are met with an ideal source, and ripple that the source passes from VDDA reaches OUT through the filter's bias, which no chopper reaches: feed it from a source of high output resistance to VDDA, such as a cascoded mirror; from an uncascoded mirror on VDDA the PSRR row fails at slow_cold |
 | SENSE_P | 10 to 110 mV above SENSE_N (5 to 55 mV with GAIN high) | shunt, high side |
 | SENSE_N | -50 to +50 mV | Kelvin return, carries the divider current |
 | OUT | SENSE_N + 10 x (SENSE_P - SENSE_N), or 20 x with GAIN high | to the ADC, 5 pF |
@@ -210,7 +211,7 @@ and ngspice draws mismatch in netlist order, so every sample differs from those 
 | test mode, frozen A / frozen B, worst of 3 samples | at most 300 us | 16.8 / 16.8 us | 21.2 / 21.3 us | 20.6 / 20.5 us | met |
 | supply current from VDDA, 3.3 V, 27 C | at most 260 uA | 125.9 uA |  |  | met |
 | loop phase margin, frozen A | at least 45 deg | 68.5 deg | 63.8 deg | 72.3 deg | met |
-| filter amplifier phase margin | at least 45 deg | 55.0 deg | 56.0 deg | 53.6 deg | met |
+| filter amplifier phase margin, 50 mV in (lower toward the top of the output range) | at least 45 deg | 55.0 deg | 56.0 deg | 53.6 deg | met |
 | start-up from the supply ramp to 1 %, 50 mV in | at most 300 us | 58.4 us | 53.0 us | 62.1 us | met |
 | input noise at 10 kHz, estimate (stretch) | at most 40 nV/rtHz | 37.8 | 36.2 | 39.5 | stretch, met |
 | offset, worst sample (stretch) | at most 20 uV | 11.0 uV | 9.8 uV | 12.1 uV | stretch, met |
@@ -290,8 +291,8 @@ a missed limit (below). The figures closest to a limit or a budget:
 | ss, 100 C, 3.0 V, wcs | filter GBW 4.42 MHz (budget 5 MHz), filter tail 0.34 V, A_OTA in the VI window 94.0 dB, chopper overlap 2.29 ns, offset 6.7 uV (8.8 uV at VDDA 3.6 V); loop crossover 14.0 kHz at gain 20 |
 | ff, 100 C, 3.0 V, bcs | fold margin 625 mV, chopper skew 0.88 ns, offset 5.6 uV; with SENSE_N at -50 mV, offset 5.1 uV and output error 0.010 %; start at the bottom 75.5 us, wake 55.7 us |
 | ff, -40 C, VDDA 3.6 V, wcs | offset 9.6 uV, output error 0.019 %, loop phase margin 63.2 deg (65.6 deg at gain 20) |
-| ff, -40 C, VDDA 3.6 V, bcs | filter amplifier phase margin 50.1 deg (limit 45), loop crossover 25.0 kHz (23.0 kHz at gain 20), PMOS chopper overlap 0.07 ns |
-| tt, bcs | offset 5.0 uV, filter amplifier phase margin 52.5 deg |
+| ff, -40 C, VDDA 3.6 V, bcs | filter amplifier phase margin 50.1 deg at 50 mV in (limit 45), loop crossover 25.0 kHz (23.0 kHz at gain 20), PMOS chopper overlap 0.07 ns |
+| tt, bcs | offset 5.0 uV, filter amplifier phase margin 52.5 deg at 50 mV in |
 | tt, wcs | offset 7.7 uV (9.2 uV at VDDA 3.6 V), loop phase margin 66.6 deg; start at the bottom 73.4 us, wake 54.4 us |
 
 At the bottom of the range the start took 58.2 to 75.5 us from the supply ramp at five of the six
