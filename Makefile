@@ -65,7 +65,7 @@ main: setup rtl drawn
 
 # block testbenches at typical
 blocks: setup drawn
-	for bench in bias level_shift core filter; do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+	for bench in bias level_shift core filter vdda_good; do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # outside CI: each block's shortest testbench at the crossings of the ranges (the VDDL watch's
 # through no_vddl and sag), the chop testbench at ff, 100 C, 3.0 V with SENSE_N at -50 mV, the start
@@ -76,7 +76,7 @@ CROSSINGS := ss_hot_3v0,ff_hot_3v0,ff_cold_wcs,ff_cold_bcs,tt_bcs,tt_wcs
 
 crossings: setup rtl drawn
 	mkdir -p build/crossings
-	-$(SIGNOFF) sim signoff/crossings.toml bias core filter level_shift stb chop no_vddl sag --corner $(CROSSINGS) \
+	-$(SIGNOFF) sim signoff/crossings.toml bias core filter level_shift vdda_good stb chop no_vddl sag --corner $(CROSSINGS) \
 	    --samples 0 --out build/crossings/blocks > build/crossings/blocks.log 2>&1
 	-$(SIGNOFF) sim signoff/crossings.toml chop --corner ff_hot_3v0 --samples 0 --at vsn=-0.05 \
 	    --out build/crossings/low > build/crossings/low.log 2>&1
@@ -119,18 +119,30 @@ flow:
 pytest: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-# each drawn block on its own, then the whole circuit
-BLOCK_CONFIGS := $(DRAWN:%=signoff/%.toml)
-
+# each drawn block on its own, the five side by side, each block's report printed whole in turn;
+# then the whole circuit
 signoff: setup rtl drawn
-	for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	mkdir -p build/logs
+	pids=""; for block in $(DRAWN); do \
+	    $(SIGNOFF) run signoff/$$block.toml > build/logs/signoff_$$block.log 2>&1 & pids="$$pids $$!"; \
+	done; failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for block in $(DRAWN); do cat build/logs/signoff_$$block.log; done; test $$failed -eq 0
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-test: pytest signoff pending
+# The Python and RTL tests run on one core beside the sign-offs; their report is printed when the
+# sign-offs end, and either one failing fails the target.
+test: setup rtl drawn
+	mkdir -p build/logs
+	$(MAKE) --no-print-directory pytest > build/logs/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; signed=$$?; \
+	wait $$tests; tested=$$?; \
+	echo "--- make pytest"; cat build/logs/pytest.log; \
+	$(MAKE) --no-print-directory pending; \
+	test $$signed -eq 0 && test $$tested -eq 0
 
 clean:
 	rm -rf build

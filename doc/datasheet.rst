@@ -127,7 +127,9 @@ blocks see to it, and READY tells the chip when OUT can be used.
   VDDA ramp, whatever the unpowered logic's outputs do: the bias currents are off, OUT is pulled to
   VSS, the phases hold A, FB sits on SENSE_P through the hold switch, and neither B nor a tap switch
   conducts.
-- nn_vdda_good holds VDDA_OK low until VDDA passes 2.2 to 2.7 V (over the corners). While it is low
+- nn_vdda_good holds VDDA_OK low until VDDA passes 2.2 to 2.7 V (over the corners; swept alone with
+  a 1 uA sink it rose at 2.285 to 2.605 V over the three corners and 3 samples, rows
+  ``vdda_good_off`` and ``vdda_good_on``, ``signoff sim`` of the vdda_good testbench). While it is low
   the logic holds the loop as in reset, with PD left to EN, and READY stays low. While VDDA is absent
   VDDL_OK is low as well. When VDDA_OK rises, the loop gets the same 96-tick hold as a wake.
 - The release of reset, whenever it comes, also starts that hold. READY rises 512 ticks (64 us)
@@ -478,7 +480,9 @@ remain:
 - The flow's DRC leaves out the kit's global density rules, as said above.
 - The ``.ci/run`` named above took 57 minutes on eight cores and 326 minutes of CPU time,
   over the 25 and 150 minutes aimed at. The power sequencing's testbenches and planted faults added
-  about half again to the time of the run before them.
+  about half again to the time of the run before them. A clean-clone run of the same circuit and
+  testbenches (71beafc) on a slower machine took 148 minutes and 775 CPU minutes, 54 of them in
+  planted faults aimed at long testbenches; those faults are now aimed at short ones.
 - nn_filter, nn_bias, nn_vddl_watch, nn_vdda_good and the top level are simulated from their
   schematics, with estimated wire loads at the top level; they are not drawn yet.
 - The gain testbench cannot yet give a figure on every mismatch sample at fast_hot with SENSE_N at

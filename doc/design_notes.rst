@@ -252,6 +252,40 @@ fault runs 943 s. Summed over its runs, chop took 4690 s, start-up 3812 s, gain 
 late VDDA 884 s and psrr 865 s; of the fault runs, the two that aim at READY took 1049 s and 1214 s.
 On two cores that CPU time alone is about 163 minutes, over CI's 120.
 
+**CI stopped among the planted faults.** CI's run of 71beafc, which changed documents only, was
+stopped at its limit of 7200 s while the whole circuit's planted faults ran. A clean-clone
+``.ci/run`` of the same commit on a machine that ran every testbench 2 to 2.7 times slower than the
+run of 1ccb366 took 8879 s of wall time and 46,230 s of CPU time: 4998 s for the whole circuit's
+rows and 3239 s for its faults. The rows kept eight runs going almost to the end. The faults did
+not: signoff runs each fault's corners two at a time, so the faults took as long as their slowest
+pair, and three faults were aimed at long testbenches. VDDA_OK's strap ran the late-VDDA testbench
+at tt (2245 s) beside slow_cold (1197 s), then fast_hot (961 s); READY's, the start at the top of
+the range (1921 s at slow_cold, then 843 s); the shared gain tap, the psrr testbench at the top of
+the range (1217 s, then 513 s). From 1752 s on two runs were going, and from 2884 s one. Each of those
+faults, and the two cheaper ones that still ran a whole-circuit transient, now has a short aim that
+turns from pass to fail under it, found by running the aim on a patched copy:
+
+- VDDA_OK's strap: ``vdda_good_off``, a new row on nn_vdda_good swept alone from 0 V to the
+  corner's supply with a 1 uA sink (testbench ``vdda_good``, seconds a run). Without the strap
+  VDDA_OK rose at 2.285 to 2.605 V over the three corners and three samples; with it the row read
+  0 V everywhere. (The block testbench with a VDDA ramp that placed the stack, above, was not kept;
+  this one is.)
+- READY's settle count: ``logic_bench``, whose testbench holds READY to its rule at every clock
+  edge; with the patch it counted 56,770 failed checks, and both Icarus testbenches took 158 s.
+- The filter's output gate: ``pd_current_cold``, two power-down runs at ff, -40 C, 3.6 V, in place of
+  ``pd_current``'s six; 310 uA with the patch.
+- Both gain-tap slips: nn_gain's own ``ratio_error`` (33.3 % and 51 to 222 %), in nn_gain's
+  configuration, whose faults check then took 6 s. The shared tap gives the chop testbench no
+  figure at all (OUT still moving), and a row without a figure does not count as caught, so the
+  main function could not take it.
+
+signoff starts the rows' runs in the order of the rows, so the project's rows now run longest first.
+Replayed with 71beafc's run times on eight slots, they end after 4723 s against 4894 s in the old
+order; the spec phase is bound by its CPU time (36,500 s over eight cores is 4564 s). The five drawn
+blocks' configurations now run side by side (77 s for the five here) and the Python and RTL tests
+on a core beside the sign-offs (278 s, 263 s of them the two Icarus testbenches). None of this
+takes CPU time from the rows, so the 150 CPU minutes aimed at stay out of reach (``ci_time``).
+
 **Slow start at the bottom of the range.** At the bottom of the range (SENSE_N at -50 mV, 10 mV
 in) OUT's target is 50 mV above VSS, and the filter only works once VI is above its level shift
 (0.61 V at fast_hot to 0.73 V at slow_cold). From the supply ramp C_I is empty, so VI starts far

@@ -80,7 +80,8 @@ it.
      - margin
      - Shorter testbenches, with each cut recorded against the old figures (design notes). Frozen
        phases run with the bench clock stopped, which the analog side cannot see, so the gain and
-       step testbenches settle frozen and chop only where they read.
+       step testbenches settle frozen and chop only where they read. Planted faults are aimed at
+       short testbenches, since signoff runs a fault's corners two at a time.
      - The CI wall and CPU time printed by ``.ci/run`` and recorded in the README; the extracted
        core is in that run.
    * - An asynchronous reset in phase B switched B to A with no gap.
@@ -196,8 +197,9 @@ it.
    * - The planted gain-tap slip with both tap switches on the gain-10 line is listed as a miss, but
        the psrr testbench at ``psrr_top``'s point reads 27.7 dB with it (75.2 dB without).
      - listing
-     - The fault is aimed at ``psrr_top``.
-     - The faults check of ``signoff/narrow_null.toml``.
+     - The fault is aimed at nn_gain's ``ratio_error``, which reads 51 to 222 % with it
+       (``psrr_top`` read 29.4 to 56.9 dB with it).
+     - The faults check of ``signoff/nn_gain.toml``.
    * - While VDDA ramps over 1 ms with VDDL absent, the shifters' switches conduct from about
        VDDA = 0.8 V but the watch's diode-and-long-PMOS pull-up raises NOL only near 1.9 V: SENSE_P
        sourced up to 11 uA and VDDA drew up to 7.9 uA at slow_cold, and the rows read only after the
@@ -218,7 +220,8 @@ it.
        absent, which holds the logic too.
      - Rows ``wake_vdda_late`` and ``ready_late`` (testbench ``vdda_late``: VDDA 13 us after the
        release, resting at 1.5 V for 60 us); the logic testbench's VDDA_OK checks (``logic_bench``);
-       the planted fault ``tests/faults/nn_vdda_good_tied_high.patch``, aimed at ``ready_late``.
+       rows ``vdda_good_off`` and ``vdda_good_on`` (nn_vdda_good swept alone); the planted fault
+       ``tests/faults/nn_vdda_good_tied_high.patch``, aimed at ``vdda_good_off``.
    * - VDDL sagging while chopping: at slow_cold with VDDA at 3.6 V the phase shifter's falling
        delay reached half the gap at 0.88 V, but the watch tripped only at 0.70 V, so A and B could
        stall separately and join SENSE_P to FB.
@@ -250,7 +253,7 @@ it.
      - Rows ``ready_valid`` and ``ready_time`` at the bottom of the range on three samples at every
        corner, ``ready_valid_top`` and ``ready_time_top`` at the top, with the overshoot printed beside
        them (``startup.overshoot_mv``); the logic testbench's READY checks; the planted fault
-       ``tests/faults/nn_clock_ready_with_hold.patch``, aimed at ``ready_valid_top``.
+       ``tests/faults/nn_clock_ready_with_hold.patch``, aimed at ``logic_bench``.
    * - The wake row always includes a reset, so a wake by EN alone was not run on transistors; and
        in nn_gain the tap units' halves sit in the outer rows, where a quadratic gradient across the
        rows does not cancel.

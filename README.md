@@ -181,7 +181,8 @@ GDS. The last `signoff run` of each (commit named under Results) read:
 
 The planted layout fault of nn_gain (`tests/faults/nn_gain_long_unit.patch`) draws one unit 10 %
 long. LVS does not compare resistor bodies, so it passes; the row `ratio_error` catches it at
-0.50 % at every corner.
+0.50 % at every corner. The two gain-tap slips of the planted faults' table are aimed at the same
+row, which reads 33.3 % and 51 to 222 % under them.
 
 ## Results
 
@@ -246,6 +247,13 @@ and ngspice draws mismatch in netlist order, so every sample differs from those 
 | settling20: 5 mV step from 25 mV at gain 20, to 1 % | at most 100 us | 36.5 us | 30.1 us | 40.3 us | met (project row) |
 | loop_stability20: loop phase margin at gain 20, frozen A | at least 45 deg | 70.3 deg | 66.1 deg | 73.8 deg | met (project row) |
 | psrr_top: PSRR at 110 mV in, SENSE_N +50 mV | at least 60 dB | 75.6 dB | 71.7 dB | 80.7 dB | met (project row) |
+| vdda_good_off: lowest VDDA with VDDA_OK high, nn_vdda_good swept alone with a 1 uA sink, worst of 3 | at least 1.5 V | 2.465 V | 2.590 V | 2.285 V | met (project row, below) |
+| vdda_good_on: highest VDDA with VDDA_OK low, the same sweep, worst of 3 | at most 3.0 V | 2.480 V | 2.605 V | 2.300 V | met (project row, below) |
+
+The two vdda_good rows are newer than that run. Their figures come from `signoff sim
+signoff/narrow_null.toml vdda_good --corner tt,slow_cold,fast_hot` on the circuit of 71beafc
+(nn_vdda_good is the same in both), nominal and on 3 samples: the sweep runs from 0 V to the corner's
+supply, and nominally VDDA_OK rose at 2.475, 2.600 and 2.295 V.
 
 The test-mode rows see a step of 3.1 to 14.8 mV at OUT at each mode change on their samples
 (`testmode.step_b_mv`, `step_a_mv`), raw offsets of 155 to 739 uV in magnitude. The noise row is an
@@ -333,8 +341,9 @@ and 0.27 %) are from that crossing, where READY rises before the tail has ended.
 testbench ran 315 us at the other five crossings. `make crossings` now runs both at the longer
 stops. OUT's overshoot over its final value at the start was 361 to 444 mV.
 
-`.ci/run` runs the README's two commands: `make main`, then `make test`, which runs every
-sign-off after the Python and RTL tests: each drawn block's configuration, then the whole circuit.
+`.ci/run` runs the README's two commands: `make main`, then `make test`, which runs the Python
+and RTL tests on one core beside the sign-offs: the five drawn blocks' configurations side by side
+(77 s for the five on 8 cores, against about 200 s one after another), then the whole circuit.
 The `.ci/run` above printed "CI time: 3427 s wall, 19447 s user and 105 s system CPU" on 8 cores:
 57 minutes and 326 minutes of CPU time, over the 25 minutes and 150 CPU minutes aimed at (listed as
 `ci_time` in `signoff/pending`). The whole circuit's rows took 2173 s of wall time and its planted
@@ -348,6 +357,22 @@ blocks, took 2142 s and 209 CPU minutes; a run of a testbench that both have tak
 estimate, not run), over CI's 120 minutes. A first clean-clone run of e45bc92 took 3410 s and
 19,063 s of CPU time and ended SIGNOFF FAIL; the design notes say why ("Operating point with the
 OK lines fed back", "The planted watch fault stopped the slow ramp").
+
+A clean-clone `.ci/run` of 71beafc, the same circuit and testbenches as 1ccb366, printed "CI time:
+8879 s wall, 46230 s user and 263 s system CPU" on a machine that ran each testbench 2 to 2.7 times
+slower (chop 9141 s over its 43 runs, startup 8495 s, gain 6990 s, step 4386 s, psrr 2476 s,
+vdda_late 1796 s): the whole circuit's rows took 4998 s and its planted faults 3239 s, and CI's own
+run of that commit was stopped at its limit of 7200 s among the faults. signoff runs each fault's
+corners two at a time, so the faults took as long as their slowest pair: VDDA_OK's strap, aimed at
+`ready_late`, ran the late-VDDA testbench for 3230 s (2245 s at tt); READY's, at `ready_valid_top`,
+the start at the top of the range for 2886 s; the shared gain tap, at `psrr_top`, 1752 s. The faults
+are now aimed at short testbenches (the table below): VDDA_OK's strap at the detector's own sweep,
+READY's at the logic testbench, the output-gate slip at `pd_current_cold` (two runs in place of
+six) and both gain-tap slips at nn_gain's `ratio_error`, whose faults check took 6 s. The project's
+rows now come longest first, as signoff starts the runs in the order of the rows; replayed with the
+run times of 71beafc on eight slots, the rows end after 4723 s in the new order and 4894 s in the
+old (the run itself: 4998 s). The new order, the faults' aims and the side-by-side sign-offs have not
+yet been timed in a whole `.ci/run`.
 
 ## Clock logic, loop model and planted faults
 
@@ -381,20 +406,25 @@ and on the same mismatch sample as the transistor chop testbench that it is held
 those testbenches holds the whole top level in the chop testbench's device order, with one
 connection opened, because ngspice draws mismatch in netlist order.
 
+Each fault's first figure is that of the row it is aimed at. Where the aim moved after the run of
+71beafc, the new figure comes from the row's testbench run on a copy with the patch applied
+(`signoff sim` at the row's corners, `python3 -m narrow_null.logic`, or nn_gain's own `signoff run`),
+and the figure after it from that run's faults check.
+
 | Planted fault | Patch | Caught by |
 |---|---|---|
 | C_I drawn at 40 pF, in the integrator's schematic and layout alike: moves C_I and the loop's crossover | `tests/faults/nn_integrator_40pf.patch` | row `loop_stability` (43.6 deg at slow_cold, limit 45) |
 | the phase shifter's latch PMOS drawn at 2/0.5 um in place of 0.5/2 um, in schematic and layout | `tests/faults/nn_level_shift_strong_latch.patch` | row `level_shift_cross` (0, the shifter stops switching) |
 | a missing substrate-tie row in nn_core's layout | `tests/faults/nn_core_missing_tie.patch` | row `latchup` |
 | a phase change into A that skips the gap, in nn_clock | `tests/faults/nn_clock_no_gap.patch` | row `logic_bench` |
-| one divider unit drawn 10 % long, in nn_gain's layout (its own configuration) | `tests/faults/nn_gain_long_unit.patch` | row `ratio_error` of `signoff/nn_gain.toml` (0.50 %, limit 0.1 %); LVS passes it |
+| one divider unit drawn 10 % long, in nn_gain's layout (its own configuration, as are both gain-tap slips) | `tests/faults/nn_gain_long_unit.patch` | row `ratio_error` of `signoff/nn_gain.toml` (0.50 %, limit 0.1 %); LVS passes it |
 | a chopper drawn with its sources swapped, in nn_core | `tests/faults/nn_core_swapped_chopper.patch` | LVS of `signoff/nn_core.toml` |
-| the filter's output-device gate pulled up to VDDA in power-down, in nn_filter | `tests/faults/nn_filter_output_gate_high.patch` | row `pd_current` (147 to 233 uA over the corners) |
-| the gain-10 tap switch on the node one unit above its tap, in nn_gain's schematic and layout | `tests/faults/nn_gain_tap10_wrong_node.patch` | row `function_typical` (33.3 % at tt) |
-| both tap switches on the gain-10 line, so both taps join FB, in nn_gain's schematic and layout | `tests/faults/nn_gain_shared_tap_gate.patch` | row `psrr_top` (29.4 to 56.9 dB, limit 60): the gain near 18 leaves OUT near 2 V at the top of the range |
+| the filter's output-device gate pulled up to VDDA in power-down, in nn_filter | `tests/faults/nn_filter_output_gate_high.patch` | row `pd_current_cold` (310 uA at ff, -40 C, 3.6 V, SENSE_N +50 mV; `pd_current` read 147 to 233 uA over the corners) |
+| the gain-10 tap switch on the node one unit above its tap, in nn_gain's schematic and layout | `tests/faults/nn_gain_tap10_wrong_node.patch` | row `ratio_error` of `signoff/nn_gain.toml` (33.3 % at gain 10 at every corner; `function_typical` read 33.3 % at tt) |
+| both tap switches on the gain-10 line, so both taps join FB, in nn_gain's schematic and layout | `tests/faults/nn_gain_shared_tap_gate.patch` | row `ratio_error` of `signoff/nn_gain.toml` (51 to 222 % over the corners and both gains); in the whole circuit the gain near 18 leaves OUT near 2 V at the top of the range, and `psrr_top` read 29.4 to 56.9 dB |
 | the watch's latch pull-up drawn as the first watch's, a diode and a 60 um PMOS, with no power-up capacitor | `tests/faults/nn_vddl_watch_weak_pullup.patch` | row `pd_no_vddl` (6.9 to 89 uA over the corners, limit 1 uA): the latch starts untripped and the biases come on during the 1 ms ramp |
-| VDDA_OK strapped high in nn_vdda_good's output stage | `tests/faults/nn_vdda_good_tied_high.patch` | row `ready_late` (1.9 to 40.5 %, limit 1 %): READY rises while VDDA rests at 1.5 V |
-| READY set as the hold ends, with no settle count, in nn_clock | `tests/faults/nn_clock_ready_with_hold.patch` | row `ready_valid_top` (79.0 to 92.7 %, limit 1 %) |
+| VDDA_OK strapped high in nn_vdda_good's output stage | `tests/faults/nn_vdda_good_tied_high.patch` | row `vdda_good_off` (0 V at every corner and sample, limit 1.5 V): VDDA_OK is high from 0 V; in the late-VDDA testbench READY rose while VDDA rested at 1.5 V (`ready_late` 1.9 to 40.5 %) |
+| READY set as the hold ends, with no settle count, in nn_clock | `tests/faults/nn_clock_ready_with_hold.patch` | row `logic_bench` (56,770 failed checks); `ready_valid_top` read 79.0 to 92.7 % |
 
 `signoff/pending`, which `make test` prints, holds the statement on the kit's LU.b under a bare key
 (our own latch-up row stands in for it), `ci_time`: the sign-off is over the 25 minutes and 150 CPU
