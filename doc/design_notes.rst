@@ -284,7 +284,9 @@ Replayed with 71beafc's run times on eight slots, they end after 4723 s against 
 order; the spec phase is bound by its CPU time (36,500 s over eight cores is 4564 s). The five drawn
 blocks' configurations now run side by side (77 s for the five here) and the Python and RTL tests
 on a core beside the sign-offs (278 s, 263 s of them the two Icarus testbenches). None of this
-takes CPU time from the rows, so the 150 CPU minutes aimed at stay out of reach (``ci_time``).
+takes CPU time from the rows, so the 150 CPU minutes aimed at stay out of reach (``ci_time``). The
+clean-clone ``.ci/run`` of 54b8cd1 on the same machine took 5544 s of wall time and 39,967 s of CPU
+time: 4884 s for the rows and 302 s for the faults.
 
 **Slow start at the bottom of the range.** At the bottom of the range (SENSE_N at -50 mV, 10 mV
 in) OUT's target is 50 mV above VSS, and the filter only works once VI is above its level shift

@@ -252,7 +252,8 @@ and ngspice draws mismatch in netlist order, so every sample differs from those 
 
 The two vdda_good rows are newer than that run. Their figures come from `signoff sim
 signoff/narrow_null.toml vdda_good --corner tt,slow_cold,fast_hot` on the circuit of 71beafc
-(nn_vdda_good is the same in both), nominal and on 3 samples: the sweep runs from 0 V to the corner's
+(nn_vdda_good is the same in both), nominal and on 3 samples, and the clean-clone `.ci/run` of
+54b8cd1 read the same worst values (2.285 and 2.605 V): the sweep runs from 0 V to the corner's
 supply, and nominally VDDA_OK rose at 2.475, 2.600 and 2.295 V.
 
 The test-mode rows see a step of 3.1 to 14.8 mV at OUT at each mode change on their samples
@@ -343,7 +344,8 @@ stops. OUT's overshoot over its final value at the start was 361 to 444 mV.
 
 `.ci/run` runs the README's two commands: `make main`, then `make test`, which runs the Python
 and RTL tests on one core beside the sign-offs: the five drawn blocks' configurations side by side
-(77 s for the five on 8 cores, against about 200 s one after another), then the whole circuit.
+(77 s for the five on 8 cores, against about 230 s one after another in the run of 71beafc below),
+then the whole circuit.
 The `.ci/run` above printed "CI time: 3427 s wall, 19447 s user and 105 s system CPU" on 8 cores:
 57 minutes and 326 minutes of CPU time, over the 25 minutes and 150 CPU minutes aimed at (listed as
 `ci_time` in `signoff/pending`). The whole circuit's rows took 2173 s of wall time and its planted
@@ -371,8 +373,11 @@ READY's at the logic testbench, the output-gate slip at `pd_current_cold` (two r
 six) and both gain-tap slips at nn_gain's `ratio_error`, whose faults check took 6 s. The project's
 rows now come longest first, as signoff starts the runs in the order of the rows; replayed with the
 run times of 71beafc on eight slots, the rows end after 4723 s in the new order and 4894 s in the
-old (the run itself: 4998 s). The new order, the faults' aims and the side-by-side sign-offs have not
-yet been timed in a whole `.ci/run`.
+old (the run itself: 4998 s). The clean-clone `.ci/run` of 54b8cd1, with the new order, aims and
+side-by-side sign-offs on the same machine, printed "CI time: 5544 s wall, 39758 s user and 209 s
+system CPU": the whole circuit's rows 4884 s (48 of 48 met), its 8 planted faults 302 s, the Python
+tests 440 s beside the sign-offs. That is inside CI's 120 minutes, and still over the 25 minutes and
+150 CPU minutes aimed at.
 
 ## Clock logic, loop model and planted faults
 
